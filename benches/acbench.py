@@ -1,0 +1,178 @@
+# ---------------------------------------------------------------
+# acbench.py  shared deck and runner for the small-signal benches
+# ---------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TAIL = "@n.xdut.xota.xtail.nsg13_hv_pmos[ids]"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+# The clock sits at a DC level, so the real switches stay in one phase.
+# The op-amp outputs (aoutp, aoutn) reach the output nets through 0 V
+# probes with a current injection at the load side. The summing nodes are
+# tied to their outputs and vx to vcm through noiseless 1 GOhm resistors,
+# because they float at DC in hold.
+DECK = """* rousha {title}
+.include {header}
+.include {netlist}
+.include {root}/design/rousha.spice
+.include {root}/benches/fixture.spice
+.param vcm          = 1.5
+.param clock_low    = {clock}
+.param clock_top    = {clock}
+.param clock_high   = 24.5n
+.param clock_period = 50n
+.csparam vcmlevel = {{vcm}}
+.csparam supply   = {{vdd}}
+
+xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
++        aoutp aoutn sump sumn cmfb csp csn                rousha_open
+
+vinp     srcp    0       dc {{vcm}} ac 1
+rinp     srcp    inp     50
+vinn     srcn    0       dc {{vcm}} ac 0
+rinn     srcn    inn     50
+
+vprobep  aoutp   outp    dc 0 ac 0
+iprobep  0       outp    dc 0 ac 0
+vproben  aoutn   outn    dc 0 ac 0
+iproben  0       outn    dc 0 ac 0
+
+rtsumn   sumn    outp    1g  noisy=0
+rtsump   sump    outn    1g  noisy=0
+rtvxp    csp     vcm     1g  noisy=0
+rtvxn    csn     vcm     1g  noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let low  = 0
+let high = supply
+let step = 0
+while step < 24
+  let middle = (low + high)/2
+  alter @vtie[dc] = middle
+  op
+  let error = (v(outp) + v(outn))/2 - vcmlevel
+  if error > 0
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let tie_v = middle
+let op_cm_error_mv = 1000*error
+let tail_op_ua = 1e6*abs({tail})
+echo "tie_v = $&tie_v"
+echo "op_cm_error_mv = $&op_cm_error_mv"
+echo "tail_op_ua = $&tail_op_ua"
+{body}
+.endc
+.end
+"""
+
+TRANSIENT = """* rousha tail current while converting
+.include {header}
+.include {netlist}
+.include {root}/design/rousha.spice
+.include {root}/benches/fixture.spice
+.param vcm          = 1.5
+.param clock_low    = 0
+.param clock_top    = {{vdd}}
+.param clock_high   = 24.5n
+.param clock_period = 50n
+.csparam vcmlevel = {{vcm}}
+.csparam supply   = {{vdd}}
+
+xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
++        outp outn sump sumn cmfb csp csn                  rousha_open
+
+vinp     srcp    0       {{vcm}}
+rinp     srcp    inp     50
+vinn     srcn    0       {{vcm}}
+rinn     srcn    inn     50
+
+.control
+set num_threads=1
+let low  = 0
+let high = supply
+let step = 0
+while step < 24
+  let middle = (low + high)/2
+  alter @vtie[dc] = middle
+  op
+  let error = (v(outp) + v(outn))/2 - vcmlevel
+  if error > 0
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+save {tail}
+tran 0.1n 1u 0 0.5n
+meas tran tail_average avg {tail} from=0.5u to=1u
+let tail_tran_ua = 1e6*abs(tail_average)
+echo "tail_tran_ua = $&tail_tran_ua"
+.endc
+.end
+"""
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def fill(template, **values):
+    return template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                           root=ROOT, tail=TAIL, **values)
+
+
+def run(name, text):
+    """Run one deck in the bench folder and return its printed figures."""
+    deck = folder() / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
+    (folder() / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if done.returncode != 0 or errors:
+        sys.exit(f"{name}: ngspice failed ({done.returncode}): {'; '.join(errors[:3]) or 'see ' + name + '.log'}")
+    figures = {key: float(value) for key, value in FIGURE.findall(done.stdout)}
+    if not figures:
+        sys.exit(f"{name}: ngspice printed no figure, see {name}.log")
+    return figures
+
+
+def table(name):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = folder() / name
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        sys.exit(f"{name}: {data.shape[1]} columns under {len(names)} names")
+    return {key: data[:, index] for index, key in enumerate(names)}
+
+
+def operating_point(hold, transient):
+    """The trim and tail-current figures shared by the small-signal benches."""
+    return {
+        "op_cm_error_mv": hold["op_cm_error_mv"],
+        "tail_op_ua": hold["tail_op_ua"],
+        "tail_tran_ua": transient["tail_tran_ua"],
+        "tail_error_pct": 100 * (hold["tail_op_ua"] - transient["tail_tran_ua"]) / transient["tail_tran_ua"],
+    }
+
+
+def emit(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")

@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------
+# loop.py  hold, sampling and common-mode loop phase margins
+# ---------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import acbench
+from rousha_measure import MeasurementError
+from rousha_measure.loop import double_injection_gain, phase_margin
+
+SWEEP = "ac dec 20 1k 10g"
+
+# Each mode injects a voltage between the op-amp outputs and the output
+# nets, then a current into the output nets, and writes the driver and
+# load quantities of the mode.
+DIFFERENTIAL = f"""alter @vinp[acmag] = 0
+alter @vprobep[acmag] = 0.5
+alter @vproben[acmag] = -0.5
+{SWEEP}
+let driver_v = v(aoutp) - v(aoutn)
+let load_v   = v(outp) - v(outn)
+let feedback = (v(sump) - v(sumn))/load_v
+wrdata {{name}}_voltage.txt real(driver_v) imag(driver_v) real(load_v) imag(load_v) real(feedback) imag(feedback)
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+{SWEEP}
+let driver_i = (i(vprobep) - i(vproben))/2
+let load_i   = driver_i + 1
+wrdata {{name}}_current.txt real(driver_i) imag(driver_i) real(load_i) imag(load_i)
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+"""
+
+COMMON = f"""alter @vinp[acmag] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+{SWEEP}
+let driver_v = (v(aoutp) + v(aoutn))/2
+let load_v   = (v(outp) + v(outn))/2
+wrdata cm_voltage.txt real(driver_v) imag(driver_v) real(load_v) imag(load_v)
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+{SWEEP}
+let driver_i = i(vprobep) + i(vproben)
+let load_i   = driver_i + 2
+wrdata cm_current.txt real(driver_i) imag(driver_i) real(load_i) imag(load_i)
+"""
+
+
+def complex_column(columns, name):
+    return columns[f"real({name})"] + 1j * columns[f"imag({name})"]
+
+
+def margin(name):
+    voltage = acbench.table(f"{name}_voltage.txt")
+    current = acbench.table(f"{name}_current.txt")
+    gain = double_injection_gain(complex_column(voltage, "driver_v"), complex_column(voltage, "load_v"),
+                                 complex_column(current, "driver_i"), complex_column(current, "load_i"))
+    frequency = voltage["frequency"]
+    crossover, degrees = phase_margin(frequency, gain)
+    figures = {f"pm_{name}_deg": degrees, f"crossover_{name}_mhz": crossover / 1e6,
+               f"dc_loop_gain_{name}_db": 20 * np.log10(abs(gain[0]))}
+    if "real(feedback)" in voltage:
+        feedback = np.abs(complex_column(voltage, "feedback"))
+        figures[f"beta_{name}"] = float(np.interp(1e6, frequency, feedback))
+    return figures
+
+
+def main():
+    hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold loop", clock="{vdd}",
+                                            body=DIFFERENTIAL.format(name="hold") + COMMON))
+    sample = acbench.run("sample", acbench.fill(acbench.DECK, title="sampling loop", clock="0",
+                                                body=DIFFERENTIAL.format(name="sample")))
+    transient = acbench.run("transient", acbench.fill(acbench.TRANSIENT))
+
+    try:
+        figures = {**margin("hold"), **margin("sample"), **margin("cm")}
+    except MeasurementError as error:
+        sys.exit(f"loop: {error}")
+    figures["op_cm_error_sample_mv"] = sample["op_cm_error_mv"]
+    acbench.emit({**figures, **acbench.operating_point(hold, transient)})
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------
+# noise.py  output noise estimate from hold and sampling .noise
+# ---------------------------------------------------------------
+# ngspice has no periodic noise analysis, so every figure here is an
+# estimate from .noise in one static phase plus computed kT/C.
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import acbench
+
+BOLTZMANN = 1.380649e-23
+AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+UNIT_AREA = 1.5e-15
+UNIT_EDGE = 40e-18
+
+HOLD = """alter @vinp[acmag] = 0
+alter @vprobep[acmag] = 0.5
+alter @vproben[acmag] = -0.5
+ac lin 1 1e6 1e6
+let beta = abs((v(sump) - v(sumn))/(v(outp) - v(outn)))
+echo "beta = $&beta"
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @vinp[acmag] = 1
+noise v(outp,outn) vinp dec 20 10k 10g
+setplot noise2
+let hold_uvrms = 1e6*onoise_total
+echo "hold_uvrms = $&hold_uvrms"
+"""
+
+SAMPLE = """noise v(sumn,sump) vinp dec 20 10k 10g
+setplot noise2
+let summing_uvrms = 1e6*onoise_total
+echo "summing_uvrms = $&summing_uvrms"
+"""
+
+
+def sampler_capacitance(plate):
+    """Capacitance of the sampler's cap_cmim units from sumn to the given plate at this corner."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+sampler\b(.*?)^\.ends", text)
+    if not body:
+        sys.exit("noise: no sampler subcircuit in the netlist")
+    factor = AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")]
+    total = 0.0
+    for width, length in re.findall(rf"(?im)^x\S+\s+sumn\s+{plate}\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", body[1]):
+        width, length = float(width), float(length)
+        total += factor * UNIT_AREA * width * length + UNIT_EDGE * 2 * (width + length)
+    if total == 0:
+        sys.exit(f"noise: no cap_cmim from sumn to {plate} in the sampler")
+    return total
+
+
+def main():
+    hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold noise", clock="{vdd}", body=HOLD))
+    sample = acbench.run("sample", acbench.fill(acbench.DECK, title="sampling noise", clock="0", body=SAMPLE))
+    transient = acbench.run("transient", acbench.fill(acbench.TRANSIENT))
+
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    feedback = sampler_capacitance("cfp")
+    sampling = sampler_capacitance("csp")
+    beta = hold["beta"]
+    summing = feedback / beta
+
+    # kT/C of the plates, and the op-amp noise that S2 leaves on the summing nodes
+    plate = 1e6 * math.sqrt(2 * BOLTZMANN * kelvin * summing / feedback**2)
+    sampled = sample["summing_uvrms"] * summing / feedback
+    total = math.hypot(hold["hold_uvrms"], plate)
+    acbench.emit({
+        "total_uvrms": total,
+        "full_uvrms": math.hypot(total, sampled),
+        "hold_uvrms": hold["hold_uvrms"],
+        "plate_uvrms": plate,
+        "sampled_uvrms": sampled,
+        "beta": beta,
+        "cs_pf": 1e12 * sampling,
+        "cf_pf": 1e12 * feedback,
+        "cp_pf": 1e12 * (summing - sampling - feedback),
+        **acbench.operating_point(hold, transient),
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+* rousha offset bench, zero differential input, one mismatch sample
+* ---------------------------------------------------------------
+* offset.sp  differential output offset, mean of eight held values
+* ---------------------------------------------------------------
+.include design/rousha.spice
+.include benches/fixture.spice
+.param vcm  = 1.5
+.param clock_low    = 0
+.param clock_top    = {vdd}
+.param clock_high   = 24.5n
+.param clock_period = 50n
+.csparam vcmlevel = {vcm}
+.csparam supply   = {vdd}
+
+* ---------------------------------------------------------------- device, loop closed
+xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
++        outp outn sump sumn cmfb csp csn                  rousha_open
+
+* ---------------------------------------------------------------- inputs at vcm, 50 ohm sources
+vinp     srcp    0       {vcm}
+rinp     srcp    inp     50
+vinn     srcn    0       {vcm}
+rinn     srcn    inn     50
+
+.control
+set num_threads=1
+
+* cmfb tie trimmed until the .op output common mode is vcm
+let low  = 0
+let high = supply
+let step = 0
+while step < 24
+  let middle = (low + high)/2
+  alter @vtie[dc] = middle
+  op
+  let error = (v(outp) + v(outn))/2 - vcmlevel
+  if error > 0
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+
+* held values at the falling edges of p1n 5 to 12
+save p1n outp outn
+tran 0.05n 640n 0 0.1n
+let level = supply/2
+let total = 0
+let edge  = 5
+while edge < 13
+  meas tran held_at when v(p1n)=$&level fall=$&edge
+  meas tran held_v find v(outp,outn) at=held_at
+  let total = total + held_v
+  let edge = edge + 1
+end
+let vos_mv = 1000*total/8
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,58 @@
+* rousha single-ended sine bench, 1.09375 MHz 2 Vpp on inp alone
+* ---------------------------------------------------------------
+* sine_se.sp  THD for a single-ended drive, inn at vcm
+* ---------------------------------------------------------------
+.include design/rousha.spice
+.include benches/fixture.spice
+.param vcm  = 1.5
+.param fin  = 1.09375e6
+.param side = 1.0
+.param clock_low    = 0
+.param clock_top    = {vdd}
+.param clock_high   = 24.5n
+.param clock_period = 50n
+.csparam vcmlevel = {vcm}
+.csparam supply   = {vdd}
+
+* ---------------------------------------------------------------- device, loop closed
+xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
++        outp outn sump sumn cmfb csp csn                  rousha_open
+
+* ---------------------------------------------------------------- inputs, 50 ohm sources
+vinp     srcp    0       sin({vcm} {side} {fin})
+rinp     srcp    inp     50
+vinn     srcn    0       {vcm}
+rinn     srcn    inn     50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* cmfb tie trimmed until the .op output common mode is vcm
+let low  = 0
+let high = supply
+let step = 0
+while step < 24
+  let middle = (low + high)/2
+  alter @vtie[dc] = middle
+  op
+  let error = (v(outp) + v(outn))/2 - vcmlevel
+  if error > 0
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let tie_v = middle
+let op_cm_error_mv = 1000*error
+echo "tie_v = $&tie_v"
+echo "op_cm_error_mv = $&op_cm_error_mv"
+
+* 32 settle-in periods, then 128 held samples
+save p1n outp outn loadp loadn i(vdd)
+tran 0.1n 8.01u 0 0.2n
+wrdata sine_se.txt p1n outp outn loadp loadn i(vdd)
+.endc
+.end

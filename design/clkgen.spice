@@ -1,0 +1,104 @@
+* ---------------------------------------------------------------
+* clkgen.spice  non-overlapping two-phase clock generator
+* ---------------------------------------------------------------
+
+* ---------------------------------------------------------------
+* cells
+* ---------------------------------------------------------------
+
+.subckt clkgen_inv in out vdd vss wn=1u wp=2.5u ng=1 nlength=0.45u plength=0.40u
+xn  out in vss vss  sg13_hv_nmos w={wn} l={nlength} ng={ng}  $ size set per instance
+xp  out in vdd vdd  sg13_hv_pmos w={wp} l={plength} ng={ng}  $ size set per instance
+.ends clkgen_inv
+
+* Both gates are tied on, so the cell is a resistive path whose delay
+* can be matched to an inverter by its width.
+.subckt clkgen_pass in out vdd vss wn=1u wp=2.5u ng=1
+xn  in vdd out vss  sg13_hv_nmos w={wn} l=0.45u ng={ng}  $ width set per instance
+xp  in vss out vdd  sg13_hv_pmos w={wp} l=0.40u ng={ng}  $ width set per instance
+.ends clkgen_pass
+
+* The feedback input sits on the pmos next to the output, which is the
+* faster of the two series devices for the edge that ends the non-overlap gap.
+.subckt clkgen_nor2 clock feedback out vdd vss wn=1u wp=5u ng=1
+xp1 mid clock    vdd vdd  sg13_hv_pmos w={wp} l=0.40u ng={ng}  $ width set per instance
+xp2 out feedback mid vdd  sg13_hv_pmos w={wp} l=0.40u ng={ng}  $ width set per instance
+xn1 out clock    vss vss  sg13_hv_nmos w={wn} l=0.45u ng={ng}  $ width set per instance
+xn2 out feedback vss vss  sg13_hv_nmos w={wn} l=0.45u ng={ng}  $ width set per instance
+.ends clkgen_nor2
+
+* ---------------------------------------------------------------
+* clock generator
+* ---------------------------------------------------------------
+
+.subckt clkgen clk p1 p1b p2 p2b p2e p2eb p1n p1nb avdd avss
+
+* input buffer
+xinb      clk ckb avdd avss          clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ light load on the 50 ohm source
+xin       ckb ck avdd avss           clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ drives one NOR input
+
+* non-overlap loops
+* Each NOR takes its feedback from the output pin of the other phase, so
+* a phase starts only after the late edge has crossed at the switch gates.
+* Both taps of a phase come from the same chain, three stages apart.
+xnors     ck p1 s0 avdd avss         clkgen_nor2  wn=1u     wp=5u     ng=1                        $ series pmos doubled
+xs1       s0 s1 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xs2       s1 s2 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xs3       s2 s3 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xs4       s3 s4 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xs5       s4 s5 avdd avss            clkgen_inv   wn=1u     wp=2.5u   ng=1  nlength=0.6u plength=0.55u $ wider, drives the late output pair
+
+xnorh     ckb p2 h0 avdd avss        clkgen_nor2  wn=1u     wp=5u     ng=1                        $ series pmos doubled
+xh1       h0 h1 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xh2       h1 h2 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xh3       h2 h3 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xh4       h3 h4 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
+xh5       h4 h5 avdd avss            clkgen_inv   wn=1u     wp=2.5u   ng=1  nlength=0.6u plength=0.55u $ wider, drives the late output pair
+
+* early sampling pair
+* One output is reached through three inverters, the other through the
+* pass gate and two inverters, so the last two stages of each path see
+* opposite edges and their pmos/nmos mismatch cancels over corners. The
+* pass gate width centres the skew and the pmos of the three-inverter
+* driver balances rise against fall. The keeper pair pulls the driver
+* inputs together. Driver, taper and keeper scale with the pin load.
+xp2eb1    s2 p2eb_1 avdd avss        clkgen_inv   wn=0.5u   wp=1.25u  ng=1                        $ first split stage
+xp2eb2    p2eb_1 p2eb_2 avdd avss    clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ taper to the driver
+xp2eb3    p2eb_2 p2eb avdd avss      clkgen_inv   wn=4u     wp=10u    ng=2                        $ drives 150 fF at the pin
+xp2e1     s2 p2e_1 avdd avss         clkgen_pass  wn=0.8u   wp=2u     ng=1                        $ width trims the pair skew
+xp2e2     p2e_1 p2e_2 avdd avss      clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ taper to the driver
+xp2e3     p2e_2 p2e avdd avss        clkgen_inv   wn=4u     wp=10u    ng=2                        $ drives 150 fF at the pin
+xp2ebk    p2e_2 p2eb_2 avdd avss     clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ keeper, 0.4 of the taper stage
+xp2ek     p2eb_2 p2e_2 avdd avss     clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ keeper, 0.4 of the taper stage
+
+* sampling pair
+xp21      s5 p2_1 avdd avss          clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ first split stage
+xp22      p2_1 p2_2 avdd avss        clkgen_inv   wn=2.8u   wp=7u     ng=1                        $ taper to the driver
+xp23      p2_2 p2 avdd avss          clkgen_inv   wn=14u    wp=33.5u  ng=4                        $ drives 500 fF at the pin
+xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.94u  wp=2.35u  ng=1                        $ width trims the pair skew
+xp2b2     p2b_1 p2b_2 avdd avss      clkgen_inv   wn=5.6u   wp=14u    ng=2                        $ taper to the driver
+xp2b3     p2b_2 p2b avdd avss        clkgen_inv   wn=28u    wp=70u    ng=8                        $ drives 1000 fF at the pin
+xp2k      p2b_2 p2_2 avdd avss       clkgen_inv   wn=1.1u   wp=2.8u   ng=1                        $ keeper, 0.4 of the taper stage
+xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=2.2u   wp=5.6u   ng=1                        $ keeper, 0.4 of the taper stage
+
+* early hold pair
+xp1nb1    h2 p1nb_1 avdd avss        clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ first split stage
+xp1nb2    p1nb_1 p1nb_2 avdd avss    clkgen_inv   wn=0.9u   wp=2.25u  ng=1                        $ taper to the driver
+xp1nb3    p1nb_2 p1nb avdd avss      clkgen_inv   wn=2.2u   wp=5.35u  ng=1                        $ drives 80 fF at the pin
+xp1n1     h2 p1n_1 avdd avss         clkgen_pass  wn=0.28u  wp=0.7u   ng=1                        $ width trims the pair skew
+xp1n2     p1n_1 p1n_2 avdd avss      clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ taper to the driver
+xp1n3     p1n_2 p1n avdd avss        clkgen_inv   wn=1.4u   wp=3.5u   ng=1                        $ drives 50 fF at the pin
+xp1nbk    p1n_2 p1nb_2 avdd avss     clkgen_inv   wn=0.36u  wp=0.9u   ng=1                        $ keeper, 0.4 of the taper stage
+xp1nk     p1nb_2 p1n_2 avdd avss     clkgen_inv   wn=0.3u   wp=0.75u  ng=1                        $ keeper, 0.4 of the taper stage
+
+* hold pair
+xp11      h5 p1_1 avdd avss          clkgen_inv   wn=0.5u   wp=1.25u  ng=1                        $ first split stage
+xp12      p1_1 p1_2 avdd avss        clkgen_inv   wn=1.7u   wp=4.2u   ng=1                        $ taper to the driver
+xp13      p1_2 p1 avdd avss          clkgen_inv   wn=8.4u   wp=20u    ng=2                        $ drives 300 fF at the pin
+xp1b1     h5 p1b_1 avdd avss         clkgen_pass  wn=0.62u  wp=1.55u  ng=1                        $ width trims the pair skew
+xp1b2     p1b_1 p1b_2 avdd avss      clkgen_inv   wn=2.8u   wp=7u     ng=1                        $ taper to the driver
+xp1b3     p1b_2 p1b avdd avss        clkgen_inv   wn=14u    wp=35u    ng=4                        $ drives 500 fF at the pin
+xp1k      p1b_2 p1_2 avdd avss       clkgen_inv   wn=0.7u   wp=1.7u   ng=1                        $ keeper, 0.4 of the taper stage
+xp1bk     p1_2 p1b_2 avdd avss       clkgen_inv   wn=1.1u   wp=2.8u   ng=1                        $ keeper, 0.4 of the taper stage
+
+.ends clkgen

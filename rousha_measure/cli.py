@@ -1,0 +1,119 @@
+# ---------------------------------------------------------------
+# cli.py  command line for the bench post scripts
+# ---------------------------------------------------------------
+
+import argparse
+import sys
+
+from .errors import MeasurementError, SettleError
+from .sampling import EDGES
+from .sine import SineSetup, measure_sine
+from .startup import measure_startup
+from .waveform import read_waveform
+
+PROGRAM = "rousha_measure"
+
+
+class _Parser(argparse.ArgumentParser):
+    # Usage errors exit 1 like every other failure, not argparse's 2
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: error: {message}\n")
+
+
+def build_parser():
+    parser = _Parser(
+        prog=f"python3 -m {PROGRAM}",
+        description="Bench figures from ngspice waveforms.",
+    )
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    sine = commands.add_parser("sine", help="held-output sine figures")
+    add = sine.add_argument
+    add("--wave",       required=True, metavar="FILE", help="wrdata file")
+    add("--clock",      required=True, metavar="NAME", help="sampling clock column")
+    add("--plus",       required=True, metavar="NAME", help="positive output column")
+    add("--minus",      required=True, metavar="NAME", help="negative output column")
+    add("--points",     required=True, type=int, help="record length")
+    add("--cycles",     required=True, type=int, help="input cycles in the record")
+    add("--skip",       required=True, type=int, metavar="K", help="settle-in edges skipped")
+    add("--amplitude",  required=True, type=float, metavar="V", help="differential input amplitude")
+    add("--edge",       choices=EDGES, default="falling", help="sampling edge (default falling)")
+    add("--threshold",  type=float, metavar="V", help="clock threshold (default half its maximum)")
+    add("--supply",     metavar="NAME", help="supply current column, gives idd_ma")
+    add("--vcm",        type=float, metavar="V", help="output common mode, gives cm_error_mv")
+    add("--load-plus",  metavar="NAME", help="positive load column")
+    add("--load-minus", metavar="NAME", help="negative load column")
+    add("--load-delay", type=float, metavar="S", help="load read delay after each edge, in seconds")
+
+    startup = commands.add_parser("startup", help="start-up time of bias and output common mode")
+    add = startup.add_argument
+    add("--wave",  required=True, metavar="FILE", help="wrdata file")
+    add("--clock", required=True, metavar="NAME", help="sampling clock column")
+    add("--plus",  required=True, metavar="NAME", help="positive output column")
+    add("--minus", required=True, metavar="NAME", help="negative output column")
+    add("--tail",  required=True, metavar="NAME", help="tail current column")
+    add("--vcm",   required=True, type=float, metavar="V", help="output common-mode target")
+    return parser
+
+
+def main(argv=None):
+    parser = build_parser()
+    arguments = parser.parse_args(argv)
+    if arguments.command == "startup":
+        return _startup(arguments)
+
+    load = (arguments.load_plus, arguments.load_minus, arguments.load_delay)
+    if any(item is not None for item in load) and None in load:
+        parser.error("--load-plus, --load-minus and --load-delay go together")
+
+    setup = SineSetup(
+        clock=arguments.clock,
+        plus=arguments.plus,
+        minus=arguments.minus,
+        points=arguments.points,
+        cycles=arguments.cycles,
+        skip=arguments.skip,
+        amplitude=arguments.amplitude,
+        edge=arguments.edge,
+        threshold=arguments.threshold,
+        supply=arguments.supply,
+        vcm=arguments.vcm,
+        load_plus=arguments.load_plus,
+        load_minus=arguments.load_minus,
+        load_delay=arguments.load_delay,
+    )
+
+    try:
+        columns = read_waveform(arguments.wave)
+        figures = measure_sine(columns, setup, source=arguments.wave)
+    except SettleError as error:
+        _print_figures(error.figures)
+        return _fail(error)
+    except MeasurementError as error:
+        return _fail(error)
+
+    _print_figures(figures)
+    return 0
+
+
+def _startup(arguments):
+    try:
+        columns = read_waveform(arguments.wave)
+        figures = measure_startup(columns, arguments.clock, arguments.plus, arguments.minus,
+                                  arguments.tail, arguments.vcm, source=arguments.wave)
+    except MeasurementError as error:
+        return _fail(error)
+    _print_figures(figures)
+    return 0
+
+
+def _print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    sys.stdout.flush()
+
+
+def _fail(error):
+    print(f"{PROGRAM}: error: {error}", file=sys.stderr)
+    return 1
