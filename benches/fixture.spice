@@ -19,6 +19,10 @@ vrefsup  refsup  0       {vdd}
 vclk     clksrc  0       pulse({clock_low} {clock_top} 0 0.5n 0.5n {clock_high} {clock_period})
 rclk     clksrc  clk     50
 
+* The cross-coupled clock loops get a start matching the clock's first
+* level, because their operating point alone may not converge.
+.nodeset v(xdut.xclkgen.s0)={vdd - clock_low} v(xdut.xclkgen.h0)={clock_low}
+
 * ---------------------------------------------------------------- cmfb tie
 vtie     tie     0       1.0
 rtie     cmfb    tie     1g  noisy=0

@@ -49,8 +49,11 @@ let level = supply/2
 let total = 0
 let edge  = 5
 while edge < 13
+  unlet held_at held_plus held_minus
   meas tran held_at when v(p1n)=$&level fall=$&edge
-  meas tran held_v find v(outp,outn) at=held_at
+  meas tran held_plus find v(outp) at=held_at
+  meas tran held_minus find v(outn) at=held_at
+  let held_v = held_plus - held_minus
   let total = total + held_v
   let edge = edge + 1
 end

@@ -56,7 +56,9 @@ let edge  = hold_edge
 save p1n outp outn
 tran 0.05n 360n 0 0.1n
 meas tran normal_at when v(p1n)=$&level fall=$&edge
-meas tran normal_v find v(outp,outn) at=normal_at
+meas tran normal_plus find v(outp) at=normal_at
+meas tran normal_minus find v(outn) at=normal_at
+let normal_v = normal_plus - normal_minus
 
 * tenfold hold, same input timing relative to the clock
 alterparam clock_high = 249.5n
@@ -65,7 +67,9 @@ reset
 alter @vtie[dc] = middle
 tran 0.05n 2.2u 0 0.1n
 meas tran settled_at when v(p1n)=$&level fall=$&edge
-meas tran settled_v find v(outp,outn) at=settled_at
+meas tran settled_plus find v(outp) at=settled_at
+meas tran settled_minus find v(outn) at=settled_at
+let settled_v = settled_plus - settled_minus
 
 let held_v = normal_v
 let settled_diff_v = settled_v

@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------
+# Makefile  set-up, main bench, tests and sign-off for rousha
+# ---------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/rousha.toml
+CORNERS := tt,ss_3v0_m40,ss_3v0_85,ff_3v6_85
+STAMP   := build/.requirements
+
+.PHONY: setup sine test signoff pending crossings clean
+
+# ---------------------------------------------------------------- set-up
+setup: $(STAMP)
+
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@mkdir -p build && touch $@
+
+# ---------------------------------------------------------------- main job
+sine: setup
+	signoff sim $(CONFIG) sine --corner tt
+
+# ---------------------------------------------------------------- tests
+test: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# ---------------------------------------------------------------- longer sweeps, outside CI
+# Each block's shortest bench at the crossings the specification's ranges
+# allow. Results land in build/crossings and are copied into doc/crossings.rst.
+crossings: setup
+	$(PYTHON) benches/crossings.py
+
+clean:
+	rm -rf build
