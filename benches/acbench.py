@@ -54,26 +54,25 @@ rtvxn    csn     vcm     1g  noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let low  = 0
-let high = supply
-let step = 0
-while step < 24
-  let middle = (low + high)/2
-  alter @vtie[dc] = middle
-  op
-  let error = (v(outp) + v(outn))/2 - vcmlevel
-  if error > 0
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
-let tie_v = middle
-let op_cm_error_mv = 1000*error
-let tail_op_ua = 1e6*abs({tail})
-echo "tie_v = $&tie_v"
+* cmfb tie, narrowed by three DC sweeps and checked by .op
+dc vtie 1.6 0.8 -0.005
+let common = (v(outp) + v(outn))/2
+meas dc coarse when common=$&vcmlevel cross=1
+let from = coarse - 0.005
+let to   = coarse + 0.005
+dc vtie $&from $&to 2e-5
+let common = (v(outp) + v(outn))/2
+meas dc fine when common=$&vcmlevel cross=1
+let from = fine - 4e-5
+let to   = fine + 4e-5
+dc vtie $&from $&to 1e-7
+let common = (v(outp) + v(outn))/2
+meas dc tie_v when common=$&vcmlevel cross=1
+alter @vtie[dc] = tie_v
+op
+let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
 echo "op_cm_error_mv = $&op_cm_error_mv"
+let tail_op_ua = 1e6*abs({tail})
 echo "tail_op_ua = $&tail_op_ua"
 {body}
 .endc
@@ -103,21 +102,24 @@ rinn     srcn    inn     50
 
 .control
 set num_threads=1
-let low  = 0
-let high = supply
-let step = 0
-while step < 24
-  let middle = (low + high)/2
-  alter @vtie[dc] = middle
-  op
-  let error = (v(outp) + v(outn))/2 - vcmlevel
-  if error > 0
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
+* cmfb tie, narrowed by three DC sweeps and checked by .op
+dc vtie 1.6 0.8 -0.005
+let common = (v(outp) + v(outn))/2
+meas dc coarse when common=$&vcmlevel cross=1
+let from = coarse - 0.005
+let to   = coarse + 0.005
+dc vtie $&from $&to 2e-5
+let common = (v(outp) + v(outn))/2
+meas dc fine when common=$&vcmlevel cross=1
+let from = fine - 4e-5
+let to   = fine + 4e-5
+dc vtie $&from $&to 1e-7
+let common = (v(outp) + v(outn))/2
+meas dc tie_v when common=$&vcmlevel cross=1
+alter @vtie[dc] = tie_v
+op
+let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
+echo "op_cm_error_mv = $&op_cm_error_mv"
 save {tail}
 tran 0.1n 1u 0 0.5n
 meas tran tail_average avg {tail} from=0.5u to=1u

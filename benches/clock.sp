@@ -3,31 +3,25 @@ rousha clock generator testbench
 * clock.sp  testbench for the non-overlapping clock generator
 * ---------------------------------------------------------------
 
-.include design/clkgen.spice
+.include design/rousha.spice
+.include benches/fixture.spice
+.param vcm  = 1.5
+.param clock_low    = 0
+.param clock_top    = {vdd}
+.param clock_high   = 24.5n
+.param clock_period = 50n
 .csparam vmid = {vdd/2}
 
-* supply and clock
-vsupply  avdd    0    {vdd}
-vclock   source  0    pulse(0 {vdd} 5n 0.5n 0.5n 24.5n 50n)
-rsource  source  clk  50
+* The clock generator drives its real loads: the switches of the whole
+* circuit with their wire loads, and the next-stage switches on p1n, p1nb.
+xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
++        outp outn sump sumn cmfb csp csn                  rousha_open
 
-x1 clk p1 p1b p2 p2b p2e p2eb p1n p1nb avdd 0 clkgen
-
-* switch gate loads
-cp2     p2     0  0.5p
-cp2b    p2b    0  1p
-cp2e    p2e    0  0.15p
-cp2eb   p2eb   0  0.15p
-cp1     p1     0  0.3p
-cp1b    p1b    0  0.5p
-cp1n    p1n    0  0.05p
-cp1nb   p1nb   0  0.08p
-
-* Start the loops in the sampling phase. Without this the operating point
-* of the cross-coupled gates can fail to converge (seen at ss_3v0_m40).
-.nodeset v(x1.s0)={vdd} v(x1.h0)=0
-
-.option method=gear reltol=1e-4
+* inputs at vcm, 50 ohm sources
+vinp     srcp    0       {vcm}
+rinp     srcp    inp     50
+vinn     srcn    0       {vcm}
+rinn     srcn    inn     50
 
 .control
 set num_threads=1
@@ -37,29 +31,29 @@ tran 5p 210n 0 20p
 * Every time is preset to zero first, because a failed measurement keeps
 * the old value. A zero left over marks the run as failed below.
 let t_s3_rise    = 0
-meas tran t_s3_rise    when v(x1.s3)=vmid rise=1 from=104n
+meas tran t_s3_rise    when v(xdut.xclkgen.s3)=vmid rise=1 from=104n
 let t_s4_fall    = 0
-meas tran t_s4_fall    when v(x1.s4)=vmid fall=1 from=104n
+meas tran t_s4_fall    when v(xdut.xclkgen.s4)=vmid fall=1 from=104n
 let t_s3_fall    = 0
-meas tran t_s3_fall    when v(x1.s3)=vmid fall=1 from=104n
+meas tran t_s3_fall    when v(xdut.xclkgen.s3)=vmid fall=1 from=104n
 let t_s4_rise    = 0
-meas tran t_s4_rise    when v(x1.s4)=vmid rise=1 from=104n
+meas tran t_s4_rise    when v(xdut.xclkgen.s4)=vmid rise=1 from=104n
 let t_p2e_rise   = 0
-meas tran t_p2e_rise   when v(p2e)=vmid rise=1 from=104n
+meas tran t_p2e_rise   when v(xdut.p2e)=vmid rise=1 from=104n
 let t_p2e_fall   = 0
-meas tran t_p2e_fall   when v(p2e)=vmid fall=1 from=104n
+meas tran t_p2e_fall   when v(xdut.p2e)=vmid fall=1 from=104n
 let t_p2eb_rise  = 0
-meas tran t_p2eb_rise  when v(p2eb)=vmid rise=1 from=104n
+meas tran t_p2eb_rise  when v(xdut.p2eb)=vmid rise=1 from=104n
 let t_p2eb_fall  = 0
-meas tran t_p2eb_fall  when v(p2eb)=vmid fall=1 from=104n
+meas tran t_p2eb_fall  when v(xdut.p2eb)=vmid fall=1 from=104n
 let t_p2_rise    = 0
-meas tran t_p2_rise    when v(p2)=vmid rise=1 from=104n
+meas tran t_p2_rise    when v(xdut.p2)=vmid rise=1 from=104n
 let t_p2_fall    = 0
-meas tran t_p2_fall    when v(p2)=vmid fall=1 from=104n
+meas tran t_p2_fall    when v(xdut.p2)=vmid fall=1 from=104n
 let t_p2b_rise   = 0
-meas tran t_p2b_rise   when v(p2b)=vmid rise=1 from=104n
+meas tran t_p2b_rise   when v(xdut.p2b)=vmid rise=1 from=104n
 let t_p2b_fall   = 0
-meas tran t_p2b_fall   when v(p2b)=vmid fall=1 from=104n
+meas tran t_p2b_fall   when v(xdut.p2b)=vmid fall=1 from=104n
 let t_p1n_rise   = 0
 meas tran t_p1n_rise   when v(p1n)=vmid rise=1 from=104n
 let t_p1n_fall   = 0
@@ -69,19 +63,16 @@ meas tran t_p1nb_rise  when v(p1nb)=vmid rise=1 from=104n
 let t_p1nb_fall  = 0
 meas tran t_p1nb_fall  when v(p1nb)=vmid fall=1 from=104n
 let t_p1_rise    = 0
-meas tran t_p1_rise    when v(p1)=vmid rise=1 from=104n
+meas tran t_p1_rise    when v(xdut.p1)=vmid rise=1 from=104n
 let t_p1_fall    = 0
-meas tran t_p1_fall    when v(p1)=vmid fall=1 from=104n
+meas tran t_p1_fall    when v(xdut.p1)=vmid fall=1 from=104n
 let t_p1b_rise   = 0
-meas tran t_p1b_rise   when v(p1b)=vmid rise=1 from=104n
+meas tran t_p1b_rise   when v(xdut.p1b)=vmid rise=1 from=104n
 let t_p1b_fall   = 0
-meas tran t_p1b_fall   when v(p1b)=vmid fall=1 from=104n
-let iavg = 1
-meas tran iavg avg i(vsupply) from=100n to=200n
+meas tran t_p1b_fall   when v(xdut.p1b)=vmid fall=1 from=104n
 
 * validity
-let valid = iavg lt 0
-let valid = valid and (t_s3_rise gt 104n)
+let valid = t_s3_rise gt 104n
 let valid = valid and (t_s4_fall gt 104n)
 let valid = valid and (t_s3_fall gt 104n)
 let valid = valid and (t_s4_rise gt 104n)
@@ -118,11 +109,10 @@ let gap_p1n           = t_p1n_rise - t_p2_fall
 let gap_p1            = t_p1_rise - t_p2_fall
 let nonoverlap_ns     = 1e9 * min(min(gap_p2e, gap_p2), min(gap_p1n, gap_p1))
 let hold_window_ns    = 1e9 * (t_p1n_fall - t_p1_rise)
-let idd_ma            = -1e3 * iavg
 
 * Failed runs print values that miss every limit.
 if valid = 0
-  echo "error: an edge or the supply current was not measured"
+  echo "error: an edge was not measured"
   let gate_delay_ps     = -1
   let p2e_advance_ns    = -1
   let p2e_advance_gates = -1
@@ -134,7 +124,6 @@ if valid = 0
   let skew_p2e_ps       = 9999
   let nonoverlap_ns     = -1
   let hold_window_ns    = -1
-  let idd_ma            = 9999
 end
 
 * report
@@ -149,7 +138,6 @@ echo "skew_p1n_ps = $&skew_p1n_ps"
 echo "skew_p2e_ps = $&skew_p2e_ps"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "hold_window_ns = $&hold_window_ns"
-echo "idd_ma = $&idd_ma"
 .endc
 
 .end

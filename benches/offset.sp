@@ -25,22 +25,24 @@ rinn     srcn    inn     50
 .control
 set num_threads=1
 
-* cmfb tie trimmed until the .op output common mode is vcm
-let low  = 0
-let high = supply
-let step = 0
-while step < 24
-  let middle = (low + high)/2
-  alter @vtie[dc] = middle
-  op
-  let error = (v(outp) + v(outn))/2 - vcmlevel
-  if error > 0
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
+* cmfb tie, narrowed by three DC sweeps and checked by .op
+dc vtie 1.6 0.8 -0.005
+let common = (v(outp) + v(outn))/2
+meas dc coarse when common=$&vcmlevel cross=1
+let from = coarse - 0.005
+let to   = coarse + 0.005
+dc vtie $&from $&to 2e-5
+let common = (v(outp) + v(outn))/2
+meas dc fine when common=$&vcmlevel cross=1
+let from = fine - 4e-5
+let to   = fine + 4e-5
+dc vtie $&from $&to 1e-7
+let common = (v(outp) + v(outn))/2
+meas dc tie_v when common=$&vcmlevel cross=1
+alter @vtie[dc] = tie_v
+op
+let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
+echo "op_cm_error_mv = $&op_cm_error_mv"
 
 * held values at the falling edges of p1n 5 to 12
 save p1n outp outn

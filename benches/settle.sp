@@ -31,51 +31,79 @@ rinn     srcn    inn     50
 .control
 set num_threads=1
 
-* cmfb tie trimmed until the .op output common mode is vcm
-let low  = 0
-let high = supply
-let step = 0
-while step < 24
-  let middle = (low + high)/2
-  alter @vtie[dc] = middle
-  op
-  let error = (v(outp) + v(outn))/2 - vcmlevel
-  if error > 0
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
-let op_cm_error_mv = 1000*error
+* cmfb tie, narrowed by three DC sweeps and checked by .op
+dc vtie 1.6 0.8 -0.005
+let common = (v(outp) + v(outn))/2
+meas dc coarse when common=$&vcmlevel cross=1
+let from = coarse - 0.005
+let to   = coarse + 0.005
+dc vtie $&from $&to 2e-5
+let common = (v(outp) + v(outn))/2
+meas dc fine when common=$&vcmlevel cross=1
+let from = fine - 4e-5
+let to   = fine + 4e-5
+dc vtie $&from $&to 1e-7
+let common = (v(outp) + v(outn))/2
+meas dc tie_v when common=$&vcmlevel cross=1
+alter @vtie[dc] = tie_v
+op
+let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
 echo "op_cm_error_mv = $&op_cm_error_mv"
-let level = supply/2
-let edge  = hold_edge
 
 * normal hold
-save p1n outp outn
+save p1n outp outn loadp loadn
 tran 0.05n 360n 0 0.1n
+let level = supply/2
+let edge  = hold_edge
 meas tran normal_at when v(p1n)=$&level fall=$&edge
 meas tran normal_plus find v(outp) at=normal_at
 meas tran normal_minus find v(outn) at=normal_at
 let normal_v = normal_plus - normal_minus
+let kept_at = normal_at + 2n
+meas tran kept_plus find v(loadp) at=kept_at
+meas tran kept_minus find v(loadn) at=kept_at
+let kept_error_mv = 1000*abs(kept_plus - kept_minus - normal_v)
+set normal = "$&normal_v"
+set kept = "$&kept_error_mv"
 
 * tenfold hold, same input timing relative to the clock
 alterparam clock_high = 249.5n
 alterparam clock_period = 275n
 reset
-alter @vtie[dc] = middle
+
+* cmfb tie, narrowed by three DC sweeps and checked by .op
+dc vtie 1.6 0.8 -0.005
+let common = (v(outp) + v(outn))/2
+meas dc coarse when common=$&vcmlevel cross=1
+let from = coarse - 0.005
+let to   = coarse + 0.005
+dc vtie $&from $&to 2e-5
+let common = (v(outp) + v(outn))/2
+meas dc fine when common=$&vcmlevel cross=1
+let from = fine - 4e-5
+let to   = fine + 4e-5
+dc vtie $&from $&to 1e-7
+let common = (v(outp) + v(outn))/2
+meas dc tie_v when common=$&vcmlevel cross=1
+alter @vtie[dc] = tie_v
+op
+let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
+save p1n outp outn
 tran 0.05n 2.2u 0 0.1n
+let level = supply/2
+let edge  = hold_edge
 meas tran settled_at when v(p1n)=$&level fall=$&edge
 meas tran settled_plus find v(outp) at=settled_at
 meas tran settled_minus find v(outn) at=settled_at
 let settled_v = settled_plus - settled_minus
 
-let held_v = normal_v
+let held_v = $normal
 let settled_diff_v = settled_v
-let error_pct_fs = 100*abs(normal_v - settled_v)/2
+let error_pct_fs = 100*abs(held_v - settled_v)/2
+let kept_error_mv = $kept
 echo "held_v = $&held_v"
 echo "settled_diff_v = $&settled_diff_v"
 echo "error_pct_fs = $&error_pct_fs"
+echo "kept_error_mv = $&kept_error_mv"
 .endc
 .end

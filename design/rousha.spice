@@ -13,7 +13,7 @@
 * ---------------------------------------------------------------- blocks
 xbias     iref vbp vbpc vbn vbnc avdd avss                                     bias
 xota      sump sumn aoutp aoutn cmfb vbp vbpc vbn vbnc avdd avss               ota
-xcmfb     outp outn cmfb vcm vbn p1 p2 avss                                    cmfb
+xcmfb     outp outn cmfb vcm vbn p1 p1b p2 p2b avdd avss                       cmfb
 xsampler  inp inn sump sumn outp outn csp csn vcm p1 p1b p2 p2b p2e p2eb avdd avss  sampler
 xclkgen   clk p1 p1b p2 p2b p2e p2eb p1n p1nb avdd avss                        clkgen
 
