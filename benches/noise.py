@@ -29,13 +29,11 @@ alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
 alter @vinp[acmag] = 1
 noise v(outp,outn) vinp dec 20 10k 10g
-setplot noise2
 let hold_uvrms = 1e6*onoise_total
 echo "hold_uvrms = $&hold_uvrms"
 """
 
 SAMPLE = """noise v(sumn,sump) vinp dec 20 10k 10g
-setplot noise2
 let summing_uvrms = 1e6*onoise_total
 echo "summing_uvrms = $&summing_uvrms"
 """

@@ -75,11 +75,11 @@ xp2ek     p2eb_2 p2e_2 avdd avss     clkgen_inv   wn=0.4u   wp=1u     ng=1      
 xp21      s5 p2_1 avdd avss          clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ first split stage
 xp22      p2_1 p2_2 avdd avss        clkgen_inv   wn=2.8u   wp=7u     ng=1                        $ taper to the driver
 xp23      p2_2 p2 avdd avss          clkgen_inv   wn=14u    wp=33.5u  ng=4                        $ drives 500 fF at the pin
-xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.94u  wp=2.35u  ng=1                        $ width trims the pair skew
-xp2b2     p2b_1 p2b_2 avdd avss      clkgen_inv   wn=5.6u   wp=14u    ng=2                        $ taper to the driver
-xp2b3     p2b_2 p2b avdd avss        clkgen_inv   wn=28u    wp=70u    ng=8                        $ drives 1000 fF at the pin
+xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.48u  wp=1.2u   ng=1                        $ width trims the pair skew
+xp2b2     p2b_1 p2b_2 avdd avss      clkgen_inv   wn=3.4u   wp=8.4u   ng=2                        $ taper to the driver
+xp2b3     p2b_2 p2b avdd avss        clkgen_inv   wn=16.8u  wp=38u    ng=4                        $ drives S1's PMOS, about 600 fF
 xp2k      p2b_2 p2_2 avdd avss       clkgen_inv   wn=1.1u   wp=2.8u   ng=1                        $ keeper, 0.4 of the taper stage
-xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=2.2u   wp=5.6u   ng=1                        $ keeper, 0.4 of the taper stage
+xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=1.3u   wp=3.4u   ng=1                        $ keeper, 0.4 of the taper stage
 
 * early hold pair
 xp1nb1    h2 p1nb_1 avdd avss        clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ first split stage
