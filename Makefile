@@ -7,7 +7,7 @@ CONFIG  := signoff/rousha.toml
 CORNERS := tt,ss_3v0_m40,ss_3v0_85,ff_3v6_85
 STAMP   := build/.requirements
 
-.PHONY: setup sine test signoff pending crossings clean
+.PHONY: setup sine test signoff pending clean
 
 # ---------------------------------------------------------------- set-up
 setup: $(STAMP)
@@ -29,12 +29,6 @@ signoff: setup
 
 pending:
 	@cat signoff/pending
-
-# ---------------------------------------------------------------- longer sweeps, outside CI
-# Each block's shortest bench at the crossings the specification's ranges
-# allow. Results land in build/crossings and are copied into doc/crossings.rst.
-crossings: setup
-	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

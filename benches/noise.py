@@ -19,19 +19,41 @@ AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 UNIT_AREA = 1.5e-15
 UNIT_EDGE = 40e-18
 
-HOLD = """alter @vinp[acmag] = 0
+# Two AC runs at 1 MHz separate the feedback factor from the op-amp's own
+# output-to-input coupling, which the loop gain of about 2,000 would
+# otherwise read as picofarads of extra summing-node capacitance.
+FEEDBACK_RUN = """ac lin 1 1e6 1e6
+let load_d   = v(outp) - v(outn)
+let driver_d = v(aoutp) - v(aoutn)
+let sum_d    = v(sump) - v(sumn)
+let {run}_load_re   = real(load_d)
+let {run}_load_im   = imag(load_d)
+let {run}_driver_re = real(driver_d)
+let {run}_driver_im = imag(driver_d)
+let {run}_sum_re    = real(sum_d)
+let {run}_sum_im    = imag(sum_d)
+echo "{run}_load_re = $&{run}_load_re"
+echo "{run}_load_im = $&{run}_load_im"
+echo "{run}_driver_re = $&{run}_driver_re"
+echo "{run}_driver_im = $&{run}_driver_im"
+echo "{run}_sum_re = $&{run}_sum_re"
+echo "{run}_sum_im = $&{run}_sum_im"
+"""
+
+HOLD = ("""alter @vinp[acmag] = 0
 alter @vprobep[acmag] = 0.5
 alter @vproben[acmag] = -0.5
-ac lin 1 1e6 1e6
-let beta = abs((v(sump) - v(sumn))/(v(outp) - v(outn)))
-echo "beta = $&beta"
-alter @vprobep[acmag] = 0
+""" + FEEDBACK_RUN.format(run="voltage") + """alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+""" + FEEDBACK_RUN.format(run="current") + """alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
 alter @vinp[acmag] = 1
 noise v(outp,outn) vinp dec 20 10k 10g
 let hold_uvrms = 1e6*onoise_total
 echo "hold_uvrms = $&hold_uvrms"
-"""
+""")
 
 SAMPLE = """noise v(sumn,sump) vinp dec 20 10k 10g
 let summing_uvrms = 1e6*onoise_total
@@ -55,6 +77,25 @@ def sampler_capacitance(plate):
     return total
 
 
+def feedback_factor(figures):
+    """Cf over the summing node's capacitance, from the two 1 MHz runs.
+
+    The summing node follows the load side through the capacitors and the
+    driver side through the op-amp's own coupling. Two runs with different
+    ratios of the two give both gains, and the first is the feedback factor.
+    """
+    def value(run, node):
+        return complex(figures[f"{run}_{node}_re"], figures[f"{run}_{node}_im"])
+
+    matrix = [[value(run, "load"), value(run, "driver")] for run in ("voltage", "current")]
+    right = [value(run, "sum") for run in ("voltage", "current")]
+    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+    if abs(determinant) == 0:
+        sys.exit("noise: the two feedback runs do not separate the paths")
+    through_capacitors = (right[0] * matrix[1][1] - matrix[0][1] * right[1]) / determinant
+    return abs(through_capacitors)
+
+
 def main():
     hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold noise", clock="{vdd}", body=HOLD))
     sample = acbench.run("sample", acbench.fill(acbench.DECK, title="sampling noise", clock="0", body=SAMPLE))
@@ -63,7 +104,7 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     feedback = sampler_capacitance("cfp")
     sampling = sampler_capacitance("csp")
-    beta = hold["beta"]
+    beta = feedback_factor(hold)
     summing = feedback / beta
 
     # kT/C of the plates, and the op-amp noise that S2 leaves on the summing nodes
