@@ -19,6 +19,26 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 # probes with a current injection at the load side. The summing nodes are
 # tied to their outputs and vx to vcm through noiseless 1 GOhm resistors,
 # because they float at DC in hold.
+# cmfb tie, narrowed by three DC sweeps and checked by .op
+TRIM = """dc vtie 1.6 0.8 -0.005
+let common = (v(outp) + v(outn))/2
+meas dc coarse when common=$&vcmlevel cross=1
+let from = coarse - 0.005
+let to   = coarse + 0.005
+dc vtie $&from $&to 2e-5
+let common = (v(outp) + v(outn))/2
+meas dc fine when common=$&vcmlevel cross=1
+let from = fine - 4e-5
+let to   = fine + 4e-5
+dc vtie $&from $&to 1e-7
+let common = (v(outp) + v(outn))/2
+meas dc tie_v when common=$&vcmlevel cross=1
+alter @vtie[dc] = tie_v
+op
+let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
+echo "op_cm_error_mv = $&op_cm_error_mv"
+"""
+
 DECK = """* rousha {title}
 .include {header}
 .include {netlist}
@@ -55,24 +75,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * cmfb tie, narrowed by three DC sweeps and checked by .op
-dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
-echo "op_cm_error_mv = $&op_cm_error_mv"
-let tail_op_ua = 1e6*abs({tail})
+{trim}let tail_op_ua = 1e6*abs({tail})
 echo "tail_op_ua = $&tail_op_ua"
 {body}
 .endc
@@ -103,24 +106,7 @@ rinn     srcn    inn     50
 .control
 set num_threads=1
 * cmfb tie, narrowed by three DC sweeps and checked by .op
-dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
-echo "op_cm_error_mv = $&op_cm_error_mv"
-save {tail}
+{trim}save {tail}
 tran 0.1n 1u 0 0.5n
 meas tran tail_average avg {tail} from=0.5u to=1u
 let tail_tran_ua = 1e6*abs(tail_average)
@@ -136,7 +122,7 @@ def folder():
 
 def fill(template, **values):
     return template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                           root=ROOT, tail=TAIL, **values)
+                           root=ROOT, tail=TAIL, trim=TRIM, **values)
 
 
 def run(name, text):

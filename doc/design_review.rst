@@ -76,10 +76,10 @@ says so plainly where nothing covers it yet.
      - S2 and the output stack at ss_3v0_85. Mobility halves from -40 C
        to 85 C, so S2 sized cold reads high hot.
      - medium
-     - S2 is 50 um NMOS with 30 um PMOS, about 120 ohm at ss_3v0_85
+     - S2 is 50 um NMOS with 30 um PMOS, 114 ohm at 1.5 V at ss_3v0_85
        (budget 150 ohm). Stack margins are stated at ss_3v0_85.
-     - pm_sample at four corners. An S2 sweep of its own is not built,
-       the figure above is from a block run at ss_3v0_85.
+     - pm_sample at four corners. S2 has no sweep bench in the project.
+       The 114 ohm is from a scratch DC run of the two devices alone.
    * - DR7
      - A planted 0.3 ns skew between p2 and p2b moves no row, because
        after S2 opens S1's turn-off only moves vx.
