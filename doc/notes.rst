@@ -51,9 +51,10 @@ From the op-amp block runs (benches/ota_ac.sp and scratch loop decks,
 schematic): the hold-loop crossover was 76.5 MHz at tt and 68.4 MHz at
 ss_3v0_85 against 80 MHz, because the input capacitance (0.674 pF) pulls
 the feedback factor down. The tail was kept at 1.12 mA, over the 1.0 mA
-budget, to hold crossover and slew. The whole-circuit loop bench reads a
-hold feedback factor of 0.373 at tt, lower than the 0.45 planned, so the
-summing-node parasitic is above its 0.8 pF budget.
+budget, to hold crossover and slew (1.35 mA after section 1.6). The noise
+bench reads a hold feedback factor of 0.42 at tt, below the 0.45
+planned, so the summing-node capacitance (1.11 pF) is above its 0.8 pF
+budget.
 
 2. Benches and simulator
 ========================
@@ -101,3 +102,51 @@ ff_3v6_85, so the chain became five long-channel stages. The .op of the
 cross-coupled NOR loops did not converge once at ss_3v0_m40, and a
 .nodeset on the two NOR outputs now starts them in the clock's first
 phase.
+
+1.5 Output common mode, second pass
+-----------------------------------
+
+With transmission gates everywhere the common-mode error at the start of
+the sine record was 9.3 mV at tt and 13.9 mV at ff_3v6_85 (sine,
+schematic), over the 10 mV at which the bench refuses its record. At vbn
+(about 1.06 V) the PMOS half barely conducts and cancels little of the
+NMOS charge. Those four switches became 0.6 um NMOS with 0.3 um dummies on
+the opposite phase. The error fell to 2.9 mV at tt, 0.1 mV at ss_3v0_85
+and 6.2 mV at ff_3v6_85 (sine, schematic).
+
+1.6 Settling limited by the next-stage switch
+---------------------------------------------
+
+With the 3 um / 7 um next-stage switch, settle read 0.325 % FS at
+ss_3v0_85 and 0.092 % FS at ss_3v0_m40 (settle, schematic), and the
+capacitor kept 22 mV less than the output at ss_3v0_85. The switch was
+too weak hot to carry a 2 V step onto 2 pF, and its slow charging also
+dragged the op-amp output. A 6 um / 14 um switch left 0.080 % FS at
+ss_3v0_85. An 8 um / 19 um switch gave 0.049 % FS there, but its larger
+kick at the sampling edge (section 1.3) put gain at +0.100 dB at
+ss_3v0_85. The op-amp was then scaled by 1.2 in every width, replica
+included (tail 1.35 mA, pair 780 um), which keeps every current density
+and so the bias levels. With the 6 um / 14 um switch, settle read
+0.031 % FS at ss_3v0_85, gain +0.072 dB at tt and THD -66.8 dBc at
+ff_3v6_85 (sine and settle, schematic). The switch kick also costs
+distortion (THD at tt fell from -75.6 dBc with the 3 um switch to
+-72.2 dBc). Half-size dummies on the output side of the next-stage switch
+brought THD at tt back to -76.1 dBc, but raised the common-mode error at
+the start of the record to 10.5 mV at ff_3v6_85, where the sine bench
+refuses the record, so they were not kept.
+
+1.7 Noise
+---------
+
+The specification's noise figure (hold .noise plus the plate kT/C) read
+182.9 uVrms at tt, 206.5 uVrms at ss_3v0_85 and 203.3 uVrms at ff_3v6_85
+(noise, schematic, an estimate from .noise). The hold noise alone is
+189 uVrms at ss_3v0_85. Two causes stand out. The summing-node
+capacitance is 1.11 pF (feedback factor 0.42, tt), so the op-amp noise
+gain is 2.4. The sinks and loads add 1.26 times the pair's own noise
+(excess factor 2.26), and the output stack has no room for their
+overdrive to grow at vcm - 0.5 V. The full total with the op-amp noise
+that S2 leaves on the summing nodes is 303 uVrms at tt, against the own
+row's 200 uVrms. That term (242 uVrms at tt) is the sampled summing-node
+noise, 90 uVrms differential, times the noise gain. No design attempt on
+noise has been made yet.
