@@ -25,8 +25,8 @@ alter @vproben[acmag] = -0.5
 {SWEEP}
 let driver_v = v(aoutp) - v(aoutn)
 let load_v   = v(outp) - v(outn)
-let feedback = (v(sump) - v(sumn))/load_v
-wrdata {{name}}_voltage.txt real(driver_v) imag(driver_v) real(load_v) imag(load_v) real(feedback) imag(feedback)
+let sum_v    = v(sump) - v(sumn)
+wrdata {{name}}_voltage.txt real(driver_v) imag(driver_v) real(load_v) imag(load_v) real(sum_v) imag(sum_v)
 alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
 alter @iprobep[acmag] = 1
@@ -34,7 +34,10 @@ alter @iproben[acmag] = -1
 {SWEEP}
 let driver_i = (i(vprobep) - i(vproben))/2
 let load_i   = driver_i + 1
-wrdata {{name}}_current.txt real(driver_i) imag(driver_i) real(load_i) imag(load_i)
+let driver_v = v(aoutp) - v(aoutn)
+let load_v   = v(outp) - v(outn)
+let sum_v    = v(sump) - v(sumn)
+wrdata {{name}}_current.txt real(driver_i) imag(driver_i) real(load_i) imag(load_i) real(driver_v) imag(driver_v) real(load_v) imag(load_v) real(sum_v) imag(sum_v)
 alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
 """
@@ -70,10 +73,26 @@ def margin(name):
     crossover, degrees = phase_margin(frequency, gain)
     figures = {f"pm_{name}_deg": degrees, f"crossover_{name}_mhz": crossover / 1e6,
                f"dc_loop_gain_{name}_db": 20 * np.log10(abs(gain[0]))}
-    if "real(feedback)" in voltage:
-        feedback = np.abs(complex_column(voltage, "feedback"))
-        figures[f"beta_{name}"] = float(np.interp(1e6, frequency, feedback))
+    if "real(sum_v)" in voltage:
+        figures[f"beta_{name}"] = feedback_factor(voltage, current, frequency)
     return figures
+
+
+def feedback_factor(voltage, current, frequency):
+    """Cf over the summing-node capacitance at 1 MHz.
+
+    The summing node follows the load side through the capacitors and the
+    driver side through the op-amp's own coupling. The two runs mix them
+    in different ratios, so both gains can be solved for.
+    """
+    k = int(np.argmin(np.abs(frequency - 1e6)))
+    rows = [(complex_column(run, "load_v")[k], complex_column(run, "driver_v")[k], complex_column(run, "sum_v")[k])
+            for run in (voltage, current)]
+    (load_a, driver_a, sum_a), (load_b, driver_b, sum_b) = rows
+    determinant = load_a * driver_b - driver_a * load_b
+    if determinant == 0:
+        raise MeasurementError("the two runs do not separate the feedback paths")
+    return float(abs((sum_a * driver_b - driver_a * sum_b) / determinant))
 
 
 def main():

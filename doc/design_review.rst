@@ -69,7 +69,7 @@ says so plainly where nothing covers it yet.
        off while slewing.
      - medium
      - Budgets restated at ss_3v0_85 with wcs capacitors. Each PMOS load
-       carries 0.6 mA against a 1.12 mA tail.
+       carries 0.73 mA against a 1.35 mA tail, more than half of it.
      - loop prints crossover and beta at four corners, settle at four
        corners, idd at tt.
    * - DR6
