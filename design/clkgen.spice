@@ -83,12 +83,12 @@ xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=1.3u   wp=3.4u   ng=1      
 
 * early hold pair
 xp1nb1    h2 p1nb_1 avdd avss        clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ first split stage
-xp1nb2    p1nb_1 p1nb_2 avdd avss    clkgen_inv   wn=0.9u   wp=2.25u  ng=1                        $ taper to the driver
-xp1nb3    p1nb_2 p1nb avdd avss      clkgen_inv   wn=2.2u   wp=5.35u  ng=1                        $ drives 80 fF at the pin
+xp1nb2    p1nb_1 p1nb_2 avdd avss    clkgen_inv   wn=1.35u  wp=3.4u   ng=1                        $ taper to the driver
+xp1nb3    p1nb_2 p1nb avdd avss      clkgen_inv   wn=3.3u   wp=8u     ng=1                        $ drives the next-stage PMOS, about 120 fF
 xp1n1     h2 p1n_1 avdd avss         clkgen_pass  wn=0.28u  wp=0.7u   ng=1                        $ width trims the pair skew
 xp1n2     p1n_1 p1n_2 avdd avss      clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ taper to the driver
 xp1n3     p1n_2 p1n avdd avss        clkgen_inv   wn=1.4u   wp=3.5u   ng=1                        $ drives 50 fF at the pin
-xp1nbk    p1n_2 p1nb_2 avdd avss     clkgen_inv   wn=0.36u  wp=0.9u   ng=1                        $ keeper, 0.4 of the taper stage
+xp1nbk    p1n_2 p1nb_2 avdd avss     clkgen_inv   wn=0.54u  wp=1.35u  ng=1                        $ keeper, 0.4 of the taper stage
 xp1nk     p1nb_2 p1n_2 avdd avss     clkgen_inv   wn=0.3u   wp=0.75u  ng=1                        $ keeper, 0.4 of the taper stage
 
 * hold pair

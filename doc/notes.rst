@@ -150,3 +150,14 @@ that S2 leaves on the summing nodes is 303 uVrms at tt, against the own
 row's 200 uVrms. That term (242 uVrms at tt) is the sampled summing-node
 noise, 90 uVrms differential, times the noise gain. No design attempt on
 noise has been made yet.
+
+2.5 Clock skews with the real loads
+-----------------------------------
+
+With the switches as their load, p2b's rising edge led p2's falling edge
+by 40 ps at tt (clock, schematic), because the p2b drivers had been sized
+for 1.0 pF and S1's PMOS gates come to about 0.6 pF. The p2b chain was
+scaled down and its pass gate narrowed, which left 4.6 ps at tt and
+13.6 ps at ss_3v0_85. After the next-stage switch grew to 6 um / 14 um,
+p1nb rose 21.8 ps after p1n fell at ss_3v0_85. The p1nb chain (middle
+stage, driver and keeper) was scaled by 1.5, which left 10 ps.
