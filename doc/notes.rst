@@ -53,8 +53,8 @@ ss_3v0_85 against 80 MHz, because the input capacitance (0.674 pF) pulls
 the feedback factor down. The tail was kept at 1.12 mA, over the 1.0 mA
 budget, to hold crossover and slew (1.35 mA after section 1.6). The noise
 bench reads a hold feedback factor of 0.42 at tt, below the 0.45
-planned, so the summing-node capacitance (1.11 pF) is above its 0.8 pF
-budget.
+planned, so the summing-node capacitance (1.31 pF after the scaling of section
+1.6) is above its 0.8 pF budget.
 
 2. Benches and simulator
 ========================
@@ -139,25 +139,15 @@ refuses the record, so they were not kept.
 ---------
 
 The specification's noise figure (hold .noise plus the plate kT/C) read
-182.9 uVrms at tt, 206.5 uVrms at ss_3v0_85 and 203.3 uVrms at ff_3v6_85
-(noise, schematic, an estimate from .noise). The hold noise alone is
-189 uVrms at ss_3v0_85. Two causes stand out. The summing-node
-capacitance is 1.11 pF (feedback factor 0.42, tt), so the op-amp noise
-gain is 2.4. The sinks and loads add 1.26 times the pair's own noise
-(excess factor 2.26), and the output stack has no room for their
-overdrive to grow at vcm - 0.5 V. The full total with the op-amp noise
-that S2 leaves on the summing nodes is 303 uVrms at tt, against the own
-row's 200 uVrms. That term (242 uVrms at tt) is the sampled summing-node
-noise, 90 uVrms differential, times the noise gain. No design attempt on
-noise has been made yet.
-
-2.5 Clock skews with the real loads
------------------------------------
-
-With the switches as their load, p2b's rising edge led p2's falling edge
-by 40 ps at tt (clock, schematic), because the p2b drivers had been sized
-for 1.0 pF and S1's PMOS gates come to about 0.6 pF. The p2b chain was
-scaled down and its pass gate narrowed, which left 4.6 ps at tt and
-13.6 ps at ss_3v0_85. After the next-stage switch grew to 6 um / 14 um,
-p1nb rose 21.8 ps after p1n fell at ss_3v0_85. The p1nb chain (middle
-stage, driver and keeper) was scaled by 1.5, which left 10 ps.
+181.2 uVrms at tt, 205.3 uVrms at ss_3v0_85 and 201.2 uVrms at ff_3v6_85
+(noise, schematic, an estimate from .noise, last CI run). The hold noise
+alone is 187.1 uVrms at ss_3v0_85. Two causes stand out. The
+summing-node capacitance is 1.31 pF (feedback factor 0.41, tt), so the
+op-amp noise gain is 2.4. The sinks and loads add 1.26 times the pair's
+own noise (excess factor 2.26 in the op-amp block runs), and the output
+stack has no room for their overdrive to grow at vcm - 0.5 V. The full
+total with the op-amp noise that S2 leaves on the summing nodes is
+307.8 uVrms at tt, against the own row's 200 uVrms. That term
+(249 uVrms at tt) is the sampled summing-node noise, 102 uVrms
+differential, times the noise gain. No design attempt on noise has been
+made yet.
