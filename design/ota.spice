@@ -12,7 +12,7 @@ xinp   foldn  inp    tail   tail   sg13_hv_pmos  w=780u   l=0.4u   ng=78  ; gm/I
 xinn   foldp  inn    tail   tail   sg13_hv_pmos  w=780u   l=0.4u   ng=78  ; as xinp
 
 * ---------------------------------------------------------------- folded sinks
-xsbp   foldp  vbn    avss   avss   sg13_hv_nmos  w=72u    l=1u     ng=12  ; 0.59 mA at 0.44 V overdrive, sink gm well below the pair for noise
+xsbp   foldp  vbn    avss   avss   sg13_hv_nmos  w=72u    l=1u     ng=12  ; 0.71 mA at 0.44 V overdrive, sink gm well below the pair for noise
 xscp   foldp  cmfb   avss   avss   sg13_hv_nmos  w=72u    l=1u     ng=12  ; cmfb half, 0.22 pF of gate
 xsbn   foldn  vbn    avss   avss   sg13_hv_nmos  w=72u    l=1u     ng=12  ; as xsbp
 xscn   foldn  cmfb   avss   avss   sg13_hv_nmos  w=72u    l=1u     ng=12  ; as xscp

@@ -11,14 +11,14 @@
 * ---------------------------------------------------------------- S1 input switches
 * PMOS:NMOS = 2.25 from benches/ron.sp, the flattest even part of R over
 * 1.0 to 2.0 V at both ss corners
-xs1np   inp   p2    csp   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; 50 ohm at tt, 80 ohm at ss
+xs1np   inp   p2    csp   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; 59 ohm mid-swing at tt, 108 at ss_3v0_85
 xs1pp   inp   p2b   csp   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; ratio 2.25, dR x Cs 20 ohm pF
 xs1nn   inn   p2    csn   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; as xs1np
 xs1pn   inn   p2b   csn   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; as xs1pp
 
 * ---------------------------------------------------------------- S2 offset-storing switches
 * Opens first (p2e), so its charge is signal independent and common mode.
-xs2np   outp  p2e   sumn  avss  sg13_hv_nmos  w=50u  l=0.45u  ng=10  ; 120 ohm at ss_3v0_85, budget 150
+xs2np   outp  p2e   sumn  avss  sg13_hv_nmos  w=50u  l=0.45u  ng=10  ; 114 ohm at ss_3v0_85, budget 150
 xs2pp   outp  p2eb  sumn  avdd  sg13_hv_pmos  w=30u  l=0.40u  ng=6   ; cancels part of the NMOS charge
 xs2nn   outn  p2e   sump  avss  sg13_hv_nmos  w=50u  l=0.45u  ng=10  ; as xs2np
 xs2pn   outn  p2eb  sump  avdd  sg13_hv_pmos  w=30u  l=0.40u  ng=6   ; as xs2pp
