@@ -14,11 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TAIL = "@n.xdut.xota.xtail.nsg13_hv_pmos[ids]"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# The clock sits at a DC level, so the real switches stay in one phase.
-# The op-amp outputs (aoutp, aoutn) reach the output nets through 0 V
-# probes with a current injection at the load side. The summing nodes are
-# tied to their outputs and vx to vcm through noiseless 1 GOhm resistors,
-# because they float at DC in hold.
 # cmfb tie, narrowed by three DC sweeps and checked by .op
 TRIM = """dc vtie 1.6 0.8 -0.005
 let common = (v(outp) + v(outn))/2
@@ -39,19 +34,26 @@ let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
 echo "op_cm_error_mv = $&op_cm_error_mv"
 """
 
-DECK = """* rousha {title}
-.include {header}
+PREAMBLE = """.include {header}
 .include {netlist}
 .include {root}/design/rousha.spice
 .include {root}/benches/fixture.spice
 .param vcm          = 1.5
-.param clock_low    = {clock}
-.param clock_top    = {clock}
+.param clock_low    = {clock_low}
+.param clock_top    = {clock_top}
 .param clock_high   = 24.5n
 .param clock_period = 50n
 .csparam vcmlevel = {{vcm}}
 .csparam supply   = {{vdd}}
+"""
 
+# The clock sits at a DC level, so the real switches stay in one phase.
+# The op-amp outputs (aoutp, aoutn) reach the output nets through 0 V
+# probes with a current injection at the load side. The summing nodes are
+# tied to their outputs and vx to vcm through noiseless 1 GOhm resistors,
+# because they float at DC in hold.
+DECK = """* rousha {title}
+{preamble}
 xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
 +        aoutp aoutn sump sumn cmfb csp csn                rousha_open
 
@@ -74,7 +76,6 @@ rtvxn    csn     vcm     1g  noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* cmfb tie, narrowed by three DC sweeps and checked by .op
 {trim}let tail_op_ua = 1e6*abs({tail})
 echo "tail_op_ua = $&tail_op_ua"
 {body}
@@ -83,18 +84,7 @@ echo "tail_op_ua = $&tail_op_ua"
 """
 
 TRANSIENT = """* rousha tail current while converting
-.include {header}
-.include {netlist}
-.include {root}/design/rousha.spice
-.include {root}/benches/fixture.spice
-.param vcm          = 1.5
-.param clock_low    = 0
-.param clock_top    = {{vdd}}
-.param clock_high   = 24.5n
-.param clock_period = 50n
-.csparam vcmlevel = {{vcm}}
-.csparam supply   = {{vdd}}
-
+{preamble}
 xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
@@ -105,7 +95,6 @@ rinn     srcn    inn     50
 
 .control
 set num_threads=1
-* cmfb tie, narrowed by three DC sweeps and checked by .op
 {trim}save {tail}
 tran 0.1n 1u 0 0.5n
 meas tran tail_average avg {tail} from=0.5u to=1u
@@ -120,9 +109,12 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def fill(template, **values):
-    return template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                           root=ROOT, tail=TAIL, trim=TRIM, **values)
+def fill(template, clock=None, **values):
+    """A deck with the clock held at one level, or running when none is given."""
+    low, top = (clock, clock) if clock is not None else ("0", "{vdd}")
+    preamble = PREAMBLE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                               root=ROOT, clock_low=low, clock_top=top)
+    return template.format(preamble=preamble, tail=TAIL, trim=TRIM, **values)
 
 
 def run(name, text):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acbench
 from rousha_measure import MeasurementError
-from rousha_measure.loop import double_injection_gain, phase_margin
+from rousha_measure.loop import double_injection_gain, feedback_factor, phase_margin
 
 SWEEP = "ac dec 20 1k 10g"
 
@@ -74,25 +74,13 @@ def margin(name):
     figures = {f"pm_{name}_deg": degrees, f"crossover_{name}_mhz": crossover / 1e6,
                f"dc_loop_gain_{name}_db": 20 * np.log10(abs(gain[0]))}
     if "real(sum_v)" in voltage:
-        figures[f"beta_{name}"] = feedback_factor(voltage, current, frequency)
+        figures[f"beta_{name}"] = float(feedback_factor(*runs_at(frequency, voltage, current)))
     return figures
 
 
-def feedback_factor(voltage, current, frequency):
-    """Cf over the summing-node capacitance at 1 MHz.
-
-    The summing node follows the load side through the capacitors and the
-    driver side through the op-amp's own coupling. The two runs mix them
-    in different ratios, so both gains can be solved for.
-    """
-    k = int(np.argmin(np.abs(frequency - 1e6)))
-    rows = [(complex_column(run, "load_v")[k], complex_column(run, "driver_v")[k], complex_column(run, "sum_v")[k])
-            for run in (voltage, current)]
-    (load_a, driver_a, sum_a), (load_b, driver_b, sum_b) = rows
-    determinant = load_a * driver_b - driver_a * load_b
-    if determinant == 0:
-        raise MeasurementError("the two runs do not separate the feedback paths")
-    return float(abs((sum_a * driver_b - driver_a * sum_b) / determinant))
+def runs_at(frequency, voltage, current, target=1e6):
+    k = int(np.argmin(np.abs(frequency - target)))
+    return [tuple(complex_column(run, name)[k] for name in ("load_v", "driver_v", "sum_v")) for run in (voltage, current)]
 
 
 def main():

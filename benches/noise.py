@@ -11,8 +11,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acbench
+from rousha_measure import MeasurementError
+from rousha_measure.loop import feedback_factor
 
 BOLTZMANN = 1.380649e-23
 AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
@@ -77,23 +80,15 @@ def sampler_capacitance(plate):
     return total
 
 
-def feedback_factor(figures):
-    """Cf over the summing node's capacitance, from the two 1 MHz runs.
-
-    The summing node follows the load side through the capacitors and the
-    driver side through the op-amp's own coupling. Two runs with different
-    ratios of the two give both gains, and the first is the feedback factor.
-    """
+def measured_beta(figures):
     def value(run, node):
         return complex(figures[f"{run}_{node}_re"], figures[f"{run}_{node}_im"])
 
-    matrix = [[value(run, "load"), value(run, "driver")] for run in ("voltage", "current")]
-    right = [value(run, "sum") for run in ("voltage", "current")]
-    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
-    if abs(determinant) == 0:
-        sys.exit("noise: the two feedback runs do not separate the paths")
-    through_capacitors = (right[0] * matrix[1][1] - matrix[0][1] * right[1]) / determinant
-    return abs(through_capacitors)
+    try:
+        return feedback_factor(*[tuple(value(run, node) for node in ("load", "driver", "sum"))
+                                 for run in ("voltage", "current")])
+    except MeasurementError as error:
+        sys.exit(f"noise: {error}")
 
 
 def main():
@@ -104,7 +99,7 @@ def main():
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     feedback = sampler_capacitance("cfp")
     sampling = sampler_capacitance("csp")
-    beta = feedback_factor(hold)
+    beta = measured_beta(hold)
     summing = feedback / beta
 
     # kT/C of the plates, and the op-amp noise that S2 leaves on the summing nodes

@@ -49,3 +49,19 @@ def phase_margin(frequency, gain):
         raise MeasurementError(f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz: not a negative-feedback loop")
     at_crossover = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return crossover, 180 + at_crossover
+
+
+def feedback_factor(first_run, second_run):
+    """Return the magnitude of the summing node's gain from the load side.
+
+    Each run is (load, driver, summing) as complex values at one frequency.
+    The summing node follows the load side through the capacitors and the
+    driver side through the op-amp's own coupling. Two runs that mix the
+    two in different ratios give both gains, and the first is the feedback
+    factor.
+    """
+    (load_a, driver_a, sum_a), (load_b, driver_b, sum_b) = first_run, second_run
+    determinant = load_a * driver_b - driver_a * load_b
+    if determinant == 0:
+        raise MeasurementError("the two runs do not separate the feedback paths")
+    return abs((sum_a * driver_b - driver_a * sum_b) / determinant)

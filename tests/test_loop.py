@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rousha_measure import MeasurementError
-from rousha_measure.loop import double_injection_gain, phase_margin
+from rousha_measure.loop import double_injection_gain, feedback_factor, phase_margin
 
 
 def two_pole(frequency, dc_gain, first, second):
@@ -75,3 +75,19 @@ def test_gain_never_crossing_is_refused():
         phase_margin(frequency, two_pole(frequency, 1000.0, 1e9, 1e12))
     with pytest.raises(MeasurementError):
         phase_margin(frequency, two_pole(frequency, 0.5, 1e9, 1e12))
+
+
+def test_feedback_factor_separates_the_op_amp_coupling():
+    # summing = beta * load + coupling * driver, seen in two mixes
+    beta, coupling = 0.41 - 0.01j, 2e-3 + 1e-3j
+    runs = []
+    for load, driver in ((-1e-3 + 2e-4j, 1.0 + 0j), (3e-3 - 1e-3j, 3e-3 - 1e-3j)):
+        runs.append((load, driver, beta * load + coupling * driver))
+    assert feedback_factor(*runs) == pytest.approx(abs(beta), rel=1e-9)
+    naive = abs(runs[0][2] / runs[0][0])
+    assert abs(naive - abs(beta)) > 0.5
+
+
+def test_feedback_factor_needs_two_different_mixes():
+    with pytest.raises(MeasurementError):
+        feedback_factor((1 + 0j, 2 + 0j, 0.5 + 0j), (2 + 0j, 4 + 0j, 1 + 0j))
