@@ -32,3 +32,22 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS        := build/gds/sha_core.gds
+
+.PHONY: layout layout-png extract
+
+layout:
+	$(PYTHON_EXE) layout/sha_core.py
+
+# Magic's netlist carries one device per finger. The whole-circuit benches
+# simulate the same netlist with each transistor's parallel fingers as one
+# instance. core.toml keeps Magic's own, so that the extraction comes from it.
+extract: layout setup
+	signoff extract signoff/core.toml sha_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/sha_core.spice build/extracted/sha_core.merged.spice
+
+layout-png: layout
+	klayout -zz -rd gds=$(GDS) -rd png=doc/sha_core.png -r layout/sha_core_png.py

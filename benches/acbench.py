@@ -11,33 +11,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-TAIL = "@n.xdut.xota.xtail.nsg13_hv_pmos[ids]"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-
-# cmfb tie, narrowed by three DC sweeps and checked by .op
-TRIM = """dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
-echo "op_cm_error_mv = $&op_cm_error_mv"
-"""
 
 PREAMBLE = """.include {header}
 .include {netlist}
-.include {root}/design/rousha.spice
+{schematics}.include {root}/design/rousha.spice
 .include {root}/benches/fixture.spice
+.include {root}/benches/trim.control
 .param vcm          = 1.5
 .param clock_low    = {clock_low}
 .param clock_top    = {clock_top}
@@ -54,7 +34,7 @@ PREAMBLE = """.include {header}
 # because they float at DC in hold.
 DECK = """* rousha {title}
 {preamble}
-xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        aoutp aoutn sump sumn cmfb csp csn                rousha_open
 
 vinp     srcp    0       dc {{vcm}} ac 1
@@ -76,7 +56,7 @@ rtvxn    csn     vcm     1g  noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{trim}let tail_op_ua = 1e6*abs({tail})
+let tail_op_ua = 1e6*({tail})
 echo "tail_op_ua = $&tail_op_ua"
 {body}
 .endc
@@ -85,7 +65,7 @@ echo "tail_op_ua = $&tail_op_ua"
 
 TRANSIENT = """* rousha tail current while converting
 {preamble}
-xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
 vinp     srcp    0       {{vcm}}
@@ -95,10 +75,11 @@ rinn     srcn    inn     50
 
 .control
 set num_threads=1
-{trim}save {tail}
+save {tail_vectors}
 tran 0.1n 1u 0 0.5n
-meas tran tail_average avg {tail} from=0.5u to=1u
-let tail_tran_ua = 1e6*abs(tail_average)
+let tail_current = {tail}
+meas tran tail_average avg tail_current from=0.5u to=1u
+let tail_tran_ua = 1e6*tail_average
 echo "tail_tran_ua = $&tail_tran_ua"
 .endc
 .end
@@ -113,8 +94,44 @@ def fill(template, clock=None, **values):
     """A deck with the clock held at one level, or running when none is given."""
     low, top = (clock, clock) if clock is not None else ("0", "{vdd}")
     preamble = PREAMBLE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                               root=ROOT, clock_low=low, clock_top=top)
-    return template.format(preamble=preamble, tail=TAIL, trim=TRIM, **values)
+                               schematics=outside_blocks(), root=ROOT, clock_low=low, clock_top=top)
+    vectors = tail_vectors()
+    tail = " + ".join(f"abs({vector})" for vector in vectors)
+    return template.format(preamble=preamble, tail=tail, tail_vectors=" ".join(vectors), **values)
+
+
+def outside_blocks():
+    """Includes for the blocks that the configuration does not list.
+
+    The drawn core's own configuration lists sha_core alone, so bias and
+    clkgen come from their schematics there.
+    """
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "".join(f".include {ROOT}/design/{block}.spice\n" for block in ("bias", "clkgen")
+                   if not re.search(rf"(?im)^\.subckt\s+{block}\b", text))
+
+
+def tail_vectors():
+    """Drain-current vectors of the op-amp's tail, one for each device or finger.
+
+    The schematic names the tail xtail inside xota. An extracted sha_core is
+    flat with one device per finger, each found by its gate on vbp and its
+    channel between avdd and the tail net.
+    """
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if re.search(r"(?im)^\.subckt\s+ota\b", text):
+        return ["@n.xdut.xcore.xota.xtail.nsg13_hv_pmos[ids]"]
+    body = re.search(r"(?ims)^\.subckt\s+sha_core\b(.*?)^\.ends", text)
+    if not body:
+        sys.exit("no sha_core subcircuit in the netlist")
+    vectors = []
+    for name, drain, gate, source in re.findall(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_pmos\b", body[1]):
+        channel = {drain.lower(), source.lower()}
+        if gate.lower() == "vbp" and "avdd" in channel and any(re.search(r"(^|_)tail$", net) for net in channel):
+            vectors.append(f"@n.xdut.xcore.{name.lower()}.nsg13_hv_pmos[ids]")
+    if not vectors:
+        sys.exit("no tail device in the extracted sha_core")
+    return vectors
 
 
 def run(name, text):

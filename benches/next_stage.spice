@@ -1,19 +1,38 @@
 * ---------------------------------------------------------------
-* next_stage.spice  next-stage sampling switch and 2 pF load
+* next_stage.spice  bottom-plate next stage, 2 pF each side
 * ---------------------------------------------------------------
-* The switch is complementary (p1n, p1nb), so the high side of the swing
-* reaches the capacitor at ss_3v0_m40 as well. It is sized to carry a
-* 2 V step onto 2 pF within the hold phase at ss_3v0_85 and no larger,
-* because its channel charge kicks the output at the sampling edge.
+* The next stage samples as a pipelined ADC's first stage does. Its
+* sampling-node plate (top) is released from vcm when p1n falls, which
+* freezes the charge, and its input plate (bottom) is released from the
+* output two gate delays later by p1d. Neither switch's channel charge
+* can then reach the kept value. The kept value is the differential
+* voltage across the two capacitors (keptp - keptn).
 
-xlnp     outp    p1n     loadp   0      sg13_hv_nmos  w=6u   l=0.45u
-xlpp     outp    p1nb    loadp   avdd   sg13_hv_pmos  w=14u  l=0.40u
-xlnn     outn    p1n     loadn   0      sg13_hv_nmos  w=6u   l=0.45u
-xlpn     outn    p1nb    loadn   avdd   sg13_hv_pmos  w=14u  l=0.40u
-xclp     loadp   0       cap_cmim  w=36.46u  l=36.46u
-xcln     loadn   0       cap_cmim  w=36.46u  l=36.46u
+* ---------------------------------------------------------------- input switches, p1d
+xinnp    outp    p1d     botp    0      sg13_hv_nmos  w=16u  l=0.45u ng=4   ; carries a 1 V step onto 2 pF at ss_3v0_85
+xinpp    outp    p1db    botp    avdd   sg13_hv_pmos  w=36u  l=0.40u ng=8   ; ratio 2.25, as S1
+xinnn    outn    p1d     botn    0      sg13_hv_nmos  w=16u  l=0.45u ng=4
+xinpn    outn    p1db    botn    avdd   sg13_hv_pmos  w=36u  l=0.40u ng=8
 
-* The next stage holds its capacitors while p1n is low. These noiseless
-* ties only give them a DC level for the operating point.
-rkeepp   loadp   vcm     1g  noisy=0
-rkeepn   loadn   vcm     1g  noisy=0
+* ---------------------------------------------------------------- sampling-node switches, p1n
+* The short between the two sampling nodes carries the differential
+* charge, so its resistance sets the next stage's series time constant
+* in hold (3.1 ns at ss_3v0_85 with the vcm switches alone). The vcm
+* switches only hold the common mode.
+xsdn     topp    p1n     topn    0      sg13_hv_nmos  w=32u  l=0.45u ng=8   ; 2.3 ns hold settling tau at ss_3v0_85
+xsdp     topp    p1nb    topn    avdd   sg13_hv_pmos  w=72u  l=0.40u ng=16  ; ratio 2.25, as S1
+xsmnp    topp    p1n     vcm     0      sg13_hv_nmos  w=8u   l=0.45u ng=2   ; at 1.5 V both halves conduct
+xsmpp    topp    p1nb    vcm     avdd   sg13_hv_pmos  w=18u  l=0.40u ng=4
+xsmnn    topn    p1n     vcm     0      sg13_hv_nmos  w=8u   l=0.45u ng=2
+xsmpn    topn    p1nb    vcm     avdd   sg13_hv_pmos  w=18u  l=0.40u ng=4
+
+* ---------------------------------------------------------------- capacitors
+xclp     topp    botp    cap_cmim  w=36.46u  l=36.46u
+xcln     topn    botn    cap_cmim  w=36.46u  l=36.46u
+
+* The plates float while their switches are open. These noiseless ties
+* only give them a DC level for the operating point.
+rkeeptp  topp    vcm     1g  noisy=0
+rkeeptn  topn    vcm     1g  noisy=0
+rkeepbp  botp    vcm     1g  noisy=0
+rkeepbn  botn    vcm     1g  noisy=0

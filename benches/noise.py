@@ -65,19 +65,28 @@ echo "summing_uvrms = $&summing_uvrms"
 
 
 def sampler_capacitance(plate):
-    """Capacitance of the sampler's cap_cmim units from sumn to the given plate at this corner."""
+    """Capacitance of the cap_cmim units from sumn to the given plate at this corner.
+
+    The plate net is cfp or csp in the schematic and xsampler_cfp or
+    xsampler_csp in the flat extracted sha_core.
+    """
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+sampler\b(.*?)^\.ends", text)
-    if not body:
-        sys.exit("noise: no sampler subcircuit in the netlist")
     factor = AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")]
     total = 0.0
-    for width, length in re.findall(rf"(?im)^x\S+\s+sumn\s+{plate}\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", body[1]):
-        width, length = float(width), float(length)
+    for top, bottom, values in re.findall(r"(?im)^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", text):
+        if top.lower() != "sumn" or not re.search(rf"(^|_){plate}$", bottom.lower()):
+            continue
+        width, length = (spice_number(re.search(rf"\b{key}=(\S+)", values, re.I)[1]) * 1e6 for key in ("w", "l"))
         total += factor * UNIT_AREA * width * length + UNIT_EDGE * 2 * (width + length)
     if total == 0:
-        sys.exit(f"noise: no cap_cmim from sumn to {plate} in the sampler")
+        sys.exit(f"noise: no cap_cmim from sumn to {plate} in the netlist")
     return total
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    value = re.match(r"([-+.\deE]+)([fpnum]?)", text)
+    return float(value[1]) * scale.get(value[2].lower(), 1.0)
 
 
 def measured_beta(figures):

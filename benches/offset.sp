@@ -13,7 +13,7 @@
 .csparam supply   = {vdd}
 
 * ---------------------------------------------------------------- device, loop closed
-xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
 * ---------------------------------------------------------------- inputs at vcm, 50 ohm sources
@@ -22,27 +22,10 @@ rinp     srcp    inp     50
 vinn     srcn    0       {vcm}
 rinn     srcn    inn     50
 
+.include benches/trim.control
+
 .control
 set num_threads=1
-
-* cmfb tie, narrowed by three DC sweeps and checked by .op
-dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
-echo "op_cm_error_mv = $&op_cm_error_mv"
 
 * held values at the falling edges of p1n 5 to 12
 save p1n outp outn

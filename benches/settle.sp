@@ -18,7 +18,7 @@
 .csparam hold_edge = {steps_before + 1}
 
 * ---------------------------------------------------------------- device, loop closed
-xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
 * ---------------------------------------------------------------- inputs, 50 ohm sources
@@ -28,30 +28,13 @@ rinp     srcp    inp     50
 vinn     srcn    0       pwl(0 {vcm + side} {step_at} {vcm + side} {step_at + 0.5n} {vcm - side})
 rinn     srcn    inn     50
 
+.include benches/trim.control
+
 .control
 set num_threads=1
 
-* cmfb tie, narrowed by three DC sweeps and checked by .op
-dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
-echo "op_cm_error_mv = $&op_cm_error_mv"
-
 * normal hold
-save p1n outp outn loadp loadn
+save p1n outp outn topp botp topn botn
 tran 0.05n 360n 0 0.1n
 let level = supply/2
 let edge  = hold_edge
@@ -60,34 +43,22 @@ meas tran normal_plus find v(outp) at=normal_at
 meas tran normal_minus find v(outn) at=normal_at
 let normal_v = normal_plus - normal_minus
 let kept_at = normal_at + 2n
-meas tran kept_plus find v(loadp) at=kept_at
-meas tran kept_minus find v(loadn) at=kept_at
-let kept_error_mv = 1000*abs(kept_plus - kept_minus - normal_v)
+meas tran kept_top_plus find v(topp) at=kept_at
+meas tran kept_bottom_plus find v(botp) at=kept_at
+meas tran kept_top_minus find v(topn) at=kept_at
+meas tran kept_bottom_minus find v(botn) at=kept_at
+let kept_v = (kept_bottom_plus - kept_top_plus) - (kept_bottom_minus - kept_top_minus)
+let kept_error_mv = 1000*abs(kept_v - normal_v)
 set normal = "$&normal_v"
 set kept = "$&kept_error_mv"
 
 * tenfold hold, same input timing relative to the clock
+* The trimmed tie is set again, because reset rebuilds the circuit. The
+* operating point does not depend on the clock timing, so it still holds.
 alterparam clock_high = 249.5n
 alterparam clock_period = 275n
 reset
-
-* cmfb tie, narrowed by three DC sweeps and checked by .op
-dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
+alter @vtie[dc] = $tie
 save p1n outp outn
 tran 0.05n 2.2u 0 0.1n
 let level = supply/2

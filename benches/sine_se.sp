@@ -15,7 +15,7 @@
 .csparam supply   = {vdd}
 
 * ---------------------------------------------------------------- device, loop closed
-xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
 * ---------------------------------------------------------------- inputs, 50 ohm sources
@@ -24,33 +24,18 @@ rinp     srcp    inp     50
 vinn     srcn    0       {vcm}
 rinn     srcn    inn     50
 
+.include benches/trim.control
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* cmfb tie, narrowed by three DC sweeps and checked by .op
-dc vtie 1.6 0.8 -0.005
-let common = (v(outp) + v(outn))/2
-meas dc coarse when common=$&vcmlevel cross=1
-let from = coarse - 0.005
-let to   = coarse + 0.005
-dc vtie $&from $&to 2e-5
-let common = (v(outp) + v(outn))/2
-meas dc fine when common=$&vcmlevel cross=1
-let from = fine - 4e-5
-let to   = fine + 4e-5
-dc vtie $&from $&to 1e-7
-let common = (v(outp) + v(outn))/2
-meas dc tie_v when common=$&vcmlevel cross=1
-alter @vtie[dc] = tie_v
-op
-let op_cm_error_mv = 1000*((v(outp) + v(outn))/2 - vcmlevel)
-echo "op_cm_error_mv = $&op_cm_error_mv"
-
 * 32 settle-in periods, then 128 held samples
-save p1n outp outn loadp loadn i(vdd)
+save p1n outp outn topp botp topn botn i(vdd)
 tran 0.1n 8.01u 0 0.2n
-wrdata sine_se.txt p1n outp outn loadp loadn i(vdd)
+let keptp = v(botp) - v(topp)
+let keptn = v(botn) - v(topn)
+wrdata sine_se.txt p1n outp outn keptp keptn i(vdd)
 .endc
 .end

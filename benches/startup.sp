@@ -19,7 +19,7 @@ vclk     clksrc  0       pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
 rclk     clksrc  clk     50
 
 * ---------------------------------------------------------------- device, loop closed
-xdut     inp inn outp outn p1n p1nb vcm iref clk avdd 0
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
 * ---------------------------------------------------------------- inputs at vcm, 50 ohm sources
@@ -40,9 +40,11 @@ rtie     cmfb    0       1g  noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save p1n outp outn @n.xdut.xota.xtail.nsg13_hv_pmos[ids]
+* The tail is read from its copy in the bias replica (half the tail at
+* 1:24), because the drawn op-amp's devices lose their names on extraction.
+save p1n outp outn @n.xdut.xbias.xrts.nsg13_hv_pmos[ids]
 tran 0.1n 6u 0 0.5n
-let itail = @n.xdut.xota.xtail.nsg13_hv_pmos[ids]
+let itail = 48*@n.xdut.xbias.xrts.nsg13_hv_pmos[ids]
 wrdata startup.txt p1n outp outn itail
 .endc
 .end

@@ -27,4 +27,8 @@ xpcn   outn   vbpc   srcn   avdd   sg13_hv_pmos  w=240u   l=0.5u   ng=24  ; as x
 xpsp   srcp   vbp    avdd   avdd   sg13_hv_pmos  w=240u   l=1u     ng=24  ; 0.73 mA, 24 bias units, 0.4 V overdrive
 xpsn   srcn   vbp    avdd   avdd   sg13_hv_pmos  w=240u   l=1u     ng=24  ; as xpsp
 
+* ---------------------------------------------------------------- output load
+xclp   outp   avss   cap_cmim      w=25u    l=25u             ; 0.94 pF, cuts the hold noise bandwidth
+xcln   outn   avss   cap_cmim      w=25u    l=25u             ; as xclp
+
 .ends ota

@@ -98,3 +98,80 @@ says so plainly where nothing covers it yet.
        compare the capacitor's kept value with the output.
      - own rows ``clock_skew_p1n`` and ``kept_load`` (sine). settle
        prints ``kept_error_mv`` as well.
+   * - DR8
+     - thd and gain at every corner. A next stage that samples on its
+       top plate through one switch opened by p1n keeps that switch's
+       signal-dependent channel charge: -66.6 dBc of HD3 and +0.077 dB
+       at ff_3v6_85, +0.093 dB at ff 3.0 V 85 C (sine, schematic).
+     - high
+     - The bench next stage samples on its bottom plate. clkgen exports
+       p1d and p1db, falling with p1 and p1b, for its input switch, and
+       p1n and p1nb open its sampling-node switches first. The kept
+       value is the differential voltage across its capacitors.
+     - sine, sine_se and settle with the bottom-plate next stage at four
+       corners on the extracted core; own rows ``kept_load``,
+       ``kept_load_settle``, ``clock_p1d_advance``, ``clock_skew_p1d``.
+   * - DR9
+     - settle at ss_3v0_85 with wcs capacitors. The next stage's input
+       plate still holds the previous sample when p1d closes, so the
+       hold step is about 0.74 V a side, not 0.5 V.
+     - low
+     - The settle bench keeps its previous sample at the opposite full
+       scale (-1 V before +1 V differential).
+     - settle at four corners on the extracted core.
+   * - SR2
+     - gain at tt, +0.072 dB against +/-0.1 dB although Cs = Cf.
+     - medium
+     - The error was the next-stage switch of DR8. With the bottom-plate
+       next stage the gain is the finite loop gain, 1/(1 + 1/T) with a
+       DC loop gain near 61 dB. The layout wires Cs and Cf alike, so
+       their wiring adds no ratio error (design notes, sections 1.11
+       and 3).
+     - rows ``gain_tt`` and ``gain`` on the extracted core at four
+       corners.
+   * - SR3
+     - noise at ss_3v0_85 and ff_3v6_85, 205.3 and 201.2 uVrms against
+       200 (estimate from .noise, schematic).
+     - high
+     - A 0.94 pF cap_cmim on each op-amp output narrows the hold noise
+       bandwidth, and the next stage's short (SR6) lowers its series
+       resistance. The full total with the sampled op-amp noise is out
+       of reach after three recorded attempts (design notes, section
+       1.7).
+     - row ``noise`` on the extracted core at four corners, own row
+       ``noise_full`` listed in signoff/pending with its attempts.
+   * - SR4
+     - settle at ss_3v0_85, 0.031 % FS against 0.05 %, little margin
+       for extraction.
+     - medium
+     - The schematic was brought to 0.025 % FS or less at every corner
+       before drawing (SR6), and the own row ``settle_margin`` holds
+       the extracted core to it.
+     - rows ``settle`` and ``settle_margin`` on the extracted core at
+       four corners.
+   * - SR5
+     - Every bench that trims the cmfb tie carried its own copy of the
+       trim, six copies in all, so a fix to one would miss the others.
+     - low
+     - The trim is one .control block in benches/trim.control that each
+       deck includes ahead of its own (design notes, section 2.5).
+     - every transient and small-signal bench runs it, and prints
+       ``op_cm_error_mv``. Own rows ``loop_op_cm`` and ``noise_op_cm``.
+   * - SR6
+     - settle at ss_3v0_85 with the bottom-plate next stage, 0.083 % FS.
+       Its capacitors charge through two small switches in series, and
+       their resistance sets a slow doublet in the hold response
+       (3.1 ns against 2.1 ns from the loop's crossover).
+     - high
+     - A complementary short between the two sampling nodes on p1n and
+       p1nb (32 um / 72 um), as a pipelined ADC's first stage has.
+     - rows ``settle`` and ``settle_margin`` at four corners.
+   * - SR7
+     - kept_load at ff_3v6_85, 10.5 mV. The p1n and p1nb drivers were
+       sized for a third of the short's gate load, so the slow edge let
+       the short's charge leave through the unequal input switches.
+     - medium
+     - The p1n and p1nb drivers are sized for the short and trimmed for
+       skew.
+     - own rows ``kept_load`` and ``kept_load_settle`` at four corners,
+       ``clock_skew_p1n``.

@@ -2,9 +2,11 @@
 rousha design notes
 =======================
 
-Each failure met while the circuit and its benches were brought up is
-listed with its cause and its fix. Figures name the bench, corner and
-netlist kind (schematic) that showed them.
+Each failure met while the circuit, its layout and its benches were
+brought up is listed with its cause and its fix. Figures name the bench,
+corner and netlist kind (schematic or extracted) that showed them. Noise
+figures are estimates from .noise, because ngspice has no periodic noise
+analysis.
 
 1. Circuit
 ==========
@@ -56,6 +58,150 @@ bench reads a hold feedback factor of 0.42 at tt, below the 0.45
 planned, so the summing-node capacitance (1.31 pF after the scaling of section
 1.6) is above its 0.8 pF budget.
 
+1.5 Output common mode, second pass
+-----------------------------------
+
+With transmission gates everywhere the common-mode error at the start of
+the sine record was 9.3 mV at tt and 13.9 mV at ff_3v6_85 (sine,
+schematic), over the 10 mV at which the bench refuses its record. At vbn
+(about 1.06 V) the PMOS half barely conducts and cancels little of the
+NMOS charge. Those four switches became 0.6 um NMOS with 0.3 um dummies on
+the opposite phase. The error fell to 2.9 mV at tt, 0.1 mV at ss_3v0_85
+and 6.2 mV at ff_3v6_85 (sine, schematic).
+
+1.6 Settling limited by the next-stage switch
+---------------------------------------------
+
+With the 3 um / 7 um next-stage switch, settle read 0.325 % FS at
+ss_3v0_85 and 0.092 % FS at ss_3v0_m40 (settle, schematic), and the
+capacitor kept 22 mV less than the output at ss_3v0_85. The switch was
+too weak hot to carry a 2 V step onto 2 pF, and its slow charging also
+dragged the op-amp output. A 6 um / 14 um switch left 0.080 % FS at
+ss_3v0_85. An 8 um / 19 um switch gave 0.049 % FS there, but its larger
+kick at the sampling edge (section 1.3) put gain at +0.100 dB at
+ss_3v0_85. The op-amp was then scaled by 1.2 in every width, replica
+included (tail 1.35 mA, pair 780 um), which keeps every current density
+and so the bias levels. With the 6 um / 14 um switch, settle read
+0.031 % FS at ss_3v0_85, gain +0.072 dB at tt and THD -66.8 dBc at
+ff_3v6_85 (sine and settle, schematic). The switch kick also costs
+distortion (THD at tt fell from -75.6 dBc with the 3 um switch to
+-72.2 dBc). Half-size dummies on the output side of the next-stage switch
+brought THD at tt back to -76.1 dBc, but raised the common-mode error at
+the start of the record to 10.5 mV at ff_3v6_85, where the sine bench
+refuses the record, so they were not kept.
+
+1.7 Noise
+---------
+
+The specification's noise figure (hold .noise plus the plate kT/C) read
+181.2 uVrms at tt, 205.3 uVrms at ss_3v0_85 and 201.2 uVrms at ff_3v6_85
+(noise, schematic, an estimate from .noise, last CI run). The hold noise
+alone is 187.1 uVrms at ss_3v0_85. Two causes stand out. The
+summing-node capacitance is 1.31 pF (feedback factor 0.41, tt), so the
+op-amp noise gain is 2.4. The sinks and loads add 1.26 times the pair's
+own noise (excess factor 2.26 in the op-amp block runs), and the output
+stack has no room for their overdrive to grow at vcm - 0.5 V. The full
+total with the op-amp noise that S2 leaves on the summing nodes is
+307.8 uVrms at tt, against the own row's 200 uVrms. That term
+(249 uVrms at tt) is the sampled summing-node noise, 102 uVrms
+differential, times the noise gain.
+
+The hold .noise split by device (tt, schematic) put 37 % of the power in
+the input pair, 35 % in the sinks, 20 % in the PMOS loads and 7 % in S4
+and S5. Flicker noise was below 1e-9 of the total. The output stack
+leaves no room to lower the sinks' and loads' share, so the attempts
+below work on the bandwidth instead.
+
+Attempt 1, for both rows: a cap_cmim of 0.94 pF on each op-amp output
+(xclp, xcln in ota.spice). Extra output capacitance in the hold .noise
+deck (tt, schematic) gave 143.5 uVrms for 0.5 pF, 130.9 for 1 pF and
+114.0 for 2 pF, against 161.5 without it. With 0.94 pF and the next
+stage of section 1.9, the specification's figure read 163.0 uVrms at
+ss_3v0_85 (hold 139.4, plate 84.5) and the full total 314.9 uVrms
+(sampled term 269.5) (noise, ss_3v0_85, schematic). The specification's
+row is met. The full row is not, because the sampled term hardly
+depends on the output load.
+
+Attempt 2, on the full row: S2 at half and at a third of its width, to
+band-limit the op-amp noise before S2 opens. The sampling-phase .noise
+read 115.2 uVrms differential on the summing nodes for both, against
+113.2 uVrms at full width (ss_3v0_85, schematic). S2's own thermal noise
+takes the place of what its resistance filters, so the change was not
+kept.
+
+Attempt 3, on the full row: Cs = Cf = 4.0 pF (units of 18.2 um). The
+hold .noise read 135.0 uVrms and the summing nodes 111.3 uVrms, which
+gives about 296 uVrms in full (ss_3v0_85, schematic, feedback factor
+0.44 computed from the capacitors). It costs a third more load and
+settling time for 6 %, so it was not kept.
+
+The sampled term is the op-amp noise on the summing nodes in unity
+feedback, about nf kT/C with C near 8 pF, times the noise gain
+(Cs + Cf + Cp)/Cf of 2.4. For the full total to reach 200 uVrms with the
+specification's figure at 163 uVrms, that term must fall from 269 to
+116 uVrms, which needs about 5.4 times the summing-node capacitance at
+the same noise gain, and so about 5 times the op-amp current for the
+same settling. The full row is therefore out of reach in this
+architecture and current budget. Its best figure is the one in the
+README's table.
+
+1.8 Next stage sampled on its top plate
+---------------------------------------
+
+At ff_3v6_85 the held values of the first circuit carried -66.6 dBc of
+HD3 and +0.077 dB of gain, and at ff 3.0 V 85 C +0.093 dB (sine,
+schematic). A run with the 2 pF loads wired on permanently read
+-87.2 dBc, so the error was the next-stage switch's own signal-dependent
+channel charge, which a top-plate next stage keeps. The bench next stage
+(benches/next_stage.spice) now samples on its bottom plate: its
+sampling-node plates are released from vcm by p1n and p1nb, and its
+input plates from the outputs by p1d and p1db, which clkgen exports and
+which fall with p1 and p1b. The sine bench then read -89.4 dBc and
+-0.0085 dB at tt (sine, tt, schematic, before section 1.9). The kept
+value is now read as the differential voltage across the two next-stage
+capacitors.
+
+1.9 Hold settling limited by the next stage's series resistance
+--------------------------------------------------------------
+
+With the bottom-plate next stage, settle read 0.0834 % FS at ss_3v0_85
+(settle, schematic) against 0.025 % wanted. A fit to the hold
+transient gave a time constant of 3.05 ns from 13 ns on, and a 10 mV
+step gave 3.09 ns, so the slow part was linear. The loop bench put the
+hold crossover at 74.4 MHz (2.14 ns). Scaling the op-amp's currents by
+1.25 moved the time constant only to 2.86 ns, and removing the output
+capacitors to 2.89 ns. The next stage's capacitors charge through its
+input switch and, in series, its two 8 um / 18 um switches to vcm, and
+that series resistance sets a slow doublet in the hold response. Four times the vcm switches gave 2.41 ns, twice the input
+switch alone 2.87 ns. A complementary short between the two sampling
+nodes (32 um / 72 um on p1n and p1nb), as a pipelined ADC's first stage
+has, gave 2.30 ns. Settle then read 0.0182 % FS at ss_3v0_85 and
+0.0030 % FS at ss_3v0_m40 (settle, schematic).
+
+1.10 Kept value moved by the sampling-node short
+------------------------------------------------
+
+With the short, the capacitors kept 8.97 mV (ss_3v0_85) and 9.91 mV
+(ss_3v0_m40) more than the held output (settle, schematic), and 10.5 mV
+in the sine record at ff_3v6_85. The p1n and p1nb drivers were sized for
+about 120 fF and now see three times that, so their edges were slow.
+During a slow edge the short's channel charge leaves through the two
+input switches, whose resistances differ between the high and the low
+side, so the charge splits unevenly and lands differentially. Drivers of
+about four times the width brought the kept error to 2.44 mV at
+ss_3v0_m40 (settle, schematic, drivers not yet trimmed for skew).
+
+1.11 Where the gain error comes from
+------------------------------------
+
+After section 1.8 the gain at tt was -0.0085 dB (sine, tt, schematic).
+The hold loop's DC gain is 61.1 dB with a feedback factor of 0.410 (loop,
+tt, schematic), and 1/(1 + 1/T) alone gives -0.0077 dB. The rest is the
+loop gain's fall at the signal frequency and the difference of Cs and Cf
+through their wiring, which the layout keeps equal (section 3.1). The
+earlier +0.072 dB came from the next-stage switch of section 1.8, not
+from the SHA.
+
 2. Benches and simulator
 ========================
 
@@ -103,51 +249,43 @@ cross-coupled NOR loops did not converge once at ss_3v0_m40, and a
 .nodeset on the two NOR outputs now starts them in the clock's first
 phase.
 
-1.5 Output common mode, second pass
------------------------------------
 
-With transmission gates everywhere the common-mode error at the start of
-the sine record was 9.3 mV at tt and 13.9 mV at ff_3v6_85 (sine,
-schematic), over the 10 mV at which the bench refuses its record. At vbn
-(about 1.06 V) the PMOS half barely conducts and cancels little of the
-NMOS charge. Those four switches became 0.6 um NMOS with 0.3 um dummies on
-the opposite phase. The error fell to 2.9 mV at tt, 0.1 mV at ss_3v0_85
-and 6.2 mV at ff_3v6_85 (sine, schematic).
+2.5 Trim text in every deck
+---------------------------
 
-1.6 Settling limited by the next-stage switch
----------------------------------------------
+The cmfb trim was typed out in six decks. ngspice's ``source`` and a
+script invoked by name both load their file as a new circuit, so the
+deck's own devices were no longer found after it (checked with a
+two-line deck). A ``.control`` block in an included file runs in order
+with the deck's own, so the trim now lives once in
+benches/trim.control, which each transient deck and the small-signal
+template include ahead of their own control block. The settle bench no
+longer trims twice. After ``reset`` it sets the same tie again, because
+the operating point does not depend on the clock's timing.
 
-With the 3 um / 7 um next-stage switch, settle read 0.325 % FS at
-ss_3v0_85 and 0.092 % FS at ss_3v0_m40 (settle, schematic), and the
-capacitor kept 22 mV less than the output at ss_3v0_85. The switch was
-too weak hot to carry a 2 V step onto 2 pF, and its slow charging also
-dragged the op-amp output. A 6 um / 14 um switch left 0.080 % FS at
-ss_3v0_85. An 8 um / 19 um switch gave 0.049 % FS there, but its larger
-kick at the sampling edge (section 1.3) put gain at +0.100 dB at
-ss_3v0_85. The op-amp was then scaled by 1.2 in every width, replica
-included (tail 1.35 mA, pair 780 um), which keeps every current density
-and so the bias levels. With the 6 um / 14 um switch, settle read
-0.031 % FS at ss_3v0_85, gain +0.072 dB at tt and THD -66.8 dBc at
-ff_3v6_85 (sine and settle, schematic). The switch kick also costs
-distortion (THD at tt fell from -75.6 dBc with the 3 um switch to
--72.2 dBc). Half-size dummies on the output side of the next-stage switch
-brought THD at tt back to -76.1 dBc, but raised the common-mode error at
-the start of the record to 10.5 mV at ff_3v6_85, where the sine bench
-refuses the record, so they were not kept.
+2.6 Tail current of the extracted op-amp
+----------------------------------------
 
-1.7 Noise
----------
+The extracted sha_core is flat with one device per finger and new
+device names, so ``@n.xdut.xota.xtail`` no longer exists. The loop and
+noise benches find the tail's fingers in the netlist by their gate on
+vbp and their channel between avdd and the tail net, and sum their
+currents. The start-up bench reads the tail's copy in the bias replica,
+which stays schematic.
 
-The specification's noise figure (hold .noise plus the plate kT/C) read
-181.2 uVrms at tt, 205.3 uVrms at ss_3v0_85 and 201.2 uVrms at ff_3v6_85
-(noise, schematic, an estimate from .noise, last CI run). The hold noise
-alone is 187.1 uVrms at ss_3v0_85. Two causes stand out. The
-summing-node capacitance is 1.31 pF (feedback factor 0.41, tt), so the
-op-amp noise gain is 2.4. The sinks and loads add 1.26 times the pair's
-own noise (excess factor 2.26 in the op-amp block runs), and the output
-stack has no room for their overdrive to grow at vcm - 0.5 V. The full
-total with the op-amp noise that S2 leaves on the summing nodes is
-307.8 uVrms at tt, against the own row's 200 uVrms. That term
-(249 uVrms at tt) is the sampled summing-node noise, 102 uVrms
-differential, times the noise gain. No design attempt on noise has been
-made yet.
+2.7 Benches ten times slower on the extracted core
+--------------------------------------------------
+
+Magic writes every gate stripe of the drawn core as a device, 603 in
+all against 44 transistors in the schematic. The sine bench on that
+netlist had not finished after 24 minutes at tt, where the schematic
+takes under three. layout/merge_fingers.py writes the same netlist with
+each transistor's parallel fingers as one instance (summed width and
+junctions, ng set to the count), drops the dummies whose four terminals
+share one net, and keeps every capacitor and the port list. The whole
+circuit is signed off on that netlist (``extracted`` in
+signoff/rousha.toml). signoff/core.toml keeps Magic's own netlist, and
+its hold loop on it read 81.25 degrees and 81.91 MHz at tt against 81.37
+degrees and 81.91 MHz on the merged one, with the same feedback factor
+(0.4324) and DC loop gain (62.98 dB) (loop, tt, extracted).
+
