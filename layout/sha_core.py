@@ -55,10 +55,11 @@ ARRAY_ROWS  = ["sffs", "sffs", "fssf", "fssf", "fssf", "fssf", "sffs", "sffs"]
 Y_SWN   = -92.0                             # sampler switches, nmos
 Y_SWP   = -80.0                             # sampler switches, pmos
 Y_JOG   = -67.0                             # jogs from the bottom-plate buses
+Y_LANE  =  65.45                            # S2 clock lines, under the capacitors
 Y_S2N   =  70.0                             # S2, nmos
 Y_S2P   =  80.0                             # S2, pmos
-Y_CN    = 104.0                             # cmfb switches, nmos
-Y_CP    = 110.5                             # cmfb switches, pmos
+Y_CP    =  98.4                             # cmfb switches, pmos
+Y_CN    = 104.6                             # cmfb switches, nmos
 Y_PAIR  = 115.0                             # input pair, three rows 16 um apart
 Y_CAS   = 130.0                             # nmos cascodes
 Y_SINK  = 133.0                             # folded sinks
@@ -67,7 +68,7 @@ PX, PY  = UNIT + 4.9, UNIT + 1.9            # array pitch, a bottom-plate channe
 X_AVSS  = 4.5 * PX + UNIT / 2 + 1.45        # avss spines, under the array's outer tabs
 X_SPINE = 106.5                             # first edge spine, then 1.6 um apart outwards
 X_CMFB  = 96.0                              # outer end of the cmfb switch rows
-EDGE    = ["p2eb", "p2e", "p2b", "p2", "p1b", "p1", "vcm", "o", "avdd"]
+EDGE    = ["p2eb", "p2e", "p2b", "p2", "p1b", "p1", "avdd", "vcm", "o"]   # avdd keeps vcm off the clocks
 BUSES   = {"vbp": 190.0, "vbpc": 192.5, "vbn": 195.0, "vbnc": 197.5, "avdd": 201.0}
 
 # Left of the axis is the p side, right the n side.
@@ -217,13 +218,14 @@ def alternate(count, source, drain):
 
 
 def single(kind, length, finger, left, gate, right, x, y, near, far, flip=False):
-    """A one-finger switch: the left strip and the gate reach their tracks in near, on the side of
-    the active given by flip, and the right strip reaches far on the other side. The gate is
+    """A one-finger switch: the gate and any strip with a track in near reach near, on the side of
+    the active given by flip, and the other strips reach far on the other side. The gate is
     contacted beyond the right end of the active, clear of both strips."""
     put(pcell(kind, w=f"{finger}u", l=f"{length}u", ng="1"), x, y)
     pitch = length + 0.38
     way, edge, other = (-1, y, y + finger) if not flip else (1, y + finger, y)
-    for strip, start, reach in ((x + 0.15, edge, near[left]), (x + 0.15 + pitch, other, far[right])):
+    for strip, net in ((x + 0.15, left), (x + 0.15 + pitch, right)):
+        start, reach = (edge, near[net]) if net in near else (other, far[net])
         rect("m1", strip - 0.08, start + (0.1 if start == y else -0.1), strip + 0.08, reach)
         via("m1", "m2", strip, reach, 1, 2)
     contact = x + pitch + 0.7
@@ -430,7 +432,7 @@ for s in (-1, 1):
             two_tracks("csp", "csn"), {"p1": -1.3}, side=-1)
 span = X_SPINE + 1.6 * len(EDGE)
 for net, y in (("p1b", Y_SWP + 6.3), ("p2b", Y_SWP + 7.5), ("p1", Y_SWN - 1.3), ("p2", Y_SWN - 2.5)):
-    wire("m2", net, -span, y - 0.4, span, y + 0.4)
+    wire("m2", net, -edge_spine(net) - 0.8, y - 0.4, edge_spine(net) + 0.8, y + 0.4)
 for y in (Y_SWP, Y_SWN):
     wire("m2", "csp", -4.5, y + 0.45, 4.5, y + 2.05)
     wire("m2", "csn", -4.5, y + 2.95, 4.5, y + 4.55)
@@ -458,14 +460,15 @@ for s in (-1, 1):
     wire("m3", "avdd", s * edge_spine("avdd"), 100.0, s * (edge_spine("avdd") + 0.8), 203.0)
 wire("m3", "csp", -3.6, Y_SWN, -2.4, Y_JOG + 0.8)
 wire("m3", "csn", 2.4, Y_SWN, 3.6, Y_JOG + 0.8)
-for net, y in (("p2e", -108.0), ("p2eb", -106.0), ("vcm", -104.0)):
-    wire("m4", net, -span, y - 0.8, span, y + 0.8)
+# bottom buses, avdd between p2eb and vcm
+for net, y in (("p2e", -108.0), ("p2eb", -106.0), ("avdd", -104.0), ("vcm", -102.0)):
+    wire("m4", net, -edge_spine(net) - 0.8, y - 0.8, edge_spine(net) + 0.8, y + 0.8)
 wire("m4", "avdd", -span, BUSES["avdd"] - 1.5, span, BUSES["avdd"] + 1.5)
 
 # ================================================================ S2, cmfb and load capacitors
-ROW_N = ["vcm", "vbn", "outp", "cmfb", "rgp", "p1", "p2", "p1b", "p2b"]      # below the nmos row
+ROW_P = ["vcm", "outp", "avss", "p1b", "p2b"]                                # below the pmos row
 ROW_M = ["rop", "rgp", "cmfb"]                                               # between the rows
-ROW_P = ["vcm", "outp", "p1b", "p2b"]                                        # above the pmos row
+ROW_N = ["vcm", "vbn", "outp", "avss", "p1", "p2", "p1b", "p2b"]             # above the nmos row
 SWITCHES_N = [("xsrv", 0.5, "vcm", "p1", "rop"), ("xsrb", 0.6, "vbn", "p1", "rgp"),
               ("xdrb", 0.3, "rgp", "p1b", "rgp"), ("xsso", 0.5, "outp", "p2", "rop"),
               ("xssg", 0.6, "cmfb", "p2", "rgp")]
@@ -480,8 +483,6 @@ for s in (-1, 1):
             two_tracks(n["o"], n["sum"]), {"p2e": -1.3}, side=-1)
     fingers(S2P, placed(s, 13.0, S2P), Y_S2P, alternate(S2P[3], n["o"], n["sum"]), ["p2eb"] * S2P[3],
             two_tracks(n["o"], n["sum"]), {"p2eb": 6.3})
-    wire("m2", "p2e", reach, Y_S2N - 1.7, s * 12.0, Y_S2N - 0.9)
-    wire("m2", "p2eb", reach, Y_S2P + 5.9, s * 14.0, Y_S2P + 6.7)
     tap("ptap1", "avss", min(s * 105.0, s * 10.0), Y_S2N - 6.0, max(s * 105.0, s * 10.0), Y_S2N - 5.0)
     tap("ntap1", "avdd", min(reach, s * 12.0), Y_S2P + 7.6, max(reach, s * 12.0), Y_S2P + 8.6)
     rect("nwell", reach + s * 1.0, Y_S2P + 6.9, s * 11.0, Y_S2P + 9.8)
@@ -491,6 +492,18 @@ for s in (-1, 1):
     via("m3", "tm2" if s < 0 else "tm1", s * 4.0, Y_PAIR - 15.0, 2, 2, 2, 2)
     wire("m3", n["o"], s * 17.6, Y_S2N, s * 16.4, Y_S2N + 21.3)
     wire("m4", n["o"], s * 16.4, Y_S2N + 19.7, s * (edge_spine("o") + 0.8), Y_S2N + 21.3)
+
+    # ------------------------------------------------ S2 clock lines
+    # p2e and p2eb drop beside S2 into a lane by its substrate tie and run out to
+    # their spines clear of the CMFB. The avss strip over the lane reaches under
+    # the capacitor plates, since a Metal5 edge couples to Metal2 up to 8 um away.
+    wire("m2", "p2e", s * 12.0, Y_S2N - 1.7, s * 22.5, Y_S2N - 0.9)
+    wire("m3", "p2e", s * 21.5, Y_LANE + 0.6, s * 22.5, Y_S2N - 0.9)
+    wire("m2", "p2e", s * 21.5, Y_LANE + 0.6, s * (edge_spine("p2e") + 0.8), Y_LANE + 1.2)
+    wire("m2", "p2eb", s * 14.0, Y_S2P + 5.9, s * 24.0, Y_S2P + 6.7)
+    wire("m3", "p2eb", s * 23.0, Y_LANE - 0.3, s * 24.0, Y_S2P + 6.7)
+    wire("m2", "p2eb", s * 23.0, Y_LANE - 0.3, s * (edge_spine("p2eb") + 0.8), Y_LANE + 0.3)
+    wire("m4", "avss", s * 56.0, Y_LANE - 1.15, s * (X_AVSS + 0.9), Y_LANE + 6.55)
 
     # ------------------------------------------------ load capacitor, aoutp over avss
     put(pcell("cmim", w=f"{LOAD}u", l=f"{LOAD}u"), s * 38.5 - LOAD / 2, 66.6)
@@ -503,43 +516,50 @@ for s in (-1, 1):
     put(pcell("cmim", w=f"{SENSE}u", l=f"{SENSE}u"), s * 68.9 - SENSE / 2, 68.0)
     rect("m5", s * 60.4, 74.5, s * 57.5, 77.5)
     via("m3", "m5", s * 58.5, 76.0, 2, 2)
-    wire("m4", "cmfb", s * 59.2, 75.2, 0.0, 76.8)
+    wire("m4", "cmfb", s * 59.2, 75.2, s * 39.4, 76.8)
     rect("tm1", s * 68.0, 83.0, s * 70.0, 91.5)
     via("m3", "tm1", s * 69.0, Y_S2N + 20.5, 2, 2, 2, 2)
 
     # ------------------------------------------------ refresh capacitor, rop over rgp
     put(pcell("cmim", w=f"{REFRESH}u", l=f"{REFRESH}u"), s * 90.25 - REFRESH / 2, 70.0)
-    rect("tm1", s * 89.0, 79.5, s * 91.0, 87.5)
-    via("m3", "tm1", s * 90.0, 86.5, 2, 2, 2, 2)
-    wire("m3", n["ro"], s * 90.6, 86.0, s * 89.4, Y_CN + 2.4)
-    rect("m5", s * 96.3, 74.0, s * 99.3, 77.0)
-    via("m3", "m5", s * 98.5, 75.5, 2, 2)
-    wire("m3", n["rg"], s * 99.1, 75.0, s * 97.9, Y_CN + 3.6)
+    rect("tm1", s * 83.6, 79.5, s * 85.6, 87.5)
+    via("m3", "tm1", s * 84.6, 86.5, 2, 2, 2, 2)
+    rect("m5", s * 84.2, 74.0, s * 81.2, 77.0)
+    via("m3", "m5", s * 82.0, 75.5, 2, 2)
 
     # ------------------------------------------------ cmfb switches
-    below = {net: Y_CN - 1.4 - 1.2 * i for i, net in enumerate(ROW_N)}
-    middle = {net: Y_CN + 2.0 + 1.2 * i for i, net in enumerate(ROW_M)}
-    above = {net: Y_CP + 2.4 + 1.2 * i for i, net in enumerate(ROW_P)}
+    # The clocks reach the pmos row from below and the nmos row from above. rop,
+    # rgp and cmfb stay between the rows and leave them at the inner end, which
+    # no clock track reaches, since any clock edge they pick up is held as charge.
+    below = {net: Y_CP - 1.4 - 1.2 * i for i, net in enumerate(ROW_P)}
+    middle = {net: Y_CP + 2.4 + 1.2 * i for i, net in enumerate(ROW_M)}
+    above = {net: Y_CN + 2.0 + 1.2 * i for i, net in enumerate(ROW_N)}
     devices = SWITCHES_N + ([("xdsg", 0.6, "cmfb", "p2b", "cmfb")] if s < 0 else [])
     for index, (_, finger, left, gate, right) in enumerate(devices):
         x = s * (X_CMFB - 1.0 - 3.5 * index) - (2.0 if s > 0 else 0.0)
-        single("nmosHV", 0.45, finger, left, gate, right, x, Y_CN, below, middle)
+        single("nmosHV", 0.45, finger, left, gate, right, x, Y_CN, above, middle, flip=True)
     for index, (_, finger, left, gate, right) in enumerate(SWITCHES_P):
         x = s * (X_CMFB - 1.0 - 3.5 * index) - (2.0 if s > 0 else 0.0) + 1.2
-        single("pmosHV", 0.4, finger, left, gate, right, x, Y_CP, above, middle, flip=True)
-    inner, outer = s * 38.8, s * 100.0
+        single("pmosHV", 0.4, finger, left, gate, right, x, Y_CP, below, middle)
+    outer = {"vbn": s * 96.0, "avss": s * (X_AVSS + 0.6)}
+    outer.update({net: s * (edge_spine(net) + 0.8) for net in EDGE})
+    outer["outp"] = outer["o"]
     for net, y in below.items():
-        wire("m2", name(net), outer if net == "rgp" else reach, y - 0.4,
-             inner if net in ("vbn", "cmfb") else s * 74.0, y + 0.4)
+        wire("m2", name(net), outer[net], y - 0.4, s * 88.3, y + 0.4)
     for net, y in middle.items():
-        wire("m2", name(net), outer, y - 0.4, inner if net == "cmfb" else s * 74.0, y + 0.4)
+        wire("m2", name(net), s * 96.0, y - 0.4, s * {"rop": 83.2, "rgp": 79.5, "cmfb": 38.8}[net], y + 0.4)
     for net, y in above.items():
-        wire("m2", name(net), reach, y - 0.4, s * 74.0, y + 0.4)
-    tap("ptap1", "avss", min(s * 105.0, s * 76.0), Y_CN - 13.0, max(s * 105.0, s * 76.0), Y_CN - 12.0)
-    tap("ntap1", "avdd", min(reach, s * 76.0), Y_CP + 7.3, max(reach, s * 76.0), Y_CP + 8.3)
-    rect("nwell", reach + s * 1.0, Y_CP - 1.5, s * 75.0, Y_CP + 9.5)
-    wire("m3", "vbn", s * 45.6, Y_CN - 4.0, s * 44.4, Y_SINK + 16.0)
+        wire("m2", name(net), outer[net], y - 0.4, s * (38.8 if net == "vbn" else 75.0), y + 0.4)
+    wire("m3", n["ro"], s * 85.2, 86.0, s * 84.0, middle["rop"] + 0.4)
+    wire("m3", n["rg"], s * 82.6, 75.0, s * 81.4, middle["rgp"] + 0.4)
+    top_tap = above["p2b"] + 1.2
+    tap("ptap1", "avss", min(s * 105.0, s * 76.0), top_tap, max(s * 105.0, s * 76.0), top_tap + 1.0)
+    rect("nwell", reach + s * 1.0, Y_S2P + 6.9, s * 75.0, Y_CP + 2.5)
+    wire("m3", "vbn", s * 45.6, above["vbn"] - 0.6, s * 44.4, Y_SINK + 16.0)
     wire("m3", "cmfb", s * 40.6, 75.0, s * 39.4, Y_SINK - 0.9)
+
+    # cmfb of both sides joined above S2
+    wire("m2", "cmfb", s * 40.6, 93.6, 0.0, 94.4)
 
 # ================================================================ pins
 # Each label sits on metal over no device, since Magic left one over a gate unattached.
@@ -547,9 +567,9 @@ PINS = [("m3", "inp", -20.0, -111.5), ("m3", "inn", 20.0, -111.5),
         ("m3", "outp", -edge_spine("o") - 0.4, 119.5), ("m3", "outn", edge_spine("o") + 0.4, 119.5),
         ("m3", "aoutp", -55.0, 95.0), ("m3", "aoutn", 55.0, 95.0),
         ("m3", "sump", 9.0, Y_PAIR - 15.0), ("m3", "sumn", -9.0, Y_PAIR - 15.0),
-        ("m4", "cmfb", 0.0, 76.0),
+        ("m2", "cmfb", 0.0, 94.0),
         ("m3", "csp", -4.0 * PX - 1.5, plates["csp"]), ("m3", "csn", 4.0 * PX + 1.5, plates["csn"]),
-        ("m4", "vcm", 0.0, -104.0),
+        ("m4", "vcm", 0.0, -102.0),
         ("m3", "avss", -X_AVSS, -40.0)]
 PINS += [("m4", net, -101.5, y) for net, y in BUSES.items()]
 PINS += [("m3", net, -edge_spine(net) - 0.4, -109.5) for net in ("p1", "p1b", "p2", "p2b", "p2e", "p2eb")]
