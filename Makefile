@@ -7,7 +7,7 @@ CONFIG  := signoff/rousha.toml
 CORNERS := tt,ss_3v0_m40,ss_3v0_85,ff_3v6_85
 STAMP   := build/.requirements
 
-.PHONY: setup sine test signoff pending clean
+.PHONY: setup sine test signoff crossings pending clean
 
 # ---------------------------------------------------------------- set-up
 setup: $(STAMP)
@@ -17,7 +17,7 @@ $(STAMP): requirements.txt
 	@mkdir -p build && touch $@
 
 # ---------------------------------------------------------------- main job
-sine: setup
+sine: setup extract
 	signoff sim $(CONFIG) sine --corner tt
 
 # ---------------------------------------------------------------- tests
@@ -26,6 +26,10 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# Outside CI: each block's shortest bench at the crossings of the ranges
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 pending:
 	@cat signoff/pending

@@ -117,8 +117,10 @@ def judge(rows, library, bench, name, out, returncode, text):
         if not row["figure"].startswith(bench + ".") or "samples" in row:
             continue
         value = values.get(row["name"], {})
-        netlist = value.get("netlist", "schematic" if not failure else "none")
-        if drawn and netlist == "schematic":
+        netlist = value.get("netlist", "none" if failure else "schematic")
+        if netlist == "configured":
+            netlist = "schematic, included by the deck"
+        elif drawn and netlist == "schematic":
             netlist += ", " + ", ".join(drawn) + " extracted"
         said = lines.get(row["name"], "")
         if failure:
@@ -146,6 +148,21 @@ def cell(text):
     return str(text).replace("\n", " ") or " "
 
 
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def wrap(text, width=72):
+    lines, line = [], ""
+    for word in text.split():
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}".strip()
+    return lines + [line]
+
+
 def list_table(header, widths, body):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: " + " ".join(map(str, widths)), ""]
     for entries in [header] + body:
@@ -157,9 +174,9 @@ def list_table(header, widths, body):
 def write_doc(entries, benches):
     ran = [bench for _, bench in BENCHES if bench in benches]
     left = [bench for _, bench in BENCHES if bench not in benches]
-    holds = "This table holds the " + ", ".join(ran) + (" bench." if len(ran) == 1 else " benches.")
+    holds = f"The table holds the {words(ran)} {'bench' if len(ran) == 1 else 'benches'}."
     if left:
-        holds += " The " + ", ".join(left) + " benches were not run for it."
+        holds += f" The {words(left)} {'bench was' if len(left) == 1 else 'benches were'} not run for it."
 
     lines = [
         "=================",
@@ -191,9 +208,11 @@ def write_doc(entries, benches):
         "2. Results",
         "==========",
         "",
-        holds + " Each figure is judged against the limit of its row in the",
-        "configuration. Rows judged over mismatch samples are not run at the",
-        "crossings. A bench that failed is listed with the failure, row by row.",
+    ]
+    lines += wrap(holds + " Each figure is judged against the limit of its row in the"
+                  " configuration. Rows judged over mismatch samples are not run at the"
+                  " crossings. A bench that failed is listed with the failure, row by row.")
+    lines += [
         "",
         "The results are listed in the following table.",
         "",

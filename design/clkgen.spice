@@ -31,7 +31,7 @@ xn2 out feedback vss vss  sg13_hv_nmos w={wn} l=0.45u ng={ng}  $ width set per i
 * clock generator
 * ---------------------------------------------------------------
 
-.subckt clkgen clk p1 p1b p2 p2b p2e p2eb p1n p1nb avdd avss
+.subckt clkgen clk p1 p1b p2 p2b p2e p2eb p1n p1nb p1d p1db avdd avss
 
 * input buffer
 xinb      clk ckb avdd avss          clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ light load on the 50 ohm source
@@ -53,7 +53,7 @@ xh1       h0 h1 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlen
 xh2       h1 h2 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
 xh3       h2 h3 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
 xh4       h3 h4 avdd avss            clkgen_inv   wn=0.6u   wp=1.5u   ng=1  nlength=0.6u plength=0.55u $ long channel sets the stage delay
-xh5       h4 h5 avdd avss            clkgen_inv   wn=1u     wp=2.5u   ng=1  nlength=0.6u plength=0.55u $ wider, drives the late output pair
+xh5       h4 h5 avdd avss            clkgen_inv   wn=2u     wp=5u     ng=1  nlength=0.6u plength=0.55u $ wider, drives the hold and next-stage input pairs
 
 * early sampling pair
 * One output is reached through three inverters, the other through the
@@ -62,43 +62,61 @@ xh5       h4 h5 avdd avss            clkgen_inv   wn=1u     wp=2.5u   ng=1  nlen
 * pass gate width centres the skew and the pmos of the three-inverter
 * driver balances rise against fall. The keeper pair pulls the driver
 * inputs together. Driver, taper and keeper scale with the pin load.
-xp2eb1    s2 p2eb_1 avdd avss        clkgen_inv   wn=0.5u   wp=1.25u  ng=1                        $ first split stage
-xp2eb2    p2eb_1 p2eb_2 avdd avss    clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ taper to the driver
-xp2eb3    p2eb_2 p2eb avdd avss      clkgen_inv   wn=4u     wp=10u    ng=2                        $ drives 150 fF at the pin
-xp2e1     s2 p2e_1 avdd avss         clkgen_pass  wn=0.8u   wp=2u     ng=1                        $ width trims the pair skew
-xp2e2     p2e_1 p2e_2 avdd avss      clkgen_inv   wn=1u     wp=2.5u   ng=1                        $ taper to the driver
-xp2e3     p2e_2 p2e avdd avss        clkgen_inv   wn=4u     wp=10u    ng=2                        $ drives 150 fF at the pin
-xp2ebk    p2e_2 p2eb_2 avdd avss     clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ keeper, 0.4 of the taper stage
-xp2ek     p2eb_2 p2e_2 avdd avss     clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ keeper, 0.4 of the taper stage
+xp2eb1    s2 p2eb_1 avdd avss        clkgen_inv   wn=0.7u   wp=1.75u  ng=1                        $ first split stage
+xp2eb2    p2eb_1 p2eb_2 avdd avss    clkgen_inv   wn=2u     wp=5u     ng=1                        $ taper to the driver
+xp2eb3    p2eb_2 p2eb avdd avss      clkgen_inv   wn=8u     wp=20u    ng=2                        $ drives about 300 fF at the pin
+xp2e1     s2 p2e_1 avdd avss         clkgen_pass  wn=1.1u   wp=2.75u  ng=1                        $ width trims the pair skew
+xp2e2     p2e_1 p2e_2 avdd avss      clkgen_inv   wn=2u     wp=5u     ng=1                        $ taper to the driver
+xp2e3     p2e_2 p2e avdd avss        clkgen_inv   wn=8u     wp=20u    ng=2                        $ drives about 370 fF at the pin
+xp2ebk    p2e_2 p2eb_2 avdd avss     clkgen_inv   wn=0.8u   wp=2u     ng=1                        $ keeper, 0.4 of the taper stage
+xp2ek     p2eb_2 p2e_2 avdd avss     clkgen_inv   wn=0.8u   wp=2u     ng=1                        $ keeper, 0.4 of the taper stage
 
 * sampling pair
+* The sampling and hold pairs are trimmed on the extracted sha_core, whose
+* clock wiring adds 150 fF to 190 fF a line. On the schematic core the
+* p1 and p2 skews reach 36 ps, so a new layout of the core needs the pass
+* widths of xp2b1 and xp1b1 trimmed again.
 xp21      s5 p2_1 avdd avss          clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ first split stage
 xp22      p2_1 p2_2 avdd avss        clkgen_inv   wn=2.8u   wp=7u     ng=1                        $ taper to the driver
-xp23      p2_2 p2 avdd avss          clkgen_inv   wn=14u    wp=33.5u  ng=4                        $ drives 500 fF at the pin
-xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.48u  wp=1.2u   ng=1                        $ width trims the pair skew
+xp23      p2_2 p2 avdd avss          clkgen_inv   wn=14u    wp=33.5u  ng=4                        $ drives about 380 fF at the pin
+xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.425u wp=1.06u  ng=1                        $ width trims the pair skew
 xp2b2     p2b_1 p2b_2 avdd avss      clkgen_inv   wn=3.4u   wp=8.4u   ng=2                        $ taper to the driver
-xp2b3     p2b_2 p2b avdd avss        clkgen_inv   wn=16.8u  wp=38u    ng=4                        $ drives S1's PMOS, about 600 fF
+xp2b3     p2b_2 p2b avdd avss        clkgen_inv   wn=16.8u  wp=38u    ng=4                        $ drives S1's PMOS, about 420 fF
 xp2k      p2b_2 p2_2 avdd avss       clkgen_inv   wn=1.1u   wp=2.8u   ng=1                        $ keeper, 0.4 of the taper stage
 xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=1.3u   wp=3.4u   ng=1                        $ keeper, 0.4 of the taper stage
 
 * early hold pair
-xp1nb1    h2 p1nb_1 avdd avss        clkgen_inv   wn=0.4u   wp=1u     ng=1                        $ first split stage
-xp1nb2    p1nb_1 p1nb_2 avdd avss    clkgen_inv   wn=1.35u  wp=3.4u   ng=1                        $ taper to the driver
-xp1nb3    p1nb_2 p1nb avdd avss      clkgen_inv   wn=3.3u   wp=8u     ng=1                        $ drives the next-stage PMOS, about 120 fF
-xp1n1     h2 p1n_1 avdd avss         clkgen_pass  wn=0.28u  wp=0.7u   ng=1                        $ width trims the pair skew
-xp1n2     p1n_1 p1n_2 avdd avss      clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ taper to the driver
-xp1n3     p1n_2 p1n avdd avss        clkgen_inv   wn=1.4u   wp=3.5u   ng=1                        $ drives 50 fF at the pin
-xp1nbk    p1n_2 p1nb_2 avdd avss     clkgen_inv   wn=0.54u  wp=1.35u  ng=1                        $ keeper, 0.4 of the taper stage
-xp1nk     p1nb_2 p1n_2 avdd avss     clkgen_inv   wn=0.3u   wp=0.75u  ng=1                        $ keeper, 0.4 of the taper stage
+* The next-stage switch gates on p1n and p1nb charge over a voltage range
+* that moves with the corner, so their share of the edge delay does too.
+* These drivers are about twice what the load alone needs, which keeps
+* that part of the skew within a few picoseconds.
+xp1nb1    h2 p1nb_1 avdd avss        clkgen_inv   wn=0.55u  wp=1.38u  ng=1                        $ first split stage
+xp1nb2    p1nb_1 p1nb_2 avdd avss    clkgen_inv   wn=1.5u   wp=3.75u  ng=1                        $ taper to the driver
+xp1nb3    p1nb_2 p1nb avdd avss      clkgen_inv   wn=5.3u   wp=14u    ng=2                        $ drives the next-stage PMOS, about 90 fF
+xp1n1     h2 p1n_1 avdd avss         clkgen_pass  wn=0.55u  wp=1.38u  ng=1                        $ width trims the pair skew
+xp1n2     p1n_1 p1n_2 avdd avss      clkgen_inv   wn=1.1u   wp=2.7u   ng=1                        $ taper to the driver
+xp1n3     p1n_2 p1n avdd avss        clkgen_inv   wn=5.8u   wp=13u    ng=2                        $ drives the next-stage NMOS, about 60 fF
+xp1nbk    p1n_2 p1nb_2 avdd avss     clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ keeper, 0.4 of the taper stage
+xp1nk     p1nb_2 p1n_2 avdd avss     clkgen_inv   wn=0.44u  wp=1.1u   ng=1                        $ keeper, 0.4 of the taper stage
 
 * hold pair
 xp11      h5 p1_1 avdd avss          clkgen_inv   wn=0.5u   wp=1.25u  ng=1                        $ first split stage
-xp12      p1_1 p1_2 avdd avss        clkgen_inv   wn=1.7u   wp=4.2u   ng=1                        $ taper to the driver
-xp13      p1_2 p1 avdd avss          clkgen_inv   wn=8.4u   wp=20u    ng=2                        $ drives 300 fF at the pin
-xp1b1     h5 p1b_1 avdd avss         clkgen_pass  wn=0.62u  wp=1.55u  ng=1                        $ width trims the pair skew
+xp12      p1_1 p1_2 avdd avss        clkgen_inv   wn=2.4u   wp=5.9u   ng=1                        $ taper to the driver
+xp13      p1_2 p1 avdd avss          clkgen_inv   wn=11.8u  wp=28u    ng=2                        $ drives about 380 fF at the pin
+xp1b1     h5 p1b_1 avdd avss         clkgen_pass  wn=0.49u  wp=1.22u  ng=1                        $ width trims the pair skew
 xp1b2     p1b_1 p1b_2 avdd avss      clkgen_inv   wn=2.8u   wp=7u     ng=1                        $ taper to the driver
-xp1b3     p1b_2 p1b avdd avss        clkgen_inv   wn=14u    wp=35u    ng=4                        $ drives 500 fF at the pin
-xp1k      p1b_2 p1_2 avdd avss       clkgen_inv   wn=0.7u   wp=1.7u   ng=1                        $ keeper, 0.4 of the taper stage
+xp1b3     p1b_2 p1b avdd avss        clkgen_inv   wn=14u    wp=35u    ng=4                        $ drives about 480 fF at the pin
+xp1k      p1b_2 p1_2 avdd avss       clkgen_inv   wn=1u     wp=2.4u   ng=1                        $ keeper, 0.4 of the taper stage
 xp1bk     p1_2 p1b_2 avdd avss       clkgen_inv   wn=1.1u   wp=2.8u   ng=1                        $ keeper, 0.4 of the taper stage
+
+* next-stage input pair
+xp1d1     h5 p1d_1 avdd avss         clkgen_inv   wn=0.5u   wp=1.25u  ng=1                        $ first split stage
+xp1d2     p1d_1 p1d_2 avdd avss      clkgen_inv   wn=1.1u   wp=2.75u  ng=1                        $ taper to the driver
+xp1d3     p1d_2 p1d avdd avss        clkgen_inv   wn=3u     wp=8u     ng=2                        $ drives the next-stage input NMOS, about 90 fF
+xp1db1    h5 p1db_1 avdd avss        clkgen_pass  wn=0.7u   wp=1.75u  ng=1                        $ width trims the pair skew
+xp1db2    p1db_1 p1db_2 avdd avss    clkgen_inv   wn=1.4u   wp=3.5u   ng=1                        $ taper to the driver
+xp1db3    p1db_2 p1db avdd avss      clkgen_inv   wn=5u     wp=12.5u  ng=2                        $ drives the next-stage input PMOS, about 140 fF
+xp1dk     p1db_2 p1d_2 avdd avss     clkgen_inv   wn=0.44u  wp=1.1u   ng=1                        $ keeper, 0.4 of the taper stage
+xp1dbk    p1d_2 p1db_2 avdd avss     clkgen_inv   wn=0.56u  wp=1.4u   ng=1                        $ keeper, 0.4 of the taper stage
 
 .ends clkgen

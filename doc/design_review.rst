@@ -175,3 +175,14 @@ says so plainly where nothing covers it yet.
        skew.
      - own rows ``kept_load`` and ``kept_load_settle`` at four corners,
        ``clock_skew_p1n``.
+   * - SR8
+     - sine_settle_in and startup on the extracted core. Clock lines ran
+       beside the CMFB's floating nodes (up to 3.3 fF from p1 onto a
+       refresh plate), so the held output common mode sat 35 mV above
+       vcm and never settled within 20 mV.
+     - high
+     - The CMFB switch rows keep their floating nets between them, away
+       from the clock tracks, with avss tracks between (0.23 fF or less
+       of clock coupling on each floating node).
+     - own row ``sine_settle_in`` and row ``startup`` at four corners on
+       the extracted core.

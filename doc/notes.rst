@@ -289,3 +289,34 @@ its hold loop on it read 81.25 degrees and 81.91 MHz at tt against 81.37
 degrees and 81.91 MHz on the merged one, with the same feedback factor
 (0.4324) and DC loop gain (62.98 dB) (loop, tt, extracted).
 
+3. Layout
+=========
+
+3.1 Cs and Cf wired unequally
+-----------------------------
+
+In the first array wiring the Cs bottom-plate lines ran beside the
+summing-node straps and the Cf lines did not, so csp coupled 12.9 fF to
+sumn and cfp nothing (extraction of sha_core). That coupling sits in
+parallel with Cs alone and moves the gain. Each column now has its own
+Metal4 line per capacitor, Cs on one side and Cf on the other at equal
+distance, and both couple 12.95 fF.
+
+3.2 Output common mode 35 mV high on the extracted core
+-------------------------------------------------------
+
+The first whole-circuit sine run on the extracted core held every sample
+35 mV above vcm (sine, tt, extracted), against 0.4 mV on the schematic,
+and the start-up bench never saw the output common mode settle. The
+clock lines coupled onto the CMFB's floating nodes: p1 3.3 fF onto each
+refresh capacitor's gate-side plate, and 5.6 fF from the six clocks onto
+the cmfb line. Every edge landed as charge that the CMFB holds. A run
+with those 30 wiring capacitances removed read 0.1 mV to 0.8 mV, which
+confirmed it. The CMFB switch rows were turned so that the clock tracks
+reach them from outside while the floating nets stay in the band between
+them, with an avss track between the driven and the clock tracks, and
+S2's clock lines were moved off the CMFB capacitors under an avss strip.
+The clock coupling onto each floating node is now 0.23 fF or less in
+total, and onto vcm 2.8 fF or less from any one clock (was 31.9 fF from
+p2eb).
+

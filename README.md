@@ -11,33 +11,37 @@ falling edge of p1n.
 
 ## 1. Block diagram
 
-The circuit has five blocks, one SPICE subcircuit each, wired in
-`design/rousha.spice`.
+The circuit has five blocks, one SPICE subcircuit each. The op-amp, the
+CMFB and the sampler are drawn as one cell, sha_core, by
+`layout/sha_core.py`, and the top level `design/rousha.spice` wires
+sha_core, bias and clkgen.
 
 ```
-                 +-----------------------+   sump, sumn   +-------+
-  inp, inn ----->| sampler               |<-------------->|  ota  |----+----> outp, outn
-                 | Cs, Cf, S1 to S5      |<---------------|       |    |
-                 +-----------------------+   outp, outn   +-------+    |
-                        ^                                   ^   ^      |
-                        | p1 p1b p2 p2b p2e p2eb       cmfb |   |      |
-  clk ---------> +---------+                          +--------+ |     |
-                 | clkgen  |------------------------->|  cmfb  |<------+
-                 +---------+   p1 p1b p2 p2b          +--------+ |
-                      |                                          | vbp vbpc vbn vbnc
-                      +-----> p1n, p1nb               +--------+ |
-                                              iref -->|  bias  |-+
-                                                      +--------+
+                 +------------------- sha_core -------------------+
+                 | +-----------------------+  sump, sumn  +-----+ |
+  inp, inn ----->| | sampler               |<------------>| ota |-+---> outp, outn
+                 | | Cs, Cf, S1 to S5      |<-------------|     | |
+                 | +-----------------------+  outp, outn  +-----+ |
+                 |        ^                          cmfb ^  ^    |
+                 |        |                      +------+ |  |    |
+                 |        |                      | cmfb |-+  |    |
+                 |        |                      +------+    |    |
+                 +--------|------------------------^---------|----+
+                          | p1 p1b p2 p2b p2e p2eb |         | vbp vbpc vbn vbnc
+  clk ---------> +---------+                               +--------+
+                 | clkgen  |------> p1n, p1nb, p1d, p1db   |  bias  |<-- iref
+                 +---------+                               +--------+
 ```
 
 | block | file | function |
 |---|---|---|
-| ota | design/ota.spice | folded-cascode op-amp, PMOS input pair on NMOS cascodes |
+| ota | design/ota.spice | folded-cascode op-amp, PMOS input pair on NMOS cascodes, 0.94 pF cap_cmim on each output |
 | cmfb | design/cmfb.spice | switched-capacitor common-mode feedback |
 | bias | design/bias.spice | wide-swing cascode bias from the 20 uA reference |
 | sampler | design/sampler.spice | Cs, Cf (3.0 pF each) and switches S1 to S5 |
-| clkgen | design/clkgen.spice | non-overlapping phases, early p2e and p1n |
-| rousha | design/rousha.spice | top level with estimated wire loads |
+| clkgen | design/clkgen.spice | non-overlapping phases, early p2e and p1n, next-stage p1d |
+| sha_core | design/sha_core.spice | drawn cell: ota, cmfb and sampler |
+| rousha | design/rousha.spice | top level with estimated wire loads between blocks |
 
 The ports of the top level are listed below.
 
@@ -45,11 +49,28 @@ The ports of the top level are listed below.
 |---|---|---|
 | inp, inn | input | 2 Vpp differential around vcm |
 | outp, outn | output | held value in the hold phase |
-| p1n, p1nb | output | next-stage sampling phase and its complement |
+| p1n, p1nb | output | next-stage sampling-node phase and its complement; p1n falling is the sampling instant |
+| p1d, p1db | output | next-stage input-switch phase and its complement, falling with p1 after p1n |
 | vcm | input | 1.50 V common-mode reference |
 | iref | input | 20 uA, sourced into the pin |
 | clk | input | 20 MHz, high in hold |
 | avdd, avss | supply | 3.0 V to 3.6 V, 0 V |
+
+The next stage that the benches load each output with is a pipelined
+ADC's first stage, sampled on its bottom plate (benches/next_stage.spice):
+2 pF cap_cmim per side, a short between its sampling nodes and switches to
+vcm on p1n and p1nb, and input switches on p1d and p1db.
+
+## 1.1 Layout
+
+sha_core measures 245.8 um by 317.0 um. The input pair is three rows of
+two-finger units of both halves about one centre, with dummies at the row
+ends. The 32 unit capacitors of Cs and Cf form one 8 by 4 common-centroid
+array with a ring of 28 dummy units, and the switch rows are mirrored
+about the array's axis. `make layout` writes build/gds/sha_core.gds,
+`make extract` extracts it, and `make layout-png` draws doc/sha_core.png.
+
+![sha_core layout](doc/sha_core.png)
 
 ## 2. Results
 
@@ -94,32 +115,47 @@ At tt the hold loop crosses over at 99.2 MHz with a feedback factor of
 
 ## 3. Use
 
-Two commands do all the set-up on a fresh machine. The first runs the main
-job, the sine bench at the typical corner, and prints THD and gain. The
-second runs the tests that CI runs.
+Two commands do all the set-up on a fresh machine. The first draws and
+extracts sha_core, then runs the main job, the sine bench at the typical
+corner, and prints THD and gain. The second runs the tests that CI runs.
 
 ```
 make sine
 make test
 ```
 
-Both need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and
-`signoff`. `make setup` (called by both) installs the Python packages of
-`requirements.txt`. `make signoff` runs the whole sign-off, which took
-13 minutes on 8 cores in the last CI run.
+They need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3,
+KLayout's Python module in `$PYTHON_EXE`, and `signoff`, which also runs
+Magic and netgen for the extraction. `make setup` (called by each) installs
+the Python packages of `requirements.txt`. `make signoff` runs the whole
+sign-off of the circuit. `make crossings` runs each block's shortest bench
+at the crossings of the specification's ranges and writes
+doc/crossings.rst; it is not part of CI.
 
 ## 4. Sign-off
 
-The project needs the `signoff` tool. `signoff/rousha.toml` holds the
-benches and the project's own rows, and includes the specification's
-locked limits in `signoff/rousha.limits.toml`. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the
-list of open items in `signoff/pending`, which `.ci/run` prints. The last
-CI run ended SIGNOFF OPEN. Its open items are the noise row, unmet at
-ss_3v0_85 and ff_3v6_85, the project's full-noise row, and the parts not
-built yet: the real-number model with its rows, the drawn sha_core with
-its analog configuration, and the layout and model faults.
+The project needs the `signoff` tool. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the
+list of open items in `signoff/pending`, which `.ci/run` prints.
+
+| configuration | kind | holds |
+|---|---|---|
+| signoff/rousha.toml | models | every locked row and the project's own rows, on the whole circuit with sha_core extracted |
+| signoff/core.toml | analog | DRC, LVS and extraction of sha_core, its hold-loop phase margin alone, and the project's own measure of LU.b and the wide-metal spacing rules |
+
+Both include the locked corners in `signoff/rousha.corners.toml`, and
+rousha.toml includes the locked limits in `signoff/rousha.limits.toml`.
+Magic writes one device per finger, so the whole circuit is simulated on
+the same extraction with each transistor's parallel fingers merged
+(`layout/merge_fingers.py`), while core.toml simulates Magic's own
+netlist. The planted faults are an S1 with its PMOS on the wrong phase
+(tests/faults/s1_nmos_only.patch, caught by the S1 sweep) and one
+capacitor unit of the array drawn on the wrong plate net
+(tests/faults/sha_core_swapped_unit.patch, caught by LVS).
+
+@@OPEN@@
 
 The measurement package `rousha_measure` turns the benches' waveforms into
 THD, gain, SFDR, SINAD, ENOB, start-up time and loop phase margins. Its
-tests are in `tests/`, with their inputs in `tests/cases/`.
+tests, and those of the layout rule measure `layout/rule_check.py`, are in
+`tests/`, with their inputs in `tests/cases/`.
