@@ -189,7 +189,10 @@ During a slow edge the short's channel charge leaves through the two
 input switches, whose resistances differ between the high and the low
 side, so the charge splits unevenly and lands differentially. Drivers of
 about four times the width brought the kept error to 2.44 mV at
-ss_3v0_m40 (settle, schematic, drivers not yet trimmed for skew).
+ss_3v0_m40 (settle, schematic, drivers not yet trimmed for skew). The
+drivers kept are about twice what the load needs, trimmed for skew
+(section 2.8), and leave 7.2 mV at ss_3v0_m40 and 7.5 mV at ss_3v0_85
+(settle, extracted), against the own 20 mV.
 
 1.11 Where the gain error comes from
 ------------------------------------
@@ -288,6 +291,29 @@ signoff/rousha.toml). signoff/core.toml keeps Magic's own netlist, and
 its hold loop on it read 81.25 degrees and 81.91 MHz at tt against 81.37
 degrees and 81.91 MHz on the merged one, with the same feedback factor
 (0.4324) and DC loop gain (62.98 dB) (loop, tt, extracted).
+
+2.8 Clock generator with the next-stage phases
+----------------------------------------------
+
+The first cut of the p1d and p1db drivers had also been pasted into the
+inverter, pass-gate and NOR cells, so each of them instantiated itself
+and signoff refused the netlist. The next stage's sampling-node short
+then tripled the load on p1n and p1nb, and their skew reached 30 ps to
+50 ps across the corners (clock, schematic). Plain capacitors of the
+same size spread only 6 ps, so the cause is the switch gates, whose
+charge moves over a voltage range that shifts with the corner. Drivers
+of about twice what the load needs bring it under 13 ps. The drawn core
+adds 150 fF to 190 fF of wiring on each clock line, so the p1 and p2
+pairs were resized for it and their pass gates trimmed again (xp1b1
+0.49 um, xp2b1 0.425 um), and xh5 was widened because it feeds four split
+stages (p1 skew 29.5 ps at ss_3v0_85 without it). The clock bench also
+measured its edges from 104 ns, where p1 rises at 104.1 ns at ss_3v0_85
+with the drawn core, so it caught the wrong edge and read a non-overlap
+of -48 ns. It now measures from 110 ns. Note that the p1 and p2 pairs are
+trimmed for the drawn core: on the schematic core their skews read
+35.8 ps and 23.2 ps at ss_3v0_85. The p2e and p2eb pair spreads 6 ps to
+45 ps. No row holds it, because S2's charge is common mode and
+signal independent.
 
 3. Layout
 =========

@@ -16,6 +16,7 @@ message on stderr and prints no figures.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -51,13 +52,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", type=Path, help="measure the cell that this netlist's first subcircuit names")
     args = parser.parse_args(argv)
 
-    layout, top = read_top(args.gds, args.cell)
+    cell = netlist_cell(args.netlist) if args.netlist else args.cell
+    layout, top = read_top(args.gds, cell)
     figures = measure(layout, top)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
+
+
+def netlist_cell(path):
+    """The name of the first subcircuit in a netlist, or leave with a message."""
+    if not path.is_file():
+        sys.exit(f"rule_check: {path}: no netlist")
+    match = re.search(r"(?im)^\.subckt\s+(\S+)", path.read_text())
+    if not match:
+        sys.exit(f"rule_check: {path}: no subcircuit in the netlist")
+    return match[1]
 
 
 def read_top(path, cell_name):

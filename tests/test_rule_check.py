@@ -106,6 +106,25 @@ def test_named_cell(cases):
         "metal1_wide_space_violations"] == 1
 
 
+def test_cell_from_netlist(cases, tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt TOP a b\n.ends TOP\n")
+    assert checked(cases / "rule_m1_wide.gds", "--netlist", str(netlist))[
+        "metal1_wide_space_violations"] == 1
+
+
+def test_netlist_naming_another_cell(cases, tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt sha_core a b\n.ends\n")
+    assert_refused(run(cases / "rule_clean.gds", "--netlist", str(netlist)))
+
+
+def test_netlist_without_subcircuit(cases, tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* nothing here\n")
+    assert_refused(run(cases / "rule_clean.gds", "--netlist", str(netlist)))
+
+
 def test_missing_gds(tmp_path):
     assert_refused(run(tmp_path / "nowhere.gds"))
 
