@@ -53,11 +53,10 @@ The crossings are listed in the following table.
 2. Results
 ==========
 
-The table holds the clock and ron benches. The loop, startup and sine
-benches were not run for it. Each figure is judged against the limit of
-its row in the configuration. Rows judged over mismatch samples are not
-run at the crossings. A bench that failed is listed with the failure,
-row by row.
+The table holds the clock, ron, loop, startup and sine benches. Each
+figure is judged against the limit of its row in the configuration. Rows
+judged over mismatch samples are not run at the crossings. A bench that
+failed is listed with the failure, row by row.
 
 The results are listed in the following table.
 
@@ -212,6 +211,62 @@ The results are listed in the following table.
      - clock
      - schematic, sha_core extracted
      - met
+   * - clock_p1d_advance (clock.p1d_advance_gates)
+     - at least 2 gate delays
+     - 3.77533 gate delays
+     - ss_3v6_m40
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_p1d_advance (clock.p1d_advance_gates)
+     - at least 2 gate delays
+     - 3.63139 gate delays
+     - ff_3v0_85
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_p1d_advance (clock.p1d_advance_gates)
+     - at least 2 gate delays
+     - 3.67584 gate delays
+     - ss_bcs_3v3_27
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_p1d_advance (clock.p1d_advance_gates)
+     - at least 2 gate delays
+     - 3.70839 gate delays
+     - ff_wcs_3v3_27
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_skew_p1d (clock.skew_p1d_ps)
+     - at most 20 ps
+     - 14.8 ps
+     - ss_3v6_m40
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_skew_p1d (clock.skew_p1d_ps)
+     - at most 20 ps
+     - 2.8 ps
+     - ff_3v0_85
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_skew_p1d (clock.skew_p1d_ps)
+     - at most 20 ps
+     - 8.6 ps
+     - ss_bcs_3v3_27
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_skew_p1d (clock.skew_p1d_ps)
+     - at most 20 ps
+     - 8.7 ps
+     - ff_wcs_3v3_27
+     - clock
+     - schematic, sha_core extracted
+     - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
      - 0.6722 ns
@@ -267,4 +322,368 @@ The results are listed in the following table.
      - ff_wcs_3v3_27
      - ron
      - schematic, included by the deck
+     - met
+   * - loop_op_cm (loop.op_cm_error_mv)
+     - -20 to 20 mV
+     - 0.00651337 mV
+     - ss_3v6_m40
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm (loop.op_cm_error_mv)
+     - -20 to 20 mV
+     - -0.0222265 mV
+     - ff_3v0_85
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm (loop.op_cm_error_mv)
+     - -20 to 20 mV
+     - -0.116786 mV
+     - ss_bcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm (loop.op_cm_error_mv)
+     - -20 to 20 mV
+     - -0.0923667 mV
+     - ff_wcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
+     - -20 to 20 mV
+     - 0.11312 mV
+     - ss_3v6_m40
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
+     - -20 to 20 mV
+     - 0.00789405 mV
+     - ff_3v0_85
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
+     - -20 to 20 mV
+     - -0.14951 mV
+     - ss_bcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
+     - -20 to 20 mV
+     - -0.177267 mV
+     - ff_wcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_tail (loop.tail_error_pct)
+     - -5 to 5 %
+     - -0.0110207 %
+     - ss_3v6_m40
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_tail (loop.tail_error_pct)
+     - -5 to 5 %
+     - -0.0206263 %
+     - ff_3v0_85
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_tail (loop.tail_error_pct)
+     - -5 to 5 %
+     - -0.0147379 %
+     - ss_bcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - loop_tail (loop.tail_error_pct)
+     - -5 to 5 %
+     - -0.0109823 %
+     - ff_wcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_hold (loop.pm_hold_deg)
+     - at least 55 deg
+     - 81.2081 deg
+     - ss_3v6_m40
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_hold (loop.pm_hold_deg)
+     - at least 55 deg
+     - 80.9239 deg
+     - ff_3v0_85
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_hold (loop.pm_hold_deg)
+     - at least 55 deg
+     - 80.9329 deg
+     - ss_bcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_hold (loop.pm_hold_deg)
+     - at least 55 deg
+     - 81.6932 deg
+     - ff_wcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_sample (loop.pm_sample_deg)
+     - at least 55 deg
+     - 78.7351 deg
+     - ss_3v6_m40
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_sample (loop.pm_sample_deg)
+     - at least 55 deg
+     - 76.9047 deg
+     - ff_3v0_85
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_sample (loop.pm_sample_deg)
+     - at least 55 deg
+     - 76.9309 deg
+     - ss_bcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_sample (loop.pm_sample_deg)
+     - at least 55 deg
+     - 79.4536 deg
+     - ff_wcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_cm (loop.pm_cm_deg)
+     - at least 55 deg
+     - 97.7057 deg
+     - ss_3v6_m40
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_cm (loop.pm_cm_deg)
+     - at least 55 deg
+     - 96.2 deg
+     - ff_3v0_85
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_cm (loop.pm_cm_deg)
+     - at least 55 deg
+     - 96.4891 deg
+     - ss_bcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - pm_cm (loop.pm_cm_deg)
+     - at least 55 deg
+     - 97.5676 deg
+     - ff_wcs_3v3_27
+     - loop
+     - schematic, sha_core extracted
+     - met
+   * - startup (startup.time_us)
+     - at most 5 us
+     - 1.126127 us
+     - ss_3v6_m40
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup (startup.time_us)
+     - at most 5 us
+     - 1.226271 us
+     - ff_3v0_85
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup (startup.time_us)
+     - at most 5 us
+     - 1.176288 us
+     - ss_bcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup (startup.time_us)
+     - at most 5 us
+     - 1.176098 us
+     - ff_wcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - kept_load (sine.kept_error_mv)
+     - at most 20 mV
+     - 4.918319 mV
+     - ss_3v6_m40
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - kept_load (sine.kept_error_mv)
+     - at most 20 mV
+     - 11.06132 mV
+     - ff_3v0_85
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - kept_load (sine.kept_error_mv)
+     - at most 20 mV
+     - 8.598787 mV
+     - ss_bcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - kept_load (sine.kept_error_mv)
+     - at most 20 mV
+     - 8.443776 mV
+     - ff_wcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - sine_settle_in (sine.cm_error_mv)
+     - -10 to 10 mV
+     - -6.772511 mV
+     - ss_3v6_m40
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - sine_settle_in (sine.cm_error_mv)
+     - -10 to 10 mV
+     - 3.469021 mV
+     - ff_3v0_85
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - sine_settle_in (sine.cm_error_mv)
+     - -10 to 10 mV
+     - -2.857088 mV
+     - ss_bcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - sine_settle_in (sine.cm_error_mv)
+     - -10 to 10 mV
+     - -1.410739 mV
+     - ff_wcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - thd (sine.thd_dbc)
+     - at most -66 dBc
+     - -75.95083 dBc
+     - ss_3v6_m40
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - thd (sine.thd_dbc)
+     - at most -66 dBc
+     - -76.70757 dBc
+     - ff_3v0_85
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - thd (sine.thd_dbc)
+     - at most -66 dBc
+     - -80.93832 dBc
+     - ss_bcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - thd (sine.thd_dbc)
+     - at most -66 dBc
+     - -91.85873 dBc
+     - ff_wcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain_tt (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.01994588 dB
+     - ss_3v6_m40
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain_tt (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.03845157 dB
+     - ff_3v0_85
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain_tt (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.03021364 dB
+     - ss_bcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain_tt (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.02748426 dB
+     - ff_wcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.01994588 dB
+     - ss_3v6_m40
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.03845157 dB
+     - ff_3v0_85
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.03021364 dB
+     - ss_bcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - gain (sine.gain_db)
+     - -0.1 to 0.1 dB
+     - -0.02748426 dB
+     - ff_wcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - idd (sine.idd_ma)
+     - at most 4 mA
+     - 3.288579 mA
+     - ss_3v6_m40
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - idd (sine.idd_ma)
+     - at most 4 mA
+     - 3.249406 mA
+     - ff_3v0_85
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - idd (sine.idd_ma)
+     - at most 4 mA
+     - 3.253043 mA
+     - ss_bcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
+     - met
+   * - idd (sine.idd_ma)
+     - at most 4 mA
+     - 3.292879 mA
+     - ff_wcs_3v3_27
+     - sine
+     - schematic, sha_core extracted
      - met

@@ -315,6 +315,20 @@ trimmed for the drawn core: on the schematic core their skews read
 45 ps. No row holds it, because S2's charge is common mode and
 signal independent.
 
+2.9 Trim failed at one mismatch sample
+--------------------------------------
+
+In the first CI run on the extracted core, mismatch sample 3 of the
+offset bench (tt) stopped in the trim. The third DC sweep of the tie,
+in 0.1 uV steps, could not find its starting operating point ("timestep
+too small", gmin and source stepping failed), the tie stayed at its old
+level and the run gave no value. Each sweep starts from a fresh operating
+point, so each is a chance to fail. The trim now uses two sweeps, the
+second in 10 uV steps, and reads the level by interpolation, because the
+output common mode is a straight line over one step. The .op check read
+0.17 mV (loop, ss_3v0_m40, extracted), and all 30 offset samples ran
+(offset, tt, extracted).
+
 3. Layout
 =========
 
