@@ -360,3 +360,21 @@ The clock coupling onto each floating node is now 0.23 fF or less in
 total, and onto vcm 2.8 fF or less from any one clock (was 31.9 fF from
 p2eb).
 
+4. Crossings
+============
+
+4.1 p2 skew at the slow, cold, high-supply crossing
+---------------------------------------------------
+
+``make crossings`` ran the clock, ron, loop, startup and sine benches at
+the four crossings of the specification's ranges (doc/crossings.rst,
+schematic clkgen and bias with the extracted sha_core). 87 of 88 figures
+met their rows. p2 against p2b read 20.3 ps against the own 20 ps at ss
+devices, 3.6 V and -40 C, where the four corners read 3.9 ps to 14.8 ps.
+The pair's skew swings with the supply, from -14.8 ps at ss_3v0_85 to
++20.3 ps there, and drivers 1.5 times larger made the swing worse, so
+the pass gate only centres it. The case is listed in signoff/pending
+and not yet mended. Note that S1's turn-off after S2 has opened moves
+only vx, which is common mode, so this skew moves no conversion figure
+(design review, DR7).
+
