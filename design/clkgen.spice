@@ -76,14 +76,18 @@ xp2ek     p2eb_2 p2e_2 avdd avss     clkgen_inv   wn=0.8u   wp=2u     ng=1      
 * clock wiring adds 150 fF to 190 fF a line. On the schematic core the
 * p1 and p2 skews reach 36 ps, so a new layout of the core needs the pass
 * widths of xp2b1 and xp1b1 trimmed again.
+* The p2 pair's fall edge moves about 40 ps per volt of supply against
+* its rise edge; keepers at 0.8 of the taper stage pull that to 30 ps
+* over 3.0 V to 3.6 V, and xp23's nmos with the pass width centres both
+* edges over the corners and the supply crossings.
 xp21      s5 p2_1 avdd avss          clkgen_inv   wn=0.6u   wp=1.5u   ng=1                        $ first split stage
 xp22      p2_1 p2_2 avdd avss        clkgen_inv   wn=2.8u   wp=7u     ng=1                        $ taper to the driver
-xp23      p2_2 p2 avdd avss          clkgen_inv   wn=14u    wp=33.5u  ng=4                        $ drives about 380 fF at the pin
-xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.425u wp=1.06u  ng=1                        $ width trims the pair skew
+xp23      p2_2 p2 avdd avss          clkgen_inv   wn=16.1u  wp=33.5u  ng=4                        $ drives about 380 fF; nmos sets p2's fall against p2b's rise
+xp2b1     s5 p2b_1 avdd avss         clkgen_pass  wn=0.375u wp=0.94u  ng=1                        $ width trims the pair skew
 xp2b2     p2b_1 p2b_2 avdd avss      clkgen_inv   wn=3.4u   wp=8.4u   ng=2                        $ taper to the driver
 xp2b3     p2b_2 p2b avdd avss        clkgen_inv   wn=16.8u  wp=38u    ng=4                        $ drives S1's PMOS, about 420 fF
-xp2k      p2b_2 p2_2 avdd avss       clkgen_inv   wn=1.1u   wp=2.8u   ng=1                        $ keeper, 0.4 of the taper stage
-xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=1.3u   wp=3.4u   ng=1                        $ keeper, 0.4 of the taper stage
+xp2k      p2b_2 p2_2 avdd avss       clkgen_inv   wn=2.2u   wp=5.6u   ng=1                        $ keeper, 0.8 of the taper stage
+xp2bk     p2_2 p2b_2 avdd avss       clkgen_inv   wn=2.6u   wp=6.8u   ng=1                        $ keeper, 0.8 of the taper stage
 
 * early hold pair
 * The next-stage switch gates on p1n and p1nb charge over a voltage range

@@ -73,28 +73,28 @@ The results are listed in the following table.
      - status
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.39771 gate delays
+     - 4.00956 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.13175 gate delays
+     - 3.54611 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.31172 gate delays
+     - 3.86893 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.17744 gate delays
+     - 3.60587 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -108,63 +108,63 @@ The results are listed in the following table.
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.7869 gate delays
+     - 4.79035 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.93781 gate delays
+     - 4.93409 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.92985 gate delays
+     - 4.92759 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 20.3 ps
+     - 14.6 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
-     - missed
+     - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 9.9 ps
+     - 15.8 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 5.8 ps
+     - 7.1 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
+     - at most 20 ps
+     - 8.0 ps
+     - ff_wcs_3v3_27
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_skew_p1 (clock.skew_p1_ps)
+     - at most 20 ps
+     - 13.3 ps
+     - ss_3v6_m40
+     - clock
+     - schematic, sha_core extracted
+     - met
+   * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
      - 5.7 ps
-     - ff_wcs_3v3_27
-     - clock
-     - schematic, sha_core extracted
-     - met
-   * - clock_skew_p1 (clock.skew_p1_ps)
-     - at most 20 ps
-     - 13.4 ps
-     - ss_3v6_m40
-     - clock
-     - schematic, sha_core extracted
-     - met
-   * - clock_skew_p1 (clock.skew_p1_ps)
-     - at most 20 ps
-     - 5.6 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
@@ -220,21 +220,21 @@ The results are listed in the following table.
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.63139 gate delays
+     - 3.63401 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.67584 gate delays
+     - 3.67307 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.70839 gate delays
+     - 3.70577 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -262,35 +262,35 @@ The results are listed in the following table.
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 8.7 ps
+     - 8.6 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.6722 ns
+     - 0.6698 ns
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.7956 ns
+     - 0.7935 ns
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.8124 ns
+     - 0.8097 ns
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.6446 ns
+     - 0.6428 ns
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -325,84 +325,84 @@ The results are listed in the following table.
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - 0.00651337 mV
+     - 0.00657521 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.0222265 mV
+     - -0.0222257 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.116786 mV
+     - -0.116787 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.0923667 mV
+     - -0.092345 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.11312 mV
+     - 0.111638 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.00789405 mV
+     - 0.00825753 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.14951 mV
+     - -0.148061 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.177267 mV
+     - -0.173902 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0110207 %
+     - -0.0102861 %
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0206263 %
+     - -0.0191533 %
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0147379 %
+     - -0.0132643 %
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0109823 %
+     - -0.0102502 %
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
@@ -465,14 +465,14 @@ The results are listed in the following table.
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 97.7057 deg
+     - 97.7056 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 96.2 deg
+     - 96.1999 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
@@ -521,168 +521,168 @@ The results are listed in the following table.
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 20 mV
-     - 4.918319 mV
+     - 4.93604 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 20 mV
-     - 11.06132 mV
+     - 11.05893 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 20 mV
-     - 8.598787 mV
+     - 8.602448 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 20 mV
-     - 8.443776 mV
+     - 8.44751 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -6.772511 mV
+     - -5.916027 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - 3.469021 mV
+     - 4.004882 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -2.857088 mV
+     - -2.079278 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -1.410739 mV
+     - -0.8535613 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -75.95083 dBc
+     - -75.93284 dBc
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -76.70757 dBc
+     - -76.72058 dBc
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -80.93832 dBc
+     - -80.97508 dBc
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -91.85873 dBc
+     - -91.78982 dBc
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.01994588 dB
+     - -0.01990138 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03845157 dB
+     - -0.03844304 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03021364 dB
+     - -0.03020346 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02748426 dB
+     - -0.02747466 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.01994588 dB
+     - -0.01990138 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03845157 dB
+     - -0.03844304 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03021364 dB
+     - -0.03020346 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02748426 dB
+     - -0.02747466 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.288579 mA
+     - 3.300097 mA
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.249406 mA
+     - 3.258536 mA
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.253043 mA
+     - 3.262739 mA
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.292879 mA
+     - 3.303524 mA
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted

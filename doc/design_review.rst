@@ -186,3 +186,15 @@ says so plainly where nothing covers it yet.
        of clock coupling on each floating node).
      - own row ``sine_settle_in`` and row ``startup`` at four corners on
        the extracted core.
+   * - SR9
+     - clock at the crossing of ss devices, 3.6 V and -40 C: p2 against
+       p2b read 20.3 ps against the own 20 ps. The pair's fall edge moved
+       about 40 ps per volt of supply, its rise edge about 10.
+     - low
+     - Keepers at 0.8 of the taper stage, xp23's nmos and the pass gate
+       re-centred over the corners and the supply crossings (design
+       notes, section 4.1). S1's turn-off after S2 has opened moves only
+       vx, so no conversion row moved (DR7).
+     - own rows ``clock_skew_p2`` at four corners and
+       ``clock_skew_p2_mismatch`` at tt; the clock bench at the four
+       crossings in doc/crossings.rst (``make crossings``).

@@ -369,12 +369,37 @@ p2eb).
 ``make crossings`` ran the clock, ron, loop, startup and sine benches at
 the four crossings of the specification's ranges (doc/crossings.rst,
 schematic clkgen and bias with the extracted sha_core). 87 of 88 figures
-met their rows. p2 against p2b read 20.3 ps against the own 20 ps at ss
-devices, 3.6 V and -40 C, where the four corners read 3.9 ps to 14.8 ps.
-The pair's skew swings with the supply, from -14.8 ps at ss_3v0_85 to
-+20.3 ps there, and drivers 1.5 times larger made the swing worse, so
-the pass gate only centres it. The case is listed in signoff/pending
-and not yet mended. Note that S1's turn-off after S2 has opened moves
-only vx, which is common mode, so this skew moves no conversion figure
-(design review, DR7).
+met their rows in the first run. p2 against p2b read 20.3 ps against the
+own 20 ps at ss devices, 3.6 V and -40 C, where the four corners read
+3.9 ps to 14.8 ps.
 
+Cause: the pair's two edges do not move alike with the supply. Printing
+both edges (clock bench, t_p2_fall - t_p2b_rise and t_p2_rise -
+t_p2b_fall, schematic clkgen with the extracted sha_core) at the four
+corners and at the two supply crossings gave:
+
+- as first trimmed (keepers 0.4 of the taper stage, xp23 nmos 14u, pass
+  gate 0.425u/1.06u): fall edge -14.8 ps (ss_3v0_85) to +20.3 ps (ss
+  3.6 V -40 C), a spread of 35.1 ps; rise edge -9.5 to +1.4 ps. The fall
+  edge moves about 40 ps per volt of supply, the rise edge about 10.
+- attempt 1, drivers 1.5 times larger: the spread grew (recorded in the
+  first run, not kept).
+- attempt 2, pass gate 0.40u/1.0u alone: fall edge -22.7 to +15.0 ps;
+  the centre moves but the spread grows to 37.7 ps.
+- attempt 3, keepers at 0.8 of the taper stage: fall edge +4.2 to
+  +33.0 ps (spread 28.8 ps), rise edge +6.0 to +8.8 ps. Keepers at 1.2
+  read +14.7 to +41.3 ps (spread 26.6 ps) with a slower rise edge, so 0.8
+  was kept.
+- with the keepers at 0.8, xp23's nmos (p2's fall) 14u to 20u moved the
+  fall edge by -30 ps and the rise edge by +15 ps; the pass gate moves
+  both by about -5.6 ps for each 0.025u. Solving the two for the centre
+  gave xp23 nmos 16.1u and pass gate 0.375u/0.94u.
+
+Fix: keepers 2.2u/5.6u and 2.6u/6.8u, xp23 nmos 16.1u, xp2b1 0.375u/0.94u.
+The fall edge now reads -14.8 ps (ss_3v0_85) to +3.1 ps over the four
+corners and -15.8 ps (ff 3.0 V 85 C) to +14.6 ps (ss 3.6 V -40 C) at the
+supply crossings; the rise edge +5.4 to +9.2 ps; the mismatch row at tt
+reads 7.8 ps at 3 sigma of 30 samples (was 16.3 ps). The crossing is now
+a met figure in doc/crossings.rst. Note that S1's turn-off after S2 has
+opened moves only vx, which is common mode, so this skew moves no
+conversion figure (design review, DR7).
