@@ -399,7 +399,7 @@ Fix: keepers 2.2u/5.6u and 2.6u/6.8u, xp23 nmos 16.1u, xp2b1 0.375u/0.94u.
 The fall edge now reads -14.8 ps (ss_3v0_85) to +3.1 ps over the four
 corners and -15.8 ps (ff 3.0 V 85 C) to +14.6 ps (ss 3.6 V -40 C) at the
 supply crossings; the rise edge +5.4 to +9.2 ps; the mismatch row at tt
-reads 7.8 ps at 3 sigma of 30 samples (was 16.3 ps). The crossing is now
-a met figure in doc/crossings.rst. Note that S1's turn-off after S2 has
+reads 7.8 ps at 3 sigma of 30 samples (was 16.3 ps). The re-run of
+``make crossings`` met 88 of 88 figures (doc/crossings.rst). Note that S1's turn-off after S2 has
 opened moves only vx, which is common mode, so this skew moves no
 conversion figure (design review, DR7).
