@@ -74,44 +74,56 @@ about the array's axis. `make layout` writes build/gds/sha_core.gds,
 
 ## 2. Results
 
-The table below is from the last CI run (`signoff run signoff/rousha.toml`,
-schematic netlists with estimated wire loads, no layout yet). Each figure
-is the worst over the corners named, with its bench. Noise figures are
-estimates from .noise, because ngspice has no periodic noise analysis.
+The table below is from the last CI run on a clean clone (`signoff run
+signoff/rousha.toml`, commit "Crossings note: re-run count"). Every
+transistor figure comes from the whole circuit with sha_core extracted
+from its layout (`build/extracted/sha_core.merged.spice`) and bias and
+clkgen as schematics with estimated wire loads; signoff labels these
+"schematic" because two of the three blocks are. Each figure is the worst
+over the four corners, with its bench. Noise figures are estimates from
+.noise, because ngspice has no periodic noise analysis.
 
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| THD, 1.09375 MHz, 2 Vpp differential | -66 dBc | -66.56 dBc (tt -71.43) | ff_3v6_85 | sine | schematic | met |
-| gain at the fundamental, typical | +/-0.1 dB | +0.072 dB | tt | sine | schematic | met |
-| gain at the fundamental | +/-0.1 dB | +0.077 dB | ff_3v6_85 | sine | schematic | met |
-| supply current | 4 mA | 3.16 mA | tt | sine | schematic | met |
-| THD, single-ended drive (stretch) | -60 dBc | -63.08 dBc | ss_3v0_m40 | sine_se | schematic | met |
-| settling, full-scale step | 0.05 % FS | 0.031 % FS | ss_3v0_85 | settle | schematic | met |
-| phase margin, hold | 55 deg | 82.8 deg | ff_3v6_85 | loop | schematic | met |
-| phase margin, sampling | 55 deg | 76.3 deg | ff_3v6_85 | loop | schematic | met |
-| phase margin, common mode | 55 deg | 89.4 deg | ff_3v6_85 | loop | schematic | met |
-| start-up from a 0 V supply | 5 us | 1.23 us | ss_3v0_85 | startup | schematic | met |
-| output noise, hold .noise plus plate kT/C (estimate) | 200 uVrms | 205.3 uVrms (tt 181.2) | ss_3v0_85 | noise | schematic | unmet, pending |
-| output offset, 3 sigma of 30 samples | 4 mV | 0.41 mV | tt | offset | schematic | met |
+| THD, 1.09375 MHz, 2 Vpp differential | -66 dBc | -83.50 dBc (tt -85.45) | ff_3v6_85 | sine | extracted sha_core | met |
+| gain at the fundamental, typical | +/-0.1 dB | -0.0287 dB | tt | sine | extracted sha_core | met |
+| gain at the fundamental | +/-0.1 dB | -0.0331 dB | ss_3v0_85 | sine | extracted sha_core | met |
+| supply current | 4 mA | 3.28 mA | tt | sine | extracted sha_core | met |
+| THD, single-ended drive (stretch) | -60 dBc | -63.93 dBc | ss_3v0_m40 | sine_se | extracted sha_core | met |
+| settling, full-scale step | 0.05 % FS | 0.0168 % FS | ss_3v0_85 | settle | extracted sha_core | met |
+| phase margin, hold | 55 deg | 79.9 deg | ff_3v6_85 | loop | extracted sha_core | met |
+| phase margin, sampling | 55 deg | 75.7 deg | ff_3v6_85 | loop | extracted sha_core | met |
+| phase margin, common mode | 55 deg | 95.2 deg | ff_3v6_85 | loop | extracted sha_core | met |
+| start-up from a 0 V supply | 5 us | 1.28 us | ss_3v0_85 | startup | extracted sha_core | met |
+| output noise, hold .noise plus plate kT/C (estimate) | 200 uVrms | 167.8 uVrms (tt 148.3) | ff_3v6_85 | noise | extracted sha_core | met |
+| output offset, 3 sigma of 30 samples | 4 mV | 0.28 mV | tt | offset | extracted sha_core | met |
 | model ENOB, model agreement | 10.3 bit, 3 dB | none | | model, agreement | model | not built, pending |
 
 The project's own rows from the same run follow.
 
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| S1 even-part bump times C | 70 ohm pF | 20.8 ohm pF | ss_3v0_m40 | ron | schematic | met |
-| p2e advance | 2 gate delays | 3.38 | ff_3v6_85 | clock | schematic | met |
-| p1n advance | 2 gate delays | 4.27 | ss_3v0_85 | clock | schematic | met |
-| skew p2/p2b, p1/p1b, p1n/p1nb | 20 ps | 13.6, 18.4, 10.0 ps | ss_3v0_85 | clock | schematic | met |
-| non-overlap | 0.5 ns | 0.576 ns | ff_3v6_85 | clock | schematic | met |
-| next-stage kept value against output | 20 mV | 2.7 mV (sine), 3.5 mV (settle) | ss_3v0_85 | sine, settle | schematic | met |
-| common mode at the start of the sine record | 10 mV | 7.2 mV | ff_3v6_85 | sine | schematic | met |
-| full noise with the sampled op-amp noise (estimate) | 200 uVrms | 355.1 uVrms (tt 307.8) | ss_3v0_85 | noise | schematic | unmet, pending |
-| trimmed .op common mode, loop and noise | 20 mV | 0.20 mV | ff_3v6_85 | loop, noise | schematic | met |
-| .op tail current against the transient | 5 % | 0.017 % | ff_3v6_85 | loop, noise | schematic | met |
+| S1 even-part bump times C | 70 ohm pF | 20.8 ohm pF | ss_3v0_m40 | ron | sampler schematic | met |
+| p2e advance | 2 gate delays | 3.53 | ff_3v6_85 | clock | extracted sha_core | met |
+| p1n advance | 2 gate delays | 4.80 | ss_3v0_85 | clock | extracted sha_core | met |
+| p1d after p1n | 2 gate delays | 3.61 | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p2/p2b | 20 ps | 14.8 ps | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p1/p1b, p1n/p1nb, p1d/p1db | 20 ps | 8.8, 12.3, 10.1 ps | ff_3v6_85 | clock | extracted sha_core | met |
+| skew p2/p2b and p1/p1b, 3 sigma of 30 samples | 20 ps | 7.8, 12.2 ps | tt | clock | extracted sha_core | met |
+| non-overlap | 0.5 ns | 0.677 ns | ff_3v6_85 | clock | extracted sha_core | met |
+| settling, half the specification's limit | 0.025 % FS | 0.0168 % FS | ss_3v0_85 | settle | extracted sha_core | met |
+| next-stage kept value against output | 20 mV | 9.2 mV (sine), 9.1 mV (settle) | ff_3v6_85 | sine, settle | extracted sha_core | met |
+| common mode at the start of the sine record | 10 mV | -3.4 mV | ff_3v6_85 | sine | extracted sha_core | met |
+| full noise with the sampled op-amp noise (estimate) | 200 uVrms | 296.2 uVrms (tt 264.3) | ss_3v0_85 | noise | extracted sha_core | unmet after three attempts, pending |
+| trimmed .op common mode, hold and sampling | 20 mV | 0.18, 0.05 mV | ff_3v6_85, ss_3v0_85 | loop, noise | extracted sha_core | met |
+| .op tail current against the transient | 5 % | -0.025 % | ss_3v0_85 | loop, noise | extracted sha_core | met |
 
-At tt the hold loop crosses over at 99.2 MHz with a feedback factor of
-0.41 (loop), and the summing-node capacitance is 1.31 pF (noise).
+signoff/core.toml passed on the same run (SIGNOFF PASS): DRC and LVS of
+sha_core, the hold-loop phase margin of Magic's own extracted netlist
+alone (79.7 deg at ff_3v6_85), and zero violations of LU.b and the four
+wide-metal spacing rules by `layout/rule_check.py`. At tt the hold loop
+crosses over at 82.1 MHz with a feedback factor of 0.432 (loop), and the
+summing-node parasitic is 0.94 pF (noise).
 
 ## 3. Use
 
@@ -153,7 +165,12 @@ netlist. The planted faults are an S1 with its PMOS on the wrong phase
 capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
-@@OPEN@@
+The last CI run on a clean clone took 1966 s. signoff/core.toml ended
+SIGNOFF PASS and signoff/rousha.toml SIGNOFF OPEN, with 31 of 34 spec
+items passed. The three open items are all on signoff/pending: the model
+rows model_enob and model_agreement, whose bench is not built yet, and
+the own full-noise row, unmet after three recorded attempts (design
+notes, section 1.7).
 
 The measurement package `rousha_measure` turns the benches' waveforms into
 THD, gain, SFDR, SINAD, ENOB, start-up time and loop phase margins. Its
