@@ -7,7 +7,7 @@ CONFIG  := signoff/rousha.toml
 CORNERS := tt,ss_3v0_m40,ss_3v0_85,ff_3v6_85
 STAMP   := build/.requirements
 
-.PHONY: setup sine test signoff crossings pending clean
+.PHONY: setup sine test signoff crossings duty model-sweep datasheet pending clean
 
 # ---------------------------------------------------------------- set-up
 setup: $(STAMP)
@@ -30,6 +30,20 @@ signoff: setup
 # Outside CI: each block's shortest bench at the crossings of the ranges
 crossings: setup
 	$(PYTHON) benches/crossings.py
+
+# Outside CI: sine, settle and clock benches at 45 % and 55 % clock high time
+duty: setup
+	$(PYTHON) benches/duty.py --jobs 6
+
+# ---------------------------------------------------------------- model and datasheet
+# Both read the folders of the last `make signoff` (or CI) run. The sweep
+# runs the model at the tt parameters that the model bench characterised,
+# up to Nyquist, and records its table in doc/model_enob.csv.
+model-sweep: setup
+	$(PYTHON) model/sweep.py --corner tt
+
+datasheet: model-sweep layout-png
+	$(PYTHON) doc/plots.py
 
 pending:
 	@cat signoff/pending

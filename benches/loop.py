@@ -83,6 +83,16 @@ def runs_at(frequency, voltage, current, target=1e6):
     return [tuple(complex_column(run, name)[k] for name in ("load_v", "driver_v", "sum_v")) for run in (voltage, current)]
 
 
+def hold_margin():
+    """Hold-loop figures alone, for the model's characterisation."""
+    acbench.run("hold", acbench.fill(acbench.DECK, title="hold loop", clock="{vdd}",
+                                     body=DIFFERENTIAL.format(name="hold")))
+    try:
+        return margin("hold")
+    except MeasurementError as error:
+        sys.exit(f"loop: {error}")
+
+
 def main():
     hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold loop", clock="{vdd}",
                                             body=DIFFERENTIAL.format(name="hold") + COMMON))

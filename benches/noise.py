@@ -100,10 +100,10 @@ def measured_beta(figures):
         sys.exit(f"noise: {error}")
 
 
-def main():
+def measure():
+    """Noise figures at this corner, from a hold and a sampling .noise run."""
     hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold noise", clock="{vdd}", body=HOLD))
     sample = acbench.run("sample", acbench.fill(acbench.DECK, title="sampling noise", clock="0", body=SAMPLE))
-    transient = acbench.run("transient", acbench.fill(acbench.TRANSIENT))
 
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     feedback = sampler_capacitance("cfp")
@@ -115,7 +115,7 @@ def main():
     plate = 1e6 * math.sqrt(2 * BOLTZMANN * kelvin * summing / feedback**2)
     sampled = sample["summing_uvrms"] * summing / feedback
     total = math.hypot(hold["hold_uvrms"], plate)
-    acbench.emit({
+    return hold, {
         "total_uvrms": total,
         "full_uvrms": math.hypot(total, sampled),
         "hold_uvrms": hold["hold_uvrms"],
@@ -125,8 +125,13 @@ def main():
         "cs_pf": 1e12 * sampling,
         "cf_pf": 1e12 * feedback,
         "cp_pf": 1e12 * (summing - sampling - feedback),
-        **acbench.operating_point(hold, transient),
-    })
+    }
+
+
+def main():
+    hold, figures = measure()
+    transient = acbench.run("transient", acbench.fill(acbench.TRANSIENT))
+    acbench.emit({**figures, **acbench.operating_point(hold, transient)})
 
 
 if __name__ == "__main__":

@@ -403,3 +403,61 @@ reads 7.8 ps at 3 sigma of 30 samples (was 16.3 ps). The re-run of
 ``make crossings`` met 88 of 88 figures (doc/crossings.rst). Note that S1's turn-off after S2 has
 opened moves only vx, which is common mode, so this skew moves no
 conversion figure (design review, DR7).
+
+5. Model
+========
+
+5.1 Model THD 12 dB better than the transistors
+-----------------------------------------------
+
+The first model took the op-amp's static transfer (DC sweep of the hold
+configuration), S1's resistance and plate capacitance across the swing
+(1 MHz AC at 25 levels), the hold loop's crossover and feedback factor,
+the slew rate and next-stage charge share of a -1 V to +1 V step, and
+the held output at zero input as S2's injection. With its noise draw
+off, it read -97.3 dBc at 1.09375 MHz on the tt parameters (model, tt,
+parameters from the extracted sha_core), against -85.45 dBc from the
+transistors (sine, tt, extracted). The op-amp's curve alone gave
+-101.5 dBc, S1 alone -99.4 dBc, and the settling terms nothing.
+
+Two runs located what was missing before any parameter was changed:
+
+- The sine bench with a hold phase 10 ns longer (60 ns period, 0.911 MHz
+  input, tt, extracted) read -85.47 dBc, so incomplete settling is not
+  the cause.
+- The outputs of that run read 0.5 ns before the falling edge of p1n
+  gave -90.6 dBc (HD3 -91.0, HD5 -111 dBc), against -85.5 dBc at the
+  edge itself (HD3 -87.9, HD5 -90.9, HD7 -94.5 dBc). The step bench showed
+  the cause: as the next stage's sampling-node switches open, the output
+  moves by +0.20 mV at +1 V and -0.25 mV at -1 V within 0.2 ns, and the
+  move saturates beyond about 0.6 V. The p1n edge, where the thd row
+  reads the output, falls in the middle of it.
+
+Fix: the step transient of the characterisation now ends with a ramp
+of 17 DC levels across the swing. At each level it reads the plateau
+0.5 ns before the p1n edge and the move up to the edge. The model adds
+the move to the output at its p1n edge. It also adds what the op-amp's
+curve and Cs/Cf leave unexplained in the plateau, about 20 uV either
+way, to the sampled level. Model and transistors then read -85.74 and
+-85.45 dBc at tt (model HD3 -88.0, HD5 -91.4 dBc, against -87.9 and
+-90.9 dBc in the longer-hold run).
+Without the move the model reads -90.1 dBc, and without the plateau
+term it reads -88.0 dBc.
+
+6. Clock
+========
+
+6.1 Settling margin at 45 % high time
+-------------------------------------
+
+``make duty`` ran the sine, settle and clock benches with the clock high
+for 45 % and 55 % of its period at ss_3v0_85 and ff_3v6_85 (doc/duty.rst,
+sha_core extracted). 67 of 68 figures met their rows. With 45 % high time
+at ss_3v0_85 the settle row read 0.0394 % FS, which meets the
+specification's 0.05 % FS but misses the own 0.025 % FS margin row (it
+reads 0.0168 % FS at 50 %). The hold phase is 2.5 ns shorter, about 1.1
+time constants of the hold loop at that corner (tau 2.27 ns, model bench).
+
+Fix: none in the circuit. The datasheet specifies a clock high time of
+50 % to 55 % of the period, over which every row holds, and states that
+the specification's rows still hold at 45 %.

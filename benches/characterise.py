@@ -1,0 +1,339 @@
+# ---------------------------------------------------------------
+# characterise.py  model parameters from block simulations
+# ---------------------------------------------------------------
+# Every parameter of model/rousha.sv is measured here at the corner that
+# signoff names, on the netlist that it supplies (the extracted sha_core
+# where it is drawn). Nothing is read from another bench's run.
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import acbench
+import loop
+import noise
+from rousha_measure import MeasurementError, clock_edges, sample_at
+
+VCM        = 1.5
+SOURCE_OHM = 50.0
+PERIOD     = 50e-9
+
+# ---------------------------------------------------------------- S1 across the swing
+# Sampling phase held by a DC clock. Each side's plate node (csp, csn) is
+# driven through its 50 ohm source and S1 at 1 MHz, and the plate's load
+# to AC ground is read as a capacitance.
+S1_LEVELS = np.round(np.arange(0.9, 2.1001, 0.05), 3)
+
+S1_BODY = """setplot const
+let levels = vector({count})*0.05 + 0.9
+let r_p = vector({count})
+let c_p = vector({count})
+let r_n = vector({count})
+let c_n = vector({count})
+let omega = 2*pi*1e6
+let k = 0
+while k < {count}
+  alter @vinp[dc] = levels[k]
+  alter @vinn[dc] = levels[k]
+  alter @vinp[acmag] = 1
+  alter @vinn[acmag] = 0
+  ac lin 1 1e6 1e6
+  let current = (v(srcp) - v(inp))/{source}
+  let r_p[k] = real((v(inp) - v(csp))/current)
+  let c_p[k] = -1/(omega*imag(v(csp)/current))
+  alter @vinp[acmag] = 0
+  alter @vinn[acmag] = 1
+  ac lin 1 1e6 1e6
+  let current = (v(srcn) - v(inn))/{source}
+  let r_n[k] = real((v(inn) - v(csn))/current)
+  let c_n[k] = -1/(omega*imag(v(csn)/current))
+  let k = k + 1
+end
+setplot const
+setscale levels
+wrdata s1.txt r_p c_p r_n c_n
+"""
+
+# ---------------------------------------------------------------- op-amp static transfer
+# Hold phase held by a DC clock. The summing nodes are tied to the output
+# nets, so the op-amp sits in unity feedback at DC, and a differential
+# drive between its outputs and the output nets moves it across the swing
+# (out = drive A/(1 + A), input = drive/(1 + A)). The tolerances are
+# tightened because the input is a millivolt on 1.5 V nodes.
+STATIC = """* rousha op-amp static transfer
+{preamble}
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
++        aoutp aoutn sump sumn cmfb csp csn                rousha_open
+
+vinp     srcp    0       dc {{vcm}}
+rinp     srcp    inp     50
+vinn     srcn    0       dc {{vcm}}
+rinn     srcn    inn     50
+
+vdrive   drive   0       dc 0
+eprobep  aoutp   outp    drive   0   0.5
+eproben  aoutn   outn    drive   0  -0.5
+
+rtsumn   sumn    outp    1g  noisy=0
+rtsump   sump    outn    1g  noisy=0
+rtvxp    csp     vcm     1g  noisy=0
+rtvxn    csn     vcm     1g  noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-7 vntol=1e-10
+dc vdrive -1.3 1.3 0.02
+let output = v(aoutp) - v(aoutn)
+let input  = v(sump) - v(sumn)
+let common = (v(aoutp) + v(aoutn))/2
+wrdata static.txt output input common
+.endc
+.end
+"""
+
+# ---------------------------------------------------------------- steps, clock running
+# Held steps after a settle-in at zero: -1 V then +1 V (slew and the
+# next-stage charge share), two zeros (reset level), then a ramp of
+# seventeen levels across the swing (the held transfer and the kick at
+# the p1n edge). Each level is set early in a hold phase, while S1 is open.
+SETTLE_IN = 16
+RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
+LEVELS    = [-1.0, 1.0, 0.0, 0.0, *RAMP]
+PLATEAU   = 0.5e-9
+
+STEP = """* rousha held steps
+{preamble}
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
++        outp outn sump sumn cmfb csp csn                  rousha_open
+
+vinp     srcp    0       pwl({plus})
+rinp     srcp    inp     50
+vinn     srcn    0       pwl({minus})
+rinn     srcn    inn     50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
+tran 0.02n {stop} 0 0.05n
+wrdata step.txt clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
+.endc
+.end
+"""
+
+
+def fail(message):
+    sys.exit(f"characterise: {message}")
+
+
+# ---------------------------------------------------------------- S1
+def s1_table():
+    body = S1_BODY.format(count=len(S1_LEVELS), source=SOURCE_OHM)
+    acbench.run("s1", acbench.fill(acbench.DECK, title="S1 across the swing", clock="0", body=body))
+    columns = acbench.table("s1.txt")
+    table = np.column_stack([columns["levels"], columns["r_p"], columns["c_p"], columns["r_n"], columns["c_n"]])
+    if table.shape[0] != len(S1_LEVELS) or not np.all(np.isfinite(table)):
+        fail("S1 sweep gave no finite table")
+    if np.any(table[:, [1, 3]] <= 0) or np.any(table[:, [2, 4]] <= 0):
+        fail("S1 sweep gave a resistance or capacitance that is not positive")
+    return table
+
+
+# ---------------------------------------------------------------- static transfer
+def static_curve():
+    acbench.run("static", acbench.fill(STATIC))
+    columns = acbench.table("static.txt")
+    output, single = columns["output"], columns["input"]
+    if np.any(np.diff(output) <= 0):
+        fail("static transfer is not monotonic in the drive")
+    offset = float(np.interp(0.0, output, single))
+    inputs = single - offset
+    slope = np.gradient(output, inputs)
+    middle = int(np.argmin(np.abs(output)))
+    swing = np.abs(output) <= 1.0
+    return {
+        "table": np.column_stack([output, inputs]),
+        "opamp_offset_mv": 1e3 * offset,
+        "opamp_gain_db": 20 * math.log10(slope[middle]),
+        "opamp_gain_edge_db": 20 * math.log10(float(np.min(slope[swing]))),
+        "static_cm_shift_mv": 1e3 * float(np.ptp(columns["common"][swing])),
+    }
+
+
+# ---------------------------------------------------------------- steps
+def step_sources():
+    """PWL texts for inp and inn, one level for each sample."""
+    levels = [0.0] * SETTLE_IN + LEVELS
+    plus, minus = ["0 {vcm}"], ["0 {vcm}"]
+    for index, level in enumerate(levels):
+        start = index * PERIOD + 2e-9
+        previous = levels[index - 1] if index else 0.0
+        for time, value in ((start, previous), (start + 1e-9, level)):
+            plus.append(f"{time:.4g} {{vcm{value / 2:+g}}}")
+            minus.append(f"{time:.4g} {{vcm{-value / 2:+g}}}")
+    return " ".join(plus), " ".join(minus), (len(levels) + 1) * PERIOD + 10e-9
+
+
+def first_after(edges, start, window=20e-9):
+    later = edges[(edges > start) & (edges < start + window)]
+    if not later.size:
+        fail(f"no clock edge within {window * 1e9:g} ns after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def steps():
+    plus, minus, stop = step_sources()
+    acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}"))
+    columns = acbench.table("step.txt")
+    time = columns["time"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    half = supply / 2
+    output = columns["outp"] - columns["outn"]
+
+    try:
+        clock_rise = clock_edges(time, columns["clk"], half, "rising")
+        clock_fall = clock_edges(time, columns["clk"], half, "falling")
+        p2e_fall = clock_edges(time, columns["xdut.p2e"], half, "falling")
+        p1_rise = clock_edges(time, columns["xdut.p1"], half, "rising")
+        p1n_fall = clock_edges(time, columns["p1n"], half, "falling")
+        p2_rise = clock_edges(time, columns["xdut.p2"], half, "rising")
+    except MeasurementError as error:
+        fail(str(error))
+
+    # sample k is frozen at the first clock rise after its level is set,
+    # and kept at the first p1n fall after that
+    def frozen(index):
+        return first_after(clock_rise, index * PERIOD + 3e-9, PERIOD)
+
+    def kept(index):
+        return first_after(p1n_fall, frozen(index), PERIOD)
+
+    def held(index):
+        return float(sample_at(time, output, [kept(index)])[0])
+
+    first = SETTLE_IN
+    delays = {"delay_p2e_ps": [], "delay_p1_ps": [], "delay_p1n_ps": [], "delay_p2_ps": []}
+    for index in range(first, first + len(LEVELS)):
+        rise = frozen(index)
+        fall = first_after(clock_fall, rise, PERIOD)
+        delays["delay_p2e_ps"].append(first_after(p2e_fall, rise) - rise)
+        delays["delay_p1_ps"].append(first_after(p1_rise, rise) - rise)
+        delays["delay_p1n_ps"].append(first_after(p1n_fall, fall) - fall)
+        delays["delay_p2_ps"].append(first_after(p2_rise, fall) - fall)
+    figures = {name: 1e12 * float(np.mean(values)) for name, values in delays.items()}
+
+    # reset level: the output in the sampling phase before the second zero is frozen
+    zero = first + 3
+    end = frozen(zero)
+    window = (time > end - 5e-9) & (time < end)
+    figures["reset_v"] = float(np.mean(output[window]))
+
+    # The held output reaches its plateau, then moves by a fraction of a
+    # millivolt as the next stage's switches open on the p1n edge. Both
+    # are read at each ramp level.
+    plateau, kick = [], []
+    for index in range(first + 4, first + 4 + len(RAMP)):
+        at = kept(index)
+        before = float(sample_at(time, output, [at - PLATEAU])[0])
+        plateau.append(before)
+        kick.append(held(index) - before)
+    figures["ramp"] = np.column_stack([RAMP, plateau, kick])
+
+    # the -1 V to +1 V step: charge share at the hold start, then slew
+    start = first_after(p1_rise, frozen(first + 1))
+    previous = held(first)
+    stop = kept(first + 1)
+    inside = (time >= start) & (time <= start + 3e-9)
+    lowest = float(np.min(output[inside]))
+    figures["share"] = (lowest - figures["reset_v"]) / (previous - figures["reset_v"])
+    final = held(first + 1)
+    after = (time >= time[inside][np.argmin(output[inside])]) & (time <= stop)
+    quarter = lowest + 0.25 * (final - lowest)
+    three = lowest + 0.75 * (final - lowest)
+    t_quarter = float(np.interp(quarter, output[after], time[after]))
+    t_three = float(np.interp(three, output[after], time[after]))
+    if not t_three > t_quarter:
+        fail("the step's output does not rise through its middle half")
+    figures["slew_v_per_us"] = 1e-6 * (three - quarter) / (t_three - t_quarter)
+    figures["step_final_v"] = final
+    return figures
+
+
+def static_solution(goal, static, beta):
+    """Held output with the op-amp's static error: v = goal - vin(v)/beta."""
+    value = np.array(goal, dtype=float)
+    for _ in range(8):
+        value = goal - np.interp(value, static[:, 0], static[:, 1]) / beta
+    return value
+
+
+# ---------------------------------------------------------------- all
+def parameters(seed):
+    """Every model parameter at this corner, with the figures behind them."""
+    s1 = s1_table()
+    static = static_curve()
+    hold = loop.hold_margin()
+    noise_hold, noise_figures = noise.measure()
+    step = steps()
+
+    beta = hold["beta_hold"]
+    loop_gain = 10 ** (static["opamp_gain_db"] / 20) * beta
+
+    # Cs/Cf with its wiring from the ramp's slope, with the op-amp's linear
+    # static error taken out; what the op-amp's curve does not explain is
+    # left to the sampled level's own term (S2's charge and the rest).
+    ramp = step["ramp"]
+    held_gain = float(np.polyfit(ramp[:, 0], ramp[:, 1], 1)[0])
+    gain = held_gain * (1 + 1 / loop_gain)
+    residual = ramp[:, 1] - static_solution(gain * ramp[:, 0], static["table"], beta)
+    transfer = np.column_stack([ramp[:, 0], residual, ramp[:, 2]])
+    scalars = {
+        "vcm": VCM,
+        "source_ohm": SOURCE_OHM,
+        "delay_p2e_ps": step["delay_p2e_ps"],
+        "delay_p1_ps": step["delay_p1_ps"],
+        "delay_p1n_ps": step["delay_p1n_ps"],
+        "delay_p2_ps": step["delay_p2_ps"],
+        "gain": gain,
+        "beta": beta,
+        "tau_ps": 1e12 / (2 * math.pi * hold["crossover_hold_mhz"] * 1e6),
+        "slew_v_per_us": step["slew_v_per_us"],
+        "reset_v": step["reset_v"],
+        "share": step["share"],
+        "noise_vrms": 1e-6 * noise_figures["full_uvrms"],
+        "seed": seed,
+    }
+    figures = {
+        "s1_r_mid_ohm": float(np.interp(VCM, s1[:, 0], s1[:, 1])),
+        "s1_r_swing_ohm": float(np.ptp(s1[(s1[:, 0] >= 1.0) & (s1[:, 0] <= 2.0), 1])),
+        "cs_plate_pf": 1e12 * float(np.interp(VCM, s1[:, 0], s1[:, 2])),
+        "opamp_gain_db": static["opamp_gain_db"],
+        "opamp_gain_edge_db": static["opamp_gain_edge_db"],
+        "opamp_offset_mv": static["opamp_offset_mv"],
+        "static_cm_shift_mv": static["static_cm_shift_mv"],
+        "crossover_hold_mhz": hold["crossover_hold_mhz"],
+        "noise_full_uvrms": noise_figures["full_uvrms"],
+        "held_gain": held_gain,
+        "injection_mv": 1e3 * float(np.interp(0.0, ramp[:, 0], residual)),
+        "residual_span_mv": 1e3 * float(np.ptp(residual)),
+        "kick_span_mv": 1e3 * float(np.ptp(ramp[:, 2])),
+        "step_final_v": step["step_final_v"],
+    }
+    return scalars, s1, static["table"], transfer, figures
+
+
+def write(path, scalars, s1, static, transfer):
+    lines = [f"{name} {value:.9g}" for name, value in scalars.items()]
+    lines += ["s1 " + " ".join(f"{value:.9g}" for value in row) for row in s1]
+    lines += ["static " + " ".join(f"{value:.9g}" for value in row) for row in static]
+    lines += ["transfer " + " ".join(f"{value:.9g}" for value in row) for row in transfer]
+    Path(path).write_text("\n".join(lines) + "\n")

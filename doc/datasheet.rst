@@ -1,0 +1,341 @@
+=====================================================
+rousha 20 MS/s differential sample-and-hold amplifier
+=====================================================
+
+rousha is a fully differential switched-capacitor sample-and-hold
+amplifier (SHA) for the input of a 20 MS/s video ADC on IHP SG13G2. It
+takes a 2 Vpp differential input around a 1.5 V common mode and holds it
+at unity gain for a pipelined ADC's first stage, which samples it on its
+bottom plate at the falling edge of p1n. The op-amp offset is cancelled
+and the op-amp input common mode stays fixed. It draws 3.3 mA from one
+3.0 V to 3.6 V supply.
+
+Every figure below names the run that made it (bench, corner and netlist
+kind). Transistor figures come from the whole circuit with sha_core
+extracted from its layout and bias and clkgen as schematics with
+estimated wire loads. Model figures come from the real-number model with
+parameters characterised at the same corner on the same netlists. Noise
+figures are estimates from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+1. Changes from the 1996 SHA
+============================
+
+The circuit is the four-capacitor, offset-cancelling SHA2 of *The Design
+of High-Accuracy CMOS Sample-and-Hold Amplifiers* (Choi, Chang, Lee et
+al., 1996, Section V.2), designed there for 0.8 um CMOS at 5 V. That
+paper reports 12.44 bit ENOB for SHA2 from a 256-point FFT of a noiseless
+simulation at 1.015625 MHz (Section V.4) and, in its Table 2, 12.0 mS of
+input transconductance, 65.1 dB of gain, 248 MHz of unity-gain bandwidth
+and 30.0 mW. The port to SG13G2 changed the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - item
+     - 1996 SHA2
+     - rousha, and why
+   * - supply and devices
+     - 5 V, 0.8 um CMOS
+     - 3.3 V (3.0 V to 3.6 V), sg13_hv thick-oxide devices, the kit's only
+       devices rated for that supply
+   * - signal
+     - 2 V peak single-ended
+     - 2 Vpp differential around 1.5 V. At 3.3 V a single-ended swing of
+       that size leaves no room for the op-amp's cascodes. The differential
+       form halves the swing at each output and cancels even-order terms.
+       A 2 Vpp single-ended drive is still accepted (stretch row,
+       -63.9 dBc)
+   * - capacitors
+     - poly capacitors
+     - cap_cmim, 1.5 fF/um2. Cs and Cf are 3.0 pF each, eight 375 fF units,
+       all 32 units in one common-centroid array with a dummy ring. Cs and
+       Cf have the same plate orientation, so the MIM's own nonlinearity
+       cancels in the charge transfer
+   * - load
+     - about 6 pF
+     - a 2 pF next stage sampled on its bottom plate (input switch on p1d,
+       sampling-node switch on p1n). A top-plate next stage added its own
+       signal-dependent channel charge to every held value, -66.6 dBc of
+       HD3 at ff_3v6_85 (design review, DR8)
+   * - S1 PMOS:NMOS ratio
+     - 2.5:1, from that process's on-resistance sweep (its Fig. 3)
+     - 2.25:1 (90 um / 0.40 um against 40 um / 0.45 um), re-derived from
+       the SG13G2 sweep of the ron bench: the flattest even part of the
+       on-resistance over 1.0 V to 2.0 V at both slow corners, 20.8 ohm pF
+       at most against the 70 ohm pF budget (ron, ss_3v0_m40, sampler
+       schematic). Figure 2 shows the resistance across the swing.
+   * - clock
+     - Q1, Q2 with early edges
+     - clkgen derives p1, p2, the early p2e (S2) and p1n (next stage) and
+       the late p1d from one 20 MHz clock, with complementary pairs whose
+       skew is 20 ps or less (the skew-free drive of the paper's
+       Section IV)
+
+2. Description
+==============
+
+2.1 Block diagram
+-----------------
+
+The op-amp (a folded cascode with a PMOS input pair and 0.94 pF on each
+output), the switched-capacitor CMFB and the sampler (Cs, Cf, S1 to S5)
+form one drawn cell, sha_core. The bias generator and clkgen are
+schematics placed beside it.
+
+::
+
+                 +------------------- sha_core -------------------+
+                 | +-----------------------+  sump, sumn  +-----+ |
+  inp, inn ----->| | sampler               |<------------>| ota |-+---> outp, outn
+                 | | Cs, Cf, S1 to S5      |<-------------|     | |
+                 | +-----------------------+  outp, outn  +-----+ |
+                 |        ^                     +------+   ^  ^   |
+                 |        |                     | cmfb |---+  |   |
+                 +--------|---------------------+------+------|---+
+                          | p1 p1b p2 p2b p2e p2eb            | vbp vbpc vbn vbnc
+  clk ---------> +---------+                               +--------+
+                 | clkgen  |------> p1n, p1nb, p1d, p1db   |  bias  |<-- iref
+                 +---------+                               +--------+
+
+In the sampling phase the op-amp is in unity feedback through S2, Cs
+charges to the input through S1, and Cf's far plate sits at vcm through
+S3. S2 opens first, on the early p2e edge, and freezes the charge on the
+summing nodes. In the hold phase S5 shorts the two Cs input plates and S4
+closes Cf around the op-amp, so outp - outn = (Cs/Cf) (inp - inn) with
+the op-amp offset cancelled.
+
+2.2 Ports
+---------
+
+The ports of the top level (design/rousha.spice, subcircuit rousha) are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - value
+   * - inp, inn
+     - input
+     - 2 Vpp differential around vcm, from a 50 ohm source on each side
+   * - outp, outn
+     - output
+     - held value in the hold phase, 2 pF next stage on each side
+   * - p1n, p1nb
+     - output
+     - next-stage sampling-node phase and its complement; p1n falling is
+       the sampling instant
+   * - p1d, p1db
+     - output
+     - next-stage input-switch phase and its complement, falling after p1n
+   * - vcm
+     - input
+     - 1.50 V common-mode reference, through 100 ohm
+   * - iref
+     - input
+     - 20 uA, sourced into the pin
+   * - clk
+     - input
+     - 20 MHz, high in hold
+   * - avdd, avss
+     - supply
+     - 3.0 V to 3.6 V, 0 V
+
+2.3 Timing
+----------
+
+The clock is high for hold and low for sampling. The edges of the phases
+measured from the clock's 50 % point are listed in the following table
+(model bench characterisation, tt, extracted sha_core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - edge
+     - delay
+     - after
+   * - p2e falls (S2 opens, sampling instant)
+     - @@D_P2E@@ ns
+     - clk rises
+   * - p1 rises (S4, S5 close, hold starts)
+     - @@D_P1@@ ns
+     - clk rises
+   * - p1n falls (next stage keeps its sample)
+     - @@D_P1N@@ ns
+     - clk falls
+   * - p2 rises (S1, S3 close, tracking starts)
+     - @@D_P2@@ ns
+     - clk falls
+
+p2e falls at least 3.5 of clkgen's own gate delays before p2 and p2b, p1n
+at least 4.8 before p1 and p1b, and p1d at least 3.6 after p1n; no two
+phases overlap by less than 0.68 ns (clock, all four corners, extracted
+sha_core).
+
+The clock input's requirements are listed in the following table. Levels
+and edges are those of every bench. The duty-cycle range is from
+doc/duty.rst (``make duty``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - parameter
+     - value
+     - measured by
+   * - levels
+     - 0 V and avdd
+     - every bench
+   * - edge time
+     - 0.5 ns, through 50 ohm
+     - every bench
+   * - frequency
+     - 20 MHz
+     - every bench
+   * - high time (hold)
+     - @@DUTY@@
+     - sine, settle and clock at 45 % and 55 % (doc/duty.rst)
+
+3. Electrical characteristics
+=============================
+
+The rows of the specification are listed in the following table with
+their limits and the worst value over the four corners (tt 3.3 V 27 C,
+ss 3.0 V -40 C, ss 3.0 V 85 C, ff 3.6 V 85 C), from the CI run named in
+the README's results section. Offset is 3 sigma of 30 fixed-seed
+mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 12 10 16
+
+   * - parameter
+     - limit
+     - worst
+     - corner
+     - bench
+     - kind
+@@SPEC_ROWS@@
+
+The project's own rows from the same run are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 12 10 16
+
+   * - parameter
+     - limit
+     - worst
+     - corner
+     - bench
+     - kind
+@@OWN_ROWS@@
+
+The model's parameters at each corner, as the model bench characterised
+them, are listed in the following table (model, each corner, extracted
+sha_core).
+
+@@MODEL_PARAMS@@
+
+4. Typical curves
+=================
+
+Figure 1 is the spectrum of 128 held samples at tt (sine, tt, extracted
+sha_core). Its THD is -85.45 dBc, mostly HD3, HD5 and HD7.
+
+.. figure:: spectrum_tt.png
+
+   Figure 1. Held output spectrum, 1.09375 MHz, 2 Vpp differential, tt.
+
+Figure 2 is S1's on-resistance across the input swing (model bench
+characterisation, tt, extracted sha_core, 1 MHz AC). Its odd part, which
+moves each side the opposite way, cancels between the two sides. Its
+even part sets HD3 of the tracking error.
+
+.. figure:: s1_ron_tt.png
+
+   Figure 2. S1 on-resistance across the swing, tt.
+
+Figure 3 is the hold phase after a -1 V to +1 V step (model bench step
+transient, tt, extracted sha_core). The output first drops as it shares
+charge with the next stage's input plate, which still holds -1 V, then
+slews and settles.
+
+.. figure:: step_tt.png
+
+   Figure 3. Settling of a full-scale step, tt.
+
+Figure 4 is the model's ENOB against input frequency up to Nyquist, with
+1024-point records on the tt parameters (model, ``make model-sweep``,
+table in doc/model_enob.csv). Records this long are not run in CI.
+
+.. figure:: model_enob_tt.png
+
+   Figure 4. Model ENOB against input frequency, tt.
+
+5. Layout
+=========
+
+sha_core measures 245.8 um by 317.0 um (77,919 um2) and is drawn by one
+klayout.db script, layout/sha_core.py, from the kit's PCells.
+
+- The input pair is three rows of two-finger units of both halves about
+  one centre, with dummies at the row ends.
+- The 32 unit capacitors of Cs and Cf form one 8 by 4 common-centroid
+  array with a ring of 28 dummy units. Cs and Cf of both sides are wired
+  alike, so the gain rows hold after extraction.
+- The switch rows are mirrored about the array's axis. The summing nodes
+  run symmetric and away from the clock lines, and the CMFB's floating
+  nodes are kept off the clock tracks.
+- Every N+ area lies within 20 um of a substrate tie.
+
+It passes the kit's DRC and LVS in signoff/core.toml, and the project's
+own measure (layout/rule_check.py) finds no violation of LU.b or of the
+wide-metal spacing rules (Metal1, Metal2 to Metal5, the 10 um rule and
+TopMetal2).
+
+.. figure:: sha_core.png
+
+   Figure 5. sha_core layout (``make layout-png``).
+
+6. Verification
+===============
+
+Each row runs at the four corners on the whole circuit in
+signoff/rousha.toml, and signoff/core.toml holds DRC, LVS and the
+hold-loop phase margin of sha_core alone. The planted faults are listed
+in the following table. Each is a patch that CI applies to a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - fault
+     - slip
+     - caught by
+   * - tests/faults/s1_nmos_only.patch
+     - S1's PMOS gates on p2 instead of p2b
+     - s1_bump (ron)
+   * - tests/faults/sha_core_swapped_unit.patch
+     - one capacitor unit of the array drawn on the wrong plate net
+     - LVS (core.toml)
+   * - tests/faults/bias_cascode_tap.patch
+     - the NMOS cascode bias device takes its gate from the sink tap
+     - model_enob (model)
+
+The crossings of the specification's ranges (ss devices at 3.6 V and
+-40 C, ff at 3.0 V and 85 C, and ss and ff devices against fast and slow
+passives at 3.3 V) are in doc/crossings.rst: 88 of 88 figures met.
+Mismatch runs 30 fixed-seed samples at tt for the offset and for the
+p2/p2b and p1/p1b skews. doc/design_review.rst lists each fault found in
+review with its severity, fix and covering row.
+
+The specification asks for no synthesised logic. clkgen is the only
+logic acting during a conversion and it is transistor level, so there is
+no OpenROAD flow and no logic bench in this release.

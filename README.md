@@ -42,6 +42,7 @@ sha_core, bias and clkgen.
 | clkgen | design/clkgen.spice | non-overlapping phases, early p2e and p1n, next-stage p1d |
 | sha_core | design/sha_core.spice | drawn cell: ota, cmfb and sampler |
 | rousha | design/rousha.spice | top level with estimated wire loads between blocks |
+| model | model/rousha.sv | real-number model of the whole SHA, run by Verilator |
 
 The ports of the top level are listed below.
 
@@ -71,6 +72,23 @@ about the array's axis. `make layout` writes build/gds/sha_core.gds,
 `make extract` extracts it, and `make layout-png` draws doc/sha_core.png.
 
 ![sha_core layout](doc/sha_core.png)
+
+## 1.2 Model and datasheet
+
+model/rousha.sv is a real-number SystemVerilog model of the SHA. Each
+sample tracks the input through S1's on-resistance into Cs in 10 ps
+steps, freezes the charge at the p2e edge with a seeded draw of the full
+noise estimate, settles the hold output from the next stage's charge
+share with the slew limit, the closed-loop time constant and the op-amp's
+static curve, and keeps it at the p1n edge. Its parameters are
+characterised by `benches/characterise.py` at the same corner and on the
+same netlists as the transistor rows (S1 at 25 levels by AC, the op-amp's
+static curve by a DC sweep, the hold loop, the noise estimate and a step
+and ramp transient). The model bench prints its ENOB, and the agreement
+bench compares its THD with a fresh transistor sine run.
+
+doc/datasheet.rst is the datasheet. `make datasheet` draws its plots
+from the last sign-off run.
 
 ## 2. Results
 
@@ -137,12 +155,16 @@ make test
 ```
 
 They need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3,
-KLayout's Python module in `$PYTHON_EXE`, and `signoff`, which also runs
-Magic and netgen for the extraction. `make setup` (called by each) installs
+KLayout's Python module in `$PYTHON_EXE`, Verilator 5 for the model, and
+`signoff`, which also runs Magic and netgen for the extraction. `make setup` (called by each) installs
 the Python packages of `requirements.txt`. `make signoff` runs the whole
 sign-off of the circuit. `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges and writes
-doc/crossings.rst; it is not part of CI.
+doc/crossings.rst, and `make duty` runs the sine, settle and clock benches
+at 45 % and 55 % clock high time and writes doc/duty.rst. After a
+sign-off run, `make model-sweep` runs the model up to Nyquist on the tt
+parameters (doc/model_enob.csv), and `make datasheet` runs the sweep and
+draws the datasheet's plots. None of these is part of CI.
 
 ## 4. Sign-off
 
@@ -161,8 +183,10 @@ Magic writes one device per finger, so the whole circuit is simulated on
 the same extraction with each transistor's parallel fingers merged
 (`layout/merge_fingers.py`), while core.toml simulates Magic's own
 netlist. The planted faults are an S1 with its PMOS on the wrong phase
-(tests/faults/s1_nmos_only.patch, caught by the S1 sweep) and one
-capacitor unit of the array drawn on the wrong plate net
+(tests/faults/s1_nmos_only.patch, caught by the S1 sweep), an NMOS
+cascode bias device with its gate on the sink tap
+(tests/faults/bias_cascode_tap.patch, caught by the model's ENOB), and
+one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
 The last CI run on a clean clone took 1966 s. signoff/core.toml ended
@@ -174,5 +198,6 @@ notes, section 1.7).
 
 The measurement package `rousha_measure` turns the benches' waveforms into
 THD, gain, SFDR, SINAD, ENOB, start-up time and loop phase margins. Its
-tests, and those of the layout rule measure `layout/rule_check.py`, are in
-`tests/`, with their inputs in `tests/cases/`.
+tests, those of the layout rule measure `layout/rule_check.py` and those
+of the model against known parameters are in `tests/`, with their inputs
+in `tests/cases/`.
