@@ -27,6 +27,21 @@ PREAMBLE = """.include {header}
 .csparam supply   = {{vdd}}
 """
 
+# Noiseless ties for the nodes that float at DC, and the head of a
+# control block that writes tables
+TIES = """rtsumn   sumn    outp    1g  noisy=0
+rtsump   sump    outn    1g  noisy=0
+rtvxp    csp     vcm     1g  noisy=0
+rtvxn    csn     vcm     1g  noisy=0
+
+"""
+
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
 # The clock sits at a DC level, so the real switches stay in one phase.
 # The op-amp outputs (aoutp, aoutn) reach the output nets through 0 V
 # probes with a current injection at the load side. The summing nodes are
@@ -47,16 +62,7 @@ iprobep  0       outp    dc 0 ac 0
 vproben  aoutn   outn    dc 0 ac 0
 iproben  0       outn    dc 0 ac 0
 
-rtsumn   sumn    outp    1g  noisy=0
-rtsump   sump    outn    1g  noisy=0
-rtvxp    csp     vcm     1g  noisy=0
-rtvxn    csn     vcm     1g  noisy=0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-let tail_op_ua = 1e6*({tail})
+""" + TIES + CONTROL + """let tail_op_ua = 1e6*({tail})
 echo "tail_op_ua = $&tail_op_ua"
 {body}
 .endc

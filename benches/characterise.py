@@ -80,16 +80,7 @@ vdrive   drive   0       dc 0
 eprobep  aoutp   outp    drive   0   0.5
 eproben  aoutn   outn    drive   0  -0.5
 
-rtsumn   sumn    outp    1g  noisy=0
-rtsump   sump    outn    1g  noisy=0
-rtvxp    csp     vcm     1g  noisy=0
-rtvxn    csn     vcm     1g  noisy=0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option reltol=1e-7 vntol=1e-10
+""" + acbench.TIES + acbench.CONTROL + """option reltol=1e-7 vntol=1e-10
 dc vdrive -1.3 1.3 0.02
 let output = v(aoutp) - v(aoutn)
 let input  = v(sump) - v(sumn)
@@ -119,11 +110,7 @@ rinp     srcp    inp     50
 vinn     srcn    0       pwl({minus})
 rinn     srcn    inn     50
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
+""" + acbench.CONTROL + """save clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
 tran 0.02n {stop} 0 0.05n
 wrdata step.txt clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
 .endc

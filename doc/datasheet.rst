@@ -160,16 +160,16 @@ measured from the clock's 50 % point are listed in the following table
      - delay
      - after
    * - p2e falls (S2 opens, sampling instant)
-     - @@D_P2E@@ ns
+     - 1.23 ns
      - clk rises
    * - p1 rises (S4, S5 close, hold starts)
-     - @@D_P1@@ ns
+     - 2.92 ns
      - clk rises
    * - p1n falls (next stage keeps its sample)
-     - @@D_P1N@@ ns
+     - 0.93 ns
      - clk falls
    * - p2 rises (S1, S3 close, tracking starts)
-     - @@D_P2@@ ns
+     - 2.87 ns
      - clk falls
 
 p2e falls at least 3.5 of clkgen's own gate delays before p2 and p2b, p1n
@@ -198,7 +198,8 @@ doc/duty.rst (``make duty``).
      - 20 MHz
      - every bench
    * - high time (hold)
-     - @@DUTY@@
+     - 50 % to 55 % of the period for every row; the specification's
+       rows also hold at 45 %
      - sine, settle and clock at 45 % and 55 % (doc/duty.rst)
 
 3. Electrical characteristics
@@ -220,7 +221,96 @@ mismatch samples at tt.
      - corner
      - bench
      - kind
-@@SPEC_ROWS@@
+   * - THD, 1.09375 MHz, 2 Vpp differential
+     - -66 dBc
+     - -83.50 dBc (tt -85.45)
+     - ff_3v6_85
+     - sine
+     - extracted
+   * - gain at the fundamental, typical
+     - +/-0.1 dB
+     - -0.0287 dB
+     - tt
+     - sine
+     - extracted
+   * - gain at the fundamental
+     - +/-0.1 dB
+     - -0.0331 dB
+     - ss_3v0_85
+     - sine
+     - extracted
+   * - supply current
+     - 4 mA
+     - 3.28 mA
+     - tt
+     - sine
+     - extracted
+   * - THD, 2 Vpp single-ended drive (stretch)
+     - -60 dBc
+     - -63.93 dBc
+     - ss_3v0_m40
+     - sine_se
+     - extracted
+   * - settling error, full-scale step
+     - 0.05 % FS
+     - 0.0168 % FS
+     - ss_3v0_85
+     - settle
+     - extracted
+   * - phase margin, hold
+     - 55 deg
+     - 79.9 deg
+     - ff_3v6_85
+     - loop
+     - extracted
+   * - phase margin, sampling
+     - 55 deg
+     - 75.7 deg
+     - ff_3v6_85
+     - loop
+     - extracted
+   * - phase margin, common mode
+     - 55 deg
+     - 95.2 deg
+     - ff_3v6_85
+     - loop
+     - extracted
+   * - start-up from a 0 V supply
+     - 5 us
+     - 1.28 us
+     - ss_3v0_85
+     - startup
+     - extracted
+   * - output noise, estimate from .noise plus kT/C
+     - 200 uVrms
+     - 167.8 uVrms (tt 148.3)
+     - ff_3v6_85
+     - noise
+     - extracted, estimate
+   * - output offset, 3 sigma of 30 samples
+     - 4 mV
+     - 0.28 mV
+     - tt
+     - offset
+     - extracted
+   * - model ENOB, 1.015625 MHz, 256 points
+     - 10.3 bit
+     - @@ENOB@@
+     - @@ENOBC@@
+     - model
+     - model
+   * - model THD against transistor THD
+     - 3 dB
+     - @@GAP@@
+     - @@GAPC@@
+     - agreement
+     - model and extracted
+   * - model ENOB, 4.921875 MHz, 256 points (stretch)
+     - 11 bit
+     - @@E49@@
+     - @@E49C@@
+     - model
+     - model
 
 The project's own rows from the same run are listed in the following
 table.
@@ -235,13 +325,144 @@ table.
      - corner
      - bench
      - kind
-@@OWN_ROWS@@
+   * - S1 even-part bump times C
+     - 70 ohm pF
+     - 20.8 ohm pF
+     - ss_3v0_m40
+     - ron
+     - sampler schematic
+   * - p2e advance
+     - 2 gate delays
+     - 3.53
+     - ff_3v6_85
+     - clock
+     - extracted
+   * - p1n advance
+     - 2 gate delays
+     - 4.80
+     - ss_3v0_85
+     - clock
+     - extracted
+   * - p1d after p1n
+     - 2 gate delays
+     - 3.61
+     - ss_3v0_85
+     - clock
+     - extracted
+   * - skew p2/p2b
+     - 20 ps
+     - 14.8 ps
+     - ss_3v0_85
+     - clock
+     - extracted
+   * - skew p1/p1b, p1n/p1nb, p1d/p1db
+     - 20 ps
+     - 8.8, 12.3, 10.1 ps
+     - ff_3v6_85
+     - clock
+     - extracted
+   * - skew p2/p2b, p1/p1b, 3 sigma of 30 samples
+     - 20 ps
+     - 7.8, 12.2 ps
+     - tt
+     - clock
+     - extracted
+   * - non-overlap
+     - 0.5 ns
+     - 0.677 ns
+     - ff_3v6_85
+     - clock
+     - extracted
+   * - settling error, half the specification's limit
+     - 0.025 % FS
+     - 0.0168 % FS
+     - ss_3v0_85
+     - settle
+     - extracted
+   * - next-stage kept value against output
+     - 20 mV
+     - 9.2 mV (sine), 9.1 mV (settle)
+     - ff_3v6_85
+     - sine, settle
+     - extracted
+   * - common mode at the start of the sine record
+     - 10 mV
+     - -3.4 mV
+     - ff_3v6_85
+     - sine
+     - extracted
+   * - full noise with the op-amp noise that S2 freezes, estimate
+     - 200 uVrms
+     - 296.2 uVrms (tt 264.3), unmet
+     - ss_3v0_85
+     - noise
+     - extracted, estimate
+   * - trimmed .op common mode, hold and sampling
+     - 20 mV
+     - 0.18, 0.05 mV
+     - ff_3v6_85, ss_3v0_85
+     - loop, noise
+     - extracted
+   * - .op tail current against the transient
+     - 5 %
+     - -0.025 %
+     - ss_3v0_85
+     - loop, noise
+     - extracted
 
 The model's parameters at each corner, as the model bench characterised
 them, are listed in the following table (model, each corner, extracted
 sha_core).
 
-@@MODEL_PARAMS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - parameter
+     - tt
+     - ss_3v0_m40
+     - ss_3v0_85
+     - ff_3v6_85
+   * - Cs/Cf with wiring
+     - 0.9971
+     - 0.9974
+     - 0.9973
+     - 0.9969
+   * - hold feedback factor
+     - 0.432
+     - 0.438
+     - 0.440
+     - 0.426
+   * - op-amp DC gain, mid-swing and swing edge
+     - 71.4, 69.9 dB
+     - 71.5, 69.8 dB
+     - 70.6, 66.9 dB
+     - 71.3, 69.6 dB
+   * - closed-loop time constant
+     - 1.94 ns
+     - 1.90 ns
+     - 2.27 ns
+     - 1.95 ns
+   * - slew rate, differential
+     - 206 V/us
+     - 191 V/us
+     - 177 V/us
+     - 223 V/us
+   * - S1 on-resistance at 1.5 V, span over 1.0 V to 2.0 V
+     - 59.9, 23.4 ohm
+     - 76.8, 65.6 ohm
+     - 108.5, 49.6 ohm
+     - 53.8, 6.2 ohm
+   * - output move at the p1n edge, span over the swing
+     - 0.45 mV
+     - 0.46 mV
+     - 0.69 mV
+     - 1.01 mV
+   * - full noise, estimate from .noise
+     - 264.3 uVrms
+     - 234.5 uVrms
+     - 296.2 uVrms
+     - 295.0 uVrms
 
 4. Typical curves
 =================
@@ -325,8 +546,9 @@ in the following table. Each is a patch that CI applies to a copy.
    * - tests/faults/sha_core_swapped_unit.patch
      - one capacitor unit of the array drawn on the wrong plate net
      - LVS (core.toml)
-   * - tests/faults/bias_cascode_tap.patch
-     - the NMOS cascode bias device takes its gate from the sink tap
+   * - tests/faults/clkgen_p2b_tap.patch
+     - clkgen's p2b driver takes its input one stage too early, so p2b
+       follows p2 and S1 samples through its NMOS alone
      - model_enob (model)
 
 The crossings of the specification's ranges (ss devices at 3.6 V and

@@ -444,6 +444,28 @@ way, to the sampled level. Model and transistors then read -85.74 and
 Without the move the model reads -90.1 dBc, and without the plateau
 term it reads -88.0 dBc.
 
+5.3 Model fault not counted as caught
+-------------------------------------
+
+The first planted model fault gave the NMOS cascode bias device its gate
+from vbn instead of its own drain. The model rows failed at ss_3v0_85
+(9.61 bit) and ff_3v6_85 (8.80 bit), but at ss_3v0_m40 the step deck's
+trim found no crossing of vcm (op_cm_error_mv 804 mV), because vbnc was
+then set by two current sources in series and the DC solution differed
+from deck to deck. signoff counts a run that gives no value as an error,
+not as a catch, so the fault check failed (CI on a clean clone, 2630 s).
+
+Fix: the fault is now a clkgen slip whose DC solution is well defined.
+The p2b driver takes its input one stage too early, so S1 samples through
+its NMOS alone (model_enob 7.74 bit at tt, 1.84 at ss_3v0_m40, 4.06 at
+ss_3v0_85 and 8.16 at ff_3v6_85, model, patched clkgen, extracted
+sha_core). Its first run lost the .op at ss_3v0_m40 in the trim's coarse
+sweep at a tie of 0.85 V, past the crossing at 1.11 V. The coarse sweep
+now runs from 1.45 V to 0.9 V. Every tie level met over the corners, the
+mismatch samples and the fault runs lies between 1.00 V and 1.21 V, and
+the grid points are the same as before, so no figure of the clean design
+moves.
+
 6. Clock
 ========
 
@@ -461,3 +483,19 @@ time constants of the hold loop at that corner (tau 2.27 ns, model bench).
 Fix: none in the circuit. The datasheet specifies a clock high time of
 50 % to 55 % of the period, over which every row holds, and states that
 the specification's rows still hold at 45 %.
+
+5.2 Agreement nearest its limit at ss_3v0_85
+--------------------------------------------
+
+The agreement bench read thd_gap_db 0.29 dB at tt, 1.28 at ss_3v0_m40,
+2.68 at ss_3v0_85 and 0.39 at ff_3v6_85 (agreement, each corner,
+extracted sha_core). At ss_3v0_85 the model reads -83.0 dBc against
+-85.7 dBc from the transistors. The step transient there shows the cause
+of the spread. Between the fall of p2 and the rise of p1 (1.7 ns at
+ss_3v0_85) the op-amp is open-loop and its output wanders by up to
+0.75 V, and the level at which the hold phase starts no longer follows
+the sample and the previous kept value: a fit of that level to both left
+0.21 V rms unexplained at ss_3v0_85, against 4 mV at tt. The model starts
+each hold from the next stage's charge share alone, so this is not
+modelled. The row is met at every corner, and the case is kept as a
+known limit of the model.

@@ -7,6 +7,7 @@
 # that drew it in its metadata and in its title block.
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -100,9 +101,12 @@ def step(runs, out):
 
 # ---------------------------------------------------------------- model ENOB
 def enob(out):
-    table = np.genfromtxt(out / "model_enob.csv", delimiter=",", names=True, comments="#")
+    with open(out / "model_enob.csv") as handle:
+        table = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    frequency = [float(row["frequency_mhz"]) for row in table]
+    bits = [float(row["enob_bits"]) for row in table]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(table["frequency_mhz"], table["enob_bits"], "o-")
+    axes.plot(frequency, bits, "o-")
     axes.axhline(10.3, color="0.5", linestyle=":", label="10.3 bit")
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("ENOB (bit)")
