@@ -209,7 +209,9 @@ The rows of the specification are listed in the following table with
 their limits and the worst value over the four corners (tt 3.3 V 27 C,
 ss 3.0 V -40 C, ss 3.0 V 85 C, ff 3.6 V 85 C), from the CI run named in
 the README's results section. Offset is 3 sigma of 30 fixed-seed
-mismatch samples at tt.
+mismatch samples at tt. The model rows carry their noise draw, except
+the agreement row, which compares noiseless THD because ngspice's
+transient is noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -295,20 +297,20 @@ mismatch samples at tt.
      - extracted
    * - model ENOB, 1.015625 MHz, 256 points
      - 10.3 bit
-     - @@ENOB@@
-     - @@ENOBC@@
+     - 10.85 bit (tt 11.02)
+     - ff_3v6_85
      - model
      - model
    * - model THD against transistor THD
      - 3 dB
-     - @@GAP@@
-     - @@GAPC@@
+     - 2.68 dB (tt 0.29)
+     - ss_3v0_85
      - agreement
      - model and extracted
    * - model ENOB, 4.921875 MHz, 256 points (stretch)
      - 11 bit
-     - @@E49@@
-     - @@E49C@@
+     - 10.70 bit, missed (stretch)
+     - ss_3v0_85
      - model
      - model
 
@@ -494,7 +496,9 @@ slews and settles.
 
 Figure 4 is the model's ENOB against input frequency up to Nyquist, with
 1024-point records on the tt parameters (model, ``make model-sweep``,
-table in doc/model_enob.csv). Records this long are not run in CI.
+table in doc/model_enob.csv). It stays between 11.03 and 11.10 bit from
+0.25 MHz to 9.98 MHz, where the noise draw dominates. Records this long
+are not run in CI.
 
 .. figure:: model_enob_tt.png
 

@@ -162,7 +162,7 @@ value is now read as the differential voltage across the two next-stage
 capacitors.
 
 1.9 Hold settling limited by the next stage's series resistance
---------------------------------------------------------------
+---------------------------------------------------------------
 
 With the bottom-plate next stage, settle read 0.0834 % FS at ss_3v0_85
 (settle, schematic) against 0.025 % wanted. A fit to the hold

@@ -93,7 +93,8 @@ from the last sign-off run.
 ## 2. Results
 
 The table below is from the last CI run on a clean clone (`signoff run
-signoff/rousha.toml`, commit "Crossings note: re-run count"). Every
+signoff/rousha.toml`, commit "Model fault on clkgen's p2b tap, trim
+coarse range kept off the failing .op, shared ties text"). Every
 transistor figure comes from the whole circuit with sha_core extracted
 from its layout (`build/extracted/sha_core.merged.spice`) and bias and
 clkgen as schematics with estimated wire loads; signoff labels these
@@ -115,7 +116,9 @@ over the four corners, with its bench. Noise figures are estimates from
 | start-up from a 0 V supply | 5 us | 1.28 us | ss_3v0_85 | startup | extracted sha_core | met |
 | output noise, hold .noise plus plate kT/C (estimate) | 200 uVrms | 167.8 uVrms (tt 148.3) | ff_3v6_85 | noise | extracted sha_core | met |
 | output offset, 3 sigma of 30 samples | 4 mV | 0.28 mV | tt | offset | extracted sha_core | met |
-| model ENOB, model agreement | 10.3 bit, 3 dB | none | | model, agreement | model | not built, pending |
+| model ENOB, 1.015625 MHz, 256 points | 10.3 bit | 10.85 bit (tt 11.02) | ff_3v6_85 | model | model, parameters from the extracted sha_core | met |
+| model THD against transistor THD | 3 dB | 2.68 dB (tt 0.29) | ss_3v0_85 | agreement | model and extracted sha_core | met |
+| model ENOB, 4.921875 MHz (stretch) | 11 bit | 10.70 bit | ss_3v0_85 | model | model | missed (stretch) |
 
 The project's own rows from the same run follow.
 
@@ -190,12 +193,13 @@ ENOB), and
 one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
-The last CI run on a clean clone took 1966 s. signoff/core.toml ended
-SIGNOFF PASS and signoff/rousha.toml SIGNOFF OPEN, with 31 of 34 spec
-items passed. The three open items are all on signoff/pending: the model
-rows model_enob and model_agreement, whose bench is not built yet, and
-the own full-noise row, unmet after three recorded attempts (design
-notes, section 1.7).
+The last CI run on a clean clone took 2619 s. signoff/core.toml ended
+SIGNOFF PASS and signoff/rousha.toml SIGNOFF OPEN, with 33 of 34 spec
+items passed and both planted faults of the configuration caught. The
+one open item is on signoff/pending: the own full-noise row, unmet after
+three recorded attempts (design notes, section 1.7). The stretch row
+model_enob_4m9 is printed and missed at three corners (10.70 bit at
+ss_3v0_85), and gates nothing.
 
 The measurement package `rousha_measure` turns the benches' waveforms into
 THD, gain, SFDR, SINAD, ENOB, start-up time and loop phase margins. Its
