@@ -38,10 +38,10 @@ and 30.0 mW. The port to SG13G2 changed the following.
      - rousha, and why
    * - supply and devices
      - 5 V, 0.8 um CMOS
-     - 3.3 V (3.0 V to 3.6 V), sg13_hv thick-oxide devices, the kit's only
-       devices rated for that supply
+     - 3.3 V (3.0 V to 3.6 V), the kit's 3.3 V thick-oxide devices
+       (sg13_hv)
    * - signal
-     - 2 V peak single-ended
+     - single-ended swing at 5 V (a 2 V single-ended sine in Section V.4)
      - 2 Vpp differential around 1.5 V. At 3.3 V a single-ended swing of
        that size leaves no room for the op-amp's cascodes. The differential
        form halves the swing at each output and cancels even-order terms.
@@ -51,8 +51,9 @@ and 30.0 mW. The port to SG13G2 changed the following.
      - poly capacitors
      - cap_cmim, 1.5 fF/um2. Cs and Cf are 3.0 pF each, eight 375 fF units,
        all 32 units in one common-centroid array with a dummy ring. Cs and
-       Cf have the same plate orientation, so the MIM's own nonlinearity
-       cancels in the charge transfer
+       Cf have the same plate orientation, so by analysis a voltage
+       coefficient of the MIM cancels in the charge transfer when Cs = Cf
+       (not simulated on its own)
    * - load
      - about 6 pF
      - a 2 pF next stage sampled on its bottom plate (input switch on p1d,
