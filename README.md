@@ -199,7 +199,10 @@ items passed and both planted faults of the configuration caught. The
 one open item is on signoff/pending: the own full-noise row, unmet after
 three recorded attempts (design notes, section 1.7). The stretch row
 model_enob_4m9 is printed and missed at three corners (10.70 bit at
-ss_3v0_85), and gates nothing.
+ss_3v0_85), and gates nothing. `signoff run signoff/rousha.toml
+--release` on the same commit ended SIGNOFF FAIL (2498 s), on the
+full-noise row alone: a release admits a pending row only once it is
+marked out of reach in the configuration, and this one is not marked.
 
 The measurement package `rousha_measure` turns the benches' waveforms into
 THD, gain, SFDR, SINAD, ENOB, start-up time and loop phase margins. Its
