@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acbench
-import characterise
 import model
 from rousha_measure import MeasurementError, SineSetup, measure_sine, read_waveform
 
@@ -47,9 +46,7 @@ def main():
     folder = acbench.folder()
 
     # ngspice's transient is noiseless, so the model's noise draw is left out
-    scalars, s1, static, transfer, _ = characterise.parameters(model.SEED)
-    params = folder / "params.txt"
-    characterise.write(params, {**scalars, "noise_vrms": 0.0}, s1, static, transfer)
+    params, _, _ = model.characterised(folder, noiseless=True)
     binary = model.build(folder)
     spectrum = model.record(binary, params, POINTS, CYCLES, "thd")
     transistors = transistor_thd()

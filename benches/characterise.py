@@ -30,6 +30,15 @@ PERIOD     = 50e-9
 # to AC ground is read as a capacitance.
 S1_LEVELS = np.round(np.arange(0.9, 2.1001, 0.05), 3)
 
+# One side of the sweep; {this} is driven, {other} is held at AC ground.
+S1_SIDE = """  alter @vin{this}[acmag] = 1
+  alter @vin{other}[acmag] = 0
+  ac lin 1 1e6 1e6
+  let current = (v(src{this}) - v(in{this}))/{{source}}
+  let r_{this}[k] = real((v(in{this}) - v(cs{this}))/current)
+  let c_{this}[k] = -1/(omega*imag(v(cs{this})/current))
+"""
+
 S1_BODY = """setplot const
 let levels = vector({count})*0.05 + 0.9
 let r_p = vector({count})
@@ -41,19 +50,7 @@ let k = 0
 while k < {count}
   alter @vinp[dc] = levels[k]
   alter @vinn[dc] = levels[k]
-  alter @vinp[acmag] = 1
-  alter @vinn[acmag] = 0
-  ac lin 1 1e6 1e6
-  let current = (v(srcp) - v(inp))/{source}
-  let r_p[k] = real((v(inp) - v(csp))/current)
-  let c_p[k] = -1/(omega*imag(v(csp)/current))
-  alter @vinp[acmag] = 0
-  alter @vinn[acmag] = 1
-  ac lin 1 1e6 1e6
-  let current = (v(srcn) - v(inn))/{source}
-  let r_n[k] = real((v(inn) - v(csn))/current)
-  let c_n[k] = -1/(omega*imag(v(csn)/current))
-  let k = k + 1
+""" + S1_SIDE.format(this="p", other="n") + S1_SIDE.format(this="n", other="p") + """  let k = k + 1
 end
 setplot const
 setscale levels

@@ -31,6 +31,7 @@ RECORDS = {
 
 def build(folder):
     """Verilate the model and its testbench into folder/obj/rousha_tb."""
+    folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-BLKSEQ",
                "--top-module", "rousha_tb", "-Mdir", "obj", "-o", "rousha_tb", *map(str, SOURCES)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -57,9 +58,11 @@ def record(binary, params, points, cycles, name):
         sys.exit(f"model: {name}: {error}")
 
 
-def characterised(folder):
+def characterised(folder, noiseless=False):
     """Parameters of this corner written beside the run, and their figures."""
     scalars, s1, static, transfer, figures = characterise.parameters(SEED)
+    if noiseless:
+        scalars["noise_vrms"] = 0.0
     params = folder / "params.txt"
     characterise.write(params, scalars, s1, static, transfer)
     return params, scalars, figures

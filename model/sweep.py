@@ -15,21 +15,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from model import build
 from rousha_measure import analyse
 
 RATE    = 20e6
 POINTS  = 1024
 CYCLES  = [13, 63, 101, 151, 201, 251, 301, 351, 401, 451, 501, 511]
-SOURCES = [ROOT / "model" / "rousha.sv", ROOT / "model" / "rousha_tb.sv"]
-
-
-def build(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-BLKSEQ",
-               "--top-module", "rousha_tb", "-Mdir", "obj", "-o", "rousha_tb", *map(str, SOURCES)]
-    subprocess.run(command, cwd=folder, check=True, capture_output=True)
-    return folder / "obj" / "rousha_tb"
 
 
 def main():

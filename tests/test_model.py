@@ -5,6 +5,7 @@
 import math
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,9 @@ import pytest
 from rousha_measure import analyse
 
 ROOT    = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "rousha.sv", ROOT / "model" / "rousha_tb.sv"]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
 POINTS  = 128
 CYCLES  = 7
 
@@ -42,11 +45,7 @@ def lines(scalars, static=lambda v: v * 1e-9, tables=("s1", "static", "transfer"
 def binary(tmp_path_factory):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")
-    folder = tmp_path_factory.mktemp("model")
-    subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-BLKSEQ",
-                    "--top-module", "rousha_tb", "-Mdir", "obj", "-o", "rousha_tb", *map(str, SOURCES)],
-                   cwd=folder, check=True, capture_output=True)
-    return folder / "obj" / "rousha_tb"
+    return model.build(tmp_path_factory.mktemp("model"))
 
 
 def record(binary, tmp_path, text):
