@@ -81,10 +81,11 @@ rinn     srcn    inn     50
 
 .control
 set num_threads=1
+option reltol=1e-3
 save {tail_vectors}
-tran 0.1n 1u 0 0.5n
+tran 0.1n 0.6u 0 0.5n
 let tail_current = {tail}
-meas tran tail_average avg tail_current from=0.5u to=1u
+meas tran tail_average avg tail_current from=0.3u to=0.6u
 let tail_tran_ua = 1e6*tail_average
 echo "tail_tran_ua = $&tail_tran_ua"
 .endc

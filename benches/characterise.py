@@ -92,7 +92,7 @@ wrdata static.txt output input common
 # next-stage charge share), two zeros (reset level), then a ramp of
 # seventeen levels across the swing (the held transfer and the kick at
 # the p1n edge). Each level is set early in a hold phase, while S1 is open.
-SETTLE_IN = 16
+SETTLE_IN = 4
 RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
 LEVELS    = [-1.0, 1.0, 0.0, 0.0, *RAMP]
 PLATEAU   = 0.5e-9

@@ -2,6 +2,7 @@
 # loop.py  hold, sampling and common-mode loop phase margins
 # ---------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -84,16 +85,24 @@ def runs_at(frequency, voltage, current, target=1e6):
 
 
 def hold_margin():
-    """Hold-loop figures alone, for the model's characterisation."""
-    acbench.run("hold", acbench.fill(acbench.DECK, title="hold loop", clock="{vdd}",
-                                     body=DIFFERENTIAL.format(name="hold")))
+    """Hold-loop figures alone, with the trimmed operating point they were taken at."""
+    hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold loop", clock="{vdd}",
+                                            body=DIFFERENTIAL.format(name="hold")))
     try:
-        return margin("hold")
+        figures = margin("hold")
     except MeasurementError as error:
         sys.exit(f"loop: {error}")
+    return {**figures, "op_cm_error_mv": hold["op_cm_error_mv"], "tail_op_ua": hold["tail_op_ua"]}
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Loop phase margins of the whole circuit.")
+    parser.add_argument("--hold", action="store_true",
+                        help="the differential hold loop alone, with its trimmed operating point")
+    if parser.parse_args().hold:
+        acbench.emit(hold_margin())
+        return
+
     hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold loop", clock="{vdd}",
                                             body=DIFFERENTIAL.format(name="hold") + COMMON))
     sample = acbench.run("sample", acbench.fill(acbench.DECK, title="sampling loop", clock="0",

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------
-# model.py  characterised real-number model, ENOB records
+# model.py  characterised model, ENOB and transistor agreement
 # ---------------------------------------------------------------
 
-import os
+import re
+import shlex
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +16,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acbench
 import characterise
-from rousha_measure import MeasurementError, analyse
+from rousha_measure import MeasurementError, analyse, measure_sine, read_waveform
+from rousha_measure.cli import build_parser, sine_setup
 
 ROOT       = Path(__file__).resolve().parent.parent
 SOURCES    = [ROOT / "model" / "rousha.sv", ROOT / "model" / "rousha_tb.sv"]
+CONFIG     = ROOT / "signoff" / "rousha.toml"
 RATE       = 20e6
 SEED       = 1
 SKIP       = 16
@@ -27,6 +31,10 @@ RECORDS = {
     "enob":     (256, 13),
     "enob_4m9": (256, 63),
 }
+
+# The sine bench's deck is run as it is, with the command bench's own
+# includes in place of its first lines.
+SHARED = re.compile(r"(?im)^\.(include\s|param\s+(vcm|clock_\w+)\s*=|csparam\s).*$\n?")
 
 
 def build(folder):
@@ -58,19 +66,42 @@ def record(binary, params, points, cycles, name):
         sys.exit(f"model: {name}: {error}")
 
 
-def characterised(folder, noiseless=False):
-    """Parameters of this corner written beside the run, and their figures."""
-    scalars, s1, static, transfer, figures = characterise.parameters(SEED)
-    if noiseless:
-        scalars["noise_vrms"] = 0.0
-    params = folder / "params.txt"
-    characterise.write(params, scalars, s1, static, transfer)
-    return params, scalars, figures
+def sine_deck():
+    text = (ROOT / "benches" / "sine.sp").read_text()
+    title, body = text.split("\n", 1)
+    preamble = acbench.fill("{preamble}")
+    return f"{title} (model agreement)\n{preamble}{SHARED.sub('', body)}"
+
+
+def sine_post():
+    """The record settings of the sine bench's own post-processing."""
+    benches = tomllib.loads(CONFIG.read_text())["bench"]
+    words = shlex.split(next(bench["post"] for bench in benches if bench["name"] == "sine"))
+    if words[:4] != ["python3", "-m", "rousha_measure", "sine"]:
+        sys.exit(f"model: the sine bench's post is not a rousha_measure sine command: {words[:4]}")
+    return sine_setup(build_parser().parse_args(words[3:]))
+
+
+def transistor_sine():
+    """Figures of one fresh transistor run of the sine deck at this corner."""
+    setup = sine_post()
+    acbench.run("sine", sine_deck())
+    try:
+        return setup, measure_sine(read_waveform(acbench.folder() / "sine.txt"), setup)
+    except MeasurementError as error:
+        sys.exit(f"model: transistor sine: {error}")
 
 
 def main():
     folder = acbench.folder()
-    params, scalars, figures = characterised(folder)
+    scalars, s1, static, transfer, figures = characterise.parameters(SEED)
+    params = folder / "params.txt"
+    characterise.write(params, scalars, s1, static, transfer)
+
+    # ngspice's transient is noiseless, so the agreement record leaves out
+    # the model's noise draw
+    quiet = folder / "params_noiseless.txt"
+    characterise.write(quiet, {**scalars, "noise_vrms": 0.0}, s1, static, transfer)
     binary = build(folder)
 
     results = {}
@@ -81,6 +112,13 @@ def main():
             results["thd_dbc"] = spectrum.thd_dbc
             results["sinad_db"] = spectrum.sinad_db
             results["gain_db"] = spectrum.gain_db
+
+    setup, transistors = transistor_sine()
+    agreement = record(binary, quiet, setup.points, setup.cycles, "thd")
+    results["thd_gap_db"] = abs(agreement.thd_dbc - transistors["thd_dbc"])
+    results["model_thd_dbc"] = agreement.thd_dbc
+    results["transistor_thd_dbc"] = transistors["thd_dbc"]
+    results["model_gain_db"] = agreement.gain_db
     acbench.emit({**results, **{key: scalars[key] for key in ("tau_ps", "slew_v_per_us", "share", "gain")},
                   **figures})
 

@@ -60,7 +60,8 @@ alterparam clock_period = 275n
 reset
 alter @vtie[dc] = $tie
 save p1n outp outn
-tran 0.05n 2.2u 0 0.1n
+* The long hold needs no 0.1 ns step cap, only its end value.
+tran 0.05n 2.2u 0 0.5n
 let level = supply/2
 let edge  = hold_edge
 meas tran settled_at when v(p1n)=$&level fall=$&edge

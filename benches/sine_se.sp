@@ -31,9 +31,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 32 settle-in periods, then 128 held samples
+* 8 settle-in periods, then 128 held samples. reltol is loosened for
+* this transient alone, because it halves the run and moves THD by
+* about 1 dB at -85 dBc (design notes, section 7.2).
+option reltol=1e-3
 save p1n outp outn topp botp topn botn i(vdd)
-tran 0.1n 8.01u 0 0.2n
+tran 0.1n 6.81u 0 0.5n
 let keptp = v(botp) - v(topp)
 let keptn = v(botn) - v(topn)
 wrdata sine_se.txt p1n outp outn keptp keptn i(vdd)

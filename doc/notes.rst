@@ -444,6 +444,22 @@ way, to the sampled level. Model and transistors then read -85.74 and
 Without the move the model reads -90.1 dBc, and without the plateau
 term it reads -88.0 dBc.
 
+5.2 Agreement nearest its limit at ss_3v0_85
+--------------------------------------------
+
+The agreement bench read thd_gap_db 0.29 dB at tt, 1.28 at ss_3v0_m40,
+2.68 at ss_3v0_85 and 0.39 at ff_3v6_85 (agreement, each corner,
+extracted sha_core). At ss_3v0_85 the model reads -83.0 dBc against
+-85.7 dBc from the transistors. The step transient there shows the cause
+of the spread. Between the fall of p2 and the rise of p1 (1.7 ns at
+ss_3v0_85) the op-amp is open-loop and its output wanders by up to
+0.75 V, and the level at which the hold phase starts no longer follows
+the sample and the previous kept value: a fit of that level to both left
+0.21 V rms unexplained at ss_3v0_85, against 4 mV at tt. The model starts
+each hold from the next stage's charge share alone, so this is not
+modelled. The row is met at every corner, and the case is kept as a
+known limit of the model.
+
 5.3 Model fault not counted as caught
 -------------------------------------
 
@@ -483,19 +499,3 @@ time constants of the hold loop at that corner (tau 2.27 ns, model bench).
 Fix: none in the circuit. The datasheet specifies a clock high time of
 50 % to 55 % of the period, over which every row holds, and states that
 the specification's rows still hold at 45 %.
-
-5.2 Agreement nearest its limit at ss_3v0_85
---------------------------------------------
-
-The agreement bench read thd_gap_db 0.29 dB at tt, 1.28 at ss_3v0_m40,
-2.68 at ss_3v0_85 and 0.39 at ff_3v6_85 (agreement, each corner,
-extracted sha_core). At ss_3v0_85 the model reads -83.0 dBc against
--85.7 dBc from the transistors. The step transient there shows the cause
-of the spread. Between the fall of p2 and the rise of p1 (1.7 ns at
-ss_3v0_85) the op-amp is open-loop and its output wanders by up to
-0.75 V, and the level at which the hold phase starts no longer follows
-the sample and the previous kept value: a fit of that level to both left
-0.21 V rms unexplained at ss_3v0_85, against 4 mV at tt. The model starts
-each hold from the next stage's charge share alone, so this is not
-modelled. The row is met at every corner, and the case is kept as a
-known limit of the model.

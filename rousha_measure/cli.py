@@ -67,7 +67,23 @@ def main(argv=None):
     if any(item is not None for item in load) and None in load:
         parser.error("--load-plus, --load-minus and --load-delay go together")
 
-    setup = SineSetup(
+    setup = sine_setup(arguments)
+    try:
+        columns = read_waveform(arguments.wave)
+        figures = measure_sine(columns, setup, source=arguments.wave)
+    except SettleError as error:
+        _print_figures(error.figures)
+        return _fail(error)
+    except MeasurementError as error:
+        return _fail(error)
+
+    _print_figures(figures)
+    return 0
+
+
+def sine_setup(arguments):
+    """The record settings of parsed sine arguments."""
+    return SineSetup(
         clock=arguments.clock,
         plus=arguments.plus,
         minus=arguments.minus,
@@ -83,18 +99,6 @@ def main(argv=None):
         load_minus=arguments.load_minus,
         load_delay=arguments.load_delay,
     )
-
-    try:
-        columns = read_waveform(arguments.wave)
-        figures = measure_sine(columns, setup, source=arguments.wave)
-    except SettleError as error:
-        _print_figures(error.figures)
-        return _fail(error)
-    except MeasurementError as error:
-        return _fail(error)
-
-    _print_figures(figures)
-    return 0
 
 
 def _startup(arguments):

@@ -84,8 +84,10 @@ static curve, and keeps it at the p1n edge. Its parameters are
 characterised by `benches/characterise.py` at the same corner and on the
 same netlists as the transistor rows (S1 at 25 levels by AC, the op-amp's
 static curve by a DC sweep, the hold loop, the noise estimate and a step
-and ramp transient). The model bench prints its ENOB, and the agreement
-bench compares its THD with a fresh transistor sine run.
+and ramp transient). The model bench characterises once at each corner,
+prints the model's ENOB on both records, and compares the model's
+noiseless THD with one fresh transistor run of the sine deck at the same
+corner (thd_gap_db).
 
 doc/datasheet.rst is the datasheet. `make datasheet` draws its plots
 from the last sign-off run.
