@@ -30,13 +30,15 @@ rinn     srcn    inn     50
 
 .control
 set num_threads=1
-tran 5p 210n 0 20p
+* The edges are resolved by the truncation-error control, so the 100 ps
+* cap only limits the flat parts (design notes, section 7.4).
+tran 5p 210n 0 100p
 
 * edge times
 * Every time is preset to zero first, because a failed measurement keeps
 * the old value. A zero left over marks the run as failed below. Edges
 * are taken from 110 ns on, because the p1 rise of the third period
-* comes as late as 104.1 ns at ss_3v0_85 with the drawn core.
+* comes as late as 104.2 ns at ss_3v0_85 with the drawn core.
 let t_s3_rise    = 0
 meas tran t_s3_rise    when v(xdut.xclkgen.s3)=vmid rise=1 from=110n
 let t_s4_fall    = 0

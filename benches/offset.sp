@@ -27,13 +27,19 @@ rinn     srcn    inn     50
 .control
 set num_threads=1
 
-* held values at the falling edges of p1n 5 to 12
+* held values at the falling edges of p1n 3 to 10
+* The first two hold phases are skipped, because their held values sit up
+* to 45 uV below the later ones while the common mode leaves the trim.
 save p1n outp outn
-tran 0.05n 640n 0 0.1n
+
+* Loosened for this transient alone. Against 1e-4 it moves each sample's
+* offset by less than 3 uV, where 1e-3 moves it by up to 10 uV.
+option reltol=3e-4
+tran 0.05n 490n 0 0.5n
 let level = supply/2
 let total = 0
-let edge  = 5
-while edge < 13
+let edge  = 3
+while edge < 11
   unlet held_at held_plus held_minus
   meas tran held_at when v(p1n)=$&level fall=$&edge
   meas tran held_plus find v(outp) at=held_at

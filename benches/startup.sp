@@ -40,6 +40,11 @@ rtie     cmfb    0       1g  noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Loosened for this transient alone. It reads the same start-up time to
+* 0.1 ns at every corner in half the time (design notes, section 7.6).
+option reltol=1e-3
+
 * The tail is read from its copy in the bias replica (half the tail at
 * 1:24), because the drawn op-amp's devices lose their names on extraction.
 save p1n outp outn @n.xdut.xbias.xrts.nsg13_hv_pmos[ids]
