@@ -306,7 +306,7 @@ transient is noiseless.
      - 3 dB
      - 2.68 dB (tt 0.29)
      - ss_3v0_85
-     - agreement
+     - model
      - model and extracted
    * - model ENOB, 4.921875 MHz, 256 points (stretch)
      - 11 bit
@@ -560,7 +560,14 @@ The crossings of the specification's ranges (ss devices at 3.6 V and
 -40 C, ff at 3.0 V and 85 C, and ss and ff devices against fast and slow
 passives at 3.3 V) are in doc/crossings.rst: 88 of 88 figures met.
 Mismatch runs 30 fixed-seed samples at tt for the offset and for the
-p2/p2b and p1/p1b skews. doc/design_review.rst lists each fault found in
+p2/p2b and p1/p1b skews. The clock bench measures its edges from 110 ns
+to 210 ns after a start from an untrimmed operating point, while the
+summing nodes are still settling. Measured in steady state, the p1/p1b
+and p1d/p1db skews exceed 20 ps (about 40 ps at ff_3v6_85), so the
+figures in the table above for those two pairs do not hold in steady
+state and their rows are to be measured again (design notes, section
+7.7). S4 and S5 open on p1 after p1n has frozen the next stage's charge,
+so no conversion row depends on that skew. doc/design_review.rst lists each fault found in
 review with its severity, fix and covering row.
 
 The specification asks for no synthesised logic. clkgen is the only

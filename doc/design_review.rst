@@ -198,3 +198,35 @@ says so plainly where nothing covers it yet.
      - own rows ``clock_skew_p2`` at four corners and
        ``clock_skew_p2_mismatch`` at tt; the clock bench at the four
        crossings in doc/crossings.rst (``make crossings``).
+   * - DR11
+     - CI on a machine of two cores. The clean-clone run used about
+       15,600 CPU-seconds, about 130 minutes on two cores against CI's
+       120.
+     - high
+     - CI is budgeted at 8,000 CPU-seconds and .ci/run prints its total.
+       Each bench simulates less, bench by bench, with no row, corner,
+       record length or sample dropped (design notes, section 7).
+     - .ci/run's printed CPU total on a clean clone (README, section 4.1).
+   * - DR21
+     - the CI budget. The agreement bench repeated the model's
+       characterisation, and a change of the sine decks' tolerance alone
+       left 11,000 to 13,000 CPU-seconds.
+     - high
+     - The model bench characterises once and prints enob_bits,
+       enob_4m9_bits and thd_gap_db against one fresh transistor run of
+       the sine deck. Every bench's tolerance, step and length was
+       measured for cost (design notes, sections 7.1 to 7.6).
+     - model at four corners; .ci/run's printed CPU total.
+   * - SR10
+     - clock skews in steady state. The clock bench starts from an
+       untrimmed operating point and measures from 110 ns, while the
+       summing nodes are still falling from 3.17 V with a time constant
+       near 115 ns. Measured later, the p1/p1b and p1d/p1db skews pass
+       20 ps (about 40 ps at ff_3v6_85 from 360 ns).
+     - medium
+     - None yet. The clock bench must start from the trimmed level and
+       measure after the summing nodes settle, and the p1 and p1d pairs
+       be trimmed again with the clock-line wire loads (DR17).
+     - nothing covers it yet. The rows clock_skew_p1, clock_skew_p1d and
+       clock_skew_p1_mismatch read as met in the early window (design
+       notes, section 7.7).
