@@ -226,19 +226,19 @@ transient is noiseless.
      - kind
    * - THD, 1.09375 MHz, 2 Vpp differential
      - -66 dBc
-     - -83.50 dBc (tt -85.45)
-     - ff_3v6_85
+     - -84.38 dBc (tt -85.82)
+     - ss_3v0_85
      - sine
      - extracted
    * - gain at the fundamental, typical
      - +/-0.1 dB
-     - -0.0287 dB
+     - -0.0293 dB
      - tt
      - sine
      - extracted
    * - gain at the fundamental
      - +/-0.1 dB
-     - -0.0331 dB
+     - -0.0333 dB
      - ss_3v0_85
      - sine
      - extracted
@@ -250,13 +250,13 @@ transient is noiseless.
      - extracted
    * - THD, 2 Vpp single-ended drive (stretch)
      - -60 dBc
-     - -63.93 dBc
+     - -63.92 dBc
      - ss_3v0_m40
      - sine_se
      - extracted
    * - settling error, full-scale step
      - 0.05 % FS
-     - 0.0168 % FS
+     - 0.0176 % FS
      - ss_3v0_85
      - settle
      - extracted
@@ -304,8 +304,8 @@ transient is noiseless.
      - model
    * - model THD against transistor THD
      - 3 dB
-     - 2.68 dB (tt 0.29)
-     - ss_3v0_85
+     - 2.54 dB (tt 0.09)
+     - ss_3v0_m40
      - model
      - model and extracted
    * - model ENOB, 4.921875 MHz, 256 points (stretch)
@@ -336,7 +336,7 @@ table.
      - sampler schematic
    * - p2e advance
      - 2 gate delays
-     - 3.53
+     - 3.52
      - ff_3v6_85
      - clock
      - extracted
@@ -354,19 +354,19 @@ table.
      - extracted
    * - skew p2/p2b
      - 20 ps
-     - 14.8 ps
+     - 14.7 ps
      - ss_3v0_85
      - clock
      - extracted
    * - skew p1/p1b, p1n/p1nb, p1d/p1db
      - 20 ps
-     - 8.8, 12.3, 10.1 ps
+     - 8.8, 12.5, 10.2 ps
      - ff_3v6_85
      - clock
      - extracted
    * - skew p2/p2b, p1/p1b, 3 sigma of 30 samples
      - 20 ps
-     - 7.8, 12.2 ps
+     - 7.8, 12.1 ps
      - tt
      - clock
      - extracted
@@ -378,19 +378,19 @@ table.
      - extracted
    * - settling error, half the specification's limit
      - 0.025 % FS
-     - 0.0168 % FS
+     - 0.0176 % FS
      - ss_3v0_85
      - settle
      - extracted
    * - next-stage kept value against output
      - 20 mV
-     - 9.2 mV (sine), 9.1 mV (settle)
+     - 9.1 mV (sine), 9.1 mV (settle)
      - ff_3v6_85
      - sine, settle
      - extracted
    * - common mode at the start of the sine record
      - 10 mV
-     - -3.4 mV
+     - -3.7 mV
      - ff_3v6_85
      - sine
      - extracted
@@ -408,7 +408,7 @@ table.
      - extracted
    * - .op tail current against the transient
      - 5 %
-     - -0.025 %
+     - -0.026 %
      - ss_3v0_85
      - loop, noise
      - extracted
@@ -471,7 +471,7 @@ sha_core).
 =================
 
 Figure 1 is the spectrum of 128 held samples at tt (sine, tt, extracted
-sha_core). Its THD is -85.45 dBc, mostly HD3, HD5 and HD7.
+sha_core, reltol 1e-3). Its THD is -85.82 dBc, mostly HD3, HD5 and HD7.
 
 .. figure:: spectrum_tt.png
 

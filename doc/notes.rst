@@ -589,6 +589,12 @@ THD in dBc and gain in dB (sine, four corners).
      - -85.82, -0.0331
      - -83.53, -0.0287
      - 1,901
+   * - reltol 1e-3, 0.5 ns, 6.81 us (kept, clean-clone CI run)
+     - -85.82, -0.0293
+     - -85.19, -0.0309
+     - -84.38, -0.0333
+     - -84.70, -0.0297
+     - 793 and 883 run-folder seconds (two runs)
 
 At reltol 1e-3 THD moves by up to 1.23 dB either way (better at three
 corners, worse at ff_3v6_85), gain by 0.001 dB, supply current by
@@ -608,11 +614,19 @@ periods at reltol 1e-3 with a 0.5 ns cap, 6.81 us in all, and the sine
 bench's post-processing skips 8 edges. The trim ahead of the transient
 keeps reltol 1e-4.
 
-Note that this puts a numerical spread of about 1 dB on the transistor
-THD that the model's agreement row compares with. At ss_3v0_85, where
-the agreement was nearest its limit (section 5.2), the transistors read
--85.7 dBc at reltol 1e-4 and -84.5 dBc at 1e-3, so the gap reads about
-1.2 dB smaller there for a reason that is numerical, not a better model.
+Note that this puts a numerical spread of about 1.3 dB on the transistor
+THD that the model's agreement row compares with, and the gap moves by
+the same amount. In the CI run on a clean clone the transistors read
+-85.82, -85.19, -84.38 and -84.70 dBc and the gap 0.09, 2.54, 1.33 and
+0.81 dB (model, tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85, against the
+model's -85.74, -87.73, -83.05 and -83.89 dBc). At reltol 1e-4 the gaps
+had been 0.29, 1.28, 2.68 and 0.39 dB. The row is now nearest its limit
+at ss_3v0_m40, with 0.46 dB to spare, and 1.2 dB of that gap comes from
+the transistor run's tolerance, not from the model. Running the
+agreement's transistor record at 1e-4 would cost about 2,000
+CPU-seconds more with the planted model fault, which the budget does not
+hold. This is recorded so that a later change of the model or of the
+sine deck is judged against this spread.
 
 7.3 Settle
 ----------
@@ -778,3 +792,59 @@ the other transient benches do, and measure once the summing nodes have
 settled, and clkgen's p1 and p1d pairs must then be trimmed again. That
 belongs with the wire loads on the clock lines and the new clkgen trim
 (design review, DR17), which change the same edges.
+
+7.8 Model fault lost when the agreement joined the model bench
+--------------------------------------------------------------
+
+The first CI run after the merge counted the clkgen fault as not caught:
+at every corner the model bench exited with an error, because the
+patched circuit's transistor sine failed the settle-in check (common
+mode 44.6 mV from vcm at the first record sample, tt) and the bench
+stopped before it printed its ENOB. signoff counts a run that gives no
+value as an error, not as a catch. The same run took 7,928
+CPU-seconds in all.
+
+Fix: a transistor record refused by the settle-in check now leaves the
+agreement at 999 dB, a value that fails its row, and the bench prints
+its model rows and the record's common-mode error as usual. Any other
+measurement error still stops the bench.
+
+7.9 Where the floor lies
+------------------------
+
+Three attempts were made on the CPU total, each recorded with its
+clean-clone run or its bench runs.
+
+Attempt 1 is the bench-by-bench work of sections 7.1 to 7.6. Its first
+clean-clone run printed 7,928 CPU-seconds (1,514 s on 8 cores), with the
+model fault uncounted (section 7.8).
+
+Attempt 2 is the same simulations with the model fault counted. Its
+clean-clone run printed 9,005 CPU-seconds (1,700 s). Every bench took
+13 % to 15 % longer than in the run before (the sine run at tt 209
+against 185 s, the model bench at tt 469 against 406 s) with the same
+time points, so the machine ran slower, and the budget is met or missed
+by the machine's speed of the day.
+
+Attempt 3 tried the largest remaining family, the four sine records at
+each corner, with a 1 ns and a 2 ns step cap in place of 0.5 ns (sine,
+four corners). They took 889 and 850 CPU-seconds against 793 to 883 for
+0.5 ns, so no saving, and moved THD by up to 0.5 and 1.6 dB, so neither
+was kept.
+
+What is left is set by what the rows need. Each corner runs four
+transistor sine records of 136 periods (sine, sine_se, the model's
+agreement, and the agreement again in the model fault's run), about
+3,400 to 3,900 CPU-seconds, and two characterisations (the model bench
+and the model fault's run), about 1,700 to 2,000, most of it the step
+transient with its 21 held levels. The 30 offset samples take 800 to
+1,000, the 34 clock runs 600 to 750, the start-up runs 640 to 760, and
+settle, loop, noise, the drawn core's own run, the tests and the layout
+about 900. That is 7,900 to 9,000 CPU-seconds, by the machine's speed.
+The cuts measured beyond it all cost figures: the step transient at
+reltol 3e-4 moves the model's agreement by 0.6 dB at ss_3v0_m40, the
+offset deck at 1e-3 moves single samples by 9 uV against a 10 uV bound,
+and the sine decks' settle-in of 4 periods moves the record's common
+mode by 0.9 mV against 1 mV. The largest single item is the model
+fault's run (2,240 to 2,360), because a fault caught by a model row
+reruns the whole model bench, agreement included, at every corner.

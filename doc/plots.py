@@ -19,7 +19,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from characterise import PERIOD, SETTLE_IN
+from model import sine_post
 from rousha_measure import read_waveform
 from rousha_measure.sampling import clock_edges, sample_at, select_edges
 from rousha_measure.spectrum import bin_powers
@@ -41,12 +44,13 @@ def spectrum(runs, out):
     columns = read_waveform(runs / "sine" / "tt" / "sine.txt")
     time = columns["time"]
     edges = clock_edges(time, columns["p1n"], 0.5 * float(np.max(columns["p1n"])), "falling")
-    edges = select_edges(edges, 32, 128)
+    setup = sine_post()
+    edges = select_edges(edges, setup.skip, setup.points)
     held = sample_at(time, columns["outp"], edges) - sample_at(time, columns["outn"], edges)
     powers = bin_powers(held)
-    carrier = powers[7]
+    carrier = powers[setup.cycles]
     level = 10 * np.log10(np.maximum(powers / carrier, 1e-16))
-    frequency = np.arange(len(powers)) * 20.0 / 128
+    frequency = np.arange(len(powers)) * 20.0 / setup.points
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.vlines(frequency, -160, level, linewidth=1.2)
@@ -79,7 +83,7 @@ def step(runs, out):
     time = columns["time"]
     output = columns["outp"] - columns["outn"]
     rises = clock_edges(time, columns["clk"], 0.5 * float(np.max(columns["clk"])), "rising")
-    start = rises[(rises > 16 * 50e-9 + 3e-9)][1]
+    start = rises[(rises > SETTLE_IN * PERIOD + 3e-9)][1]
     window = (time >= start - 2e-9) & (time <= start + 27e-9)
     falls = clock_edges(time, columns["p1n"], 0.5 * float(np.max(columns["p1n"])), "falling")
     final = float(np.interp(falls[falls > start][0], time, output))

@@ -95,8 +95,9 @@ from the last sign-off run.
 ## 2. Results
 
 The table below is from the last CI run on a clean clone (`signoff run
-signoff/rousha.toml`, commit "Model fault on clkgen's p2b tap, trim
-coarse range kept off the failing .op, shared ties text"). Every
+signoff/rousha.toml`, commit "Model bench prints a failing agreement for
+a void transistor record, so that its own rows are still judged; review
+rows DR11, DR21, SR10"). Every
 transistor figure comes from the whole circuit with sha_core extracted
 from its layout (`build/extracted/sha_core.merged.spice`) and bias and
 clkgen as schematics with estimated wire loads; signoff labels these
@@ -106,12 +107,12 @@ over the four corners, with its bench. Noise figures are estimates from
 
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| THD, 1.09375 MHz, 2 Vpp differential | -66 dBc | -83.50 dBc (tt -85.45) | ff_3v6_85 | sine | extracted sha_core | met |
-| gain at the fundamental, typical | +/-0.1 dB | -0.0287 dB | tt | sine | extracted sha_core | met |
-| gain at the fundamental | +/-0.1 dB | -0.0331 dB | ss_3v0_85 | sine | extracted sha_core | met |
+| THD, 1.09375 MHz, 2 Vpp differential | -66 dBc | -84.38 dBc (tt -85.82) | ss_3v0_85 | sine | extracted sha_core | met |
+| gain at the fundamental, typical | +/-0.1 dB | -0.0293 dB | tt | sine | extracted sha_core | met |
+| gain at the fundamental | +/-0.1 dB | -0.0333 dB | ss_3v0_85 | sine | extracted sha_core | met |
 | supply current | 4 mA | 3.28 mA | tt | sine | extracted sha_core | met |
-| THD, single-ended drive (stretch) | -60 dBc | -63.93 dBc | ss_3v0_m40 | sine_se | extracted sha_core | met |
-| settling, full-scale step | 0.05 % FS | 0.0168 % FS | ss_3v0_85 | settle | extracted sha_core | met |
+| THD, single-ended drive (stretch) | -60 dBc | -63.92 dBc | ss_3v0_m40 | sine_se | extracted sha_core | met |
+| settling, full-scale step | 0.05 % FS | 0.0176 % FS | ss_3v0_85 | settle | extracted sha_core | met |
 | phase margin, hold | 55 deg | 79.9 deg | ff_3v6_85 | loop | extracted sha_core | met |
 | phase margin, sampling | 55 deg | 75.7 deg | ff_3v6_85 | loop | extracted sha_core | met |
 | phase margin, common mode | 55 deg | 95.2 deg | ff_3v6_85 | loop | extracted sha_core | met |
@@ -119,7 +120,7 @@ over the four corners, with its bench. Noise figures are estimates from
 | output noise, hold .noise plus plate kT/C (estimate) | 200 uVrms | 167.8 uVrms (tt 148.3) | ff_3v6_85 | noise | extracted sha_core | met |
 | output offset, 3 sigma of 30 samples | 4 mV | 0.28 mV | tt | offset | extracted sha_core | met |
 | model ENOB, 1.015625 MHz, 256 points | 10.3 bit | 10.85 bit (tt 11.02) | ff_3v6_85 | model | model, parameters from the extracted sha_core | met |
-| model THD against transistor THD | 3 dB | 2.68 dB (tt 0.29) | ss_3v0_85 | agreement | model and extracted sha_core | met |
+| model THD against transistor THD | 3 dB | 2.54 dB (tt 0.09) | ss_3v0_m40 | model | model and extracted sha_core | met |
 | model ENOB, 4.921875 MHz (stretch) | 11 bit | 10.70 bit | ss_3v0_85 | model | model | missed (stretch) |
 
 The project's own rows from the same run follow.
@@ -127,19 +128,19 @@ The project's own rows from the same run follow.
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
 | S1 even-part bump times C | 70 ohm pF | 20.8 ohm pF | ss_3v0_m40 | ron | sampler schematic | met |
-| p2e advance | 2 gate delays | 3.53 | ff_3v6_85 | clock | extracted sha_core | met |
+| p2e advance | 2 gate delays | 3.52 | ff_3v6_85 | clock | extracted sha_core | met |
 | p1n advance | 2 gate delays | 4.80 | ss_3v0_85 | clock | extracted sha_core | met |
 | p1d after p1n | 2 gate delays | 3.61 | ss_3v0_85 | clock | extracted sha_core | met |
-| skew p2/p2b | 20 ps | 14.8 ps | ss_3v0_85 | clock | extracted sha_core | met |
-| skew p1/p1b, p1n/p1nb, p1d/p1db | 20 ps | 8.8, 12.3, 10.1 ps | ff_3v6_85 | clock | extracted sha_core | met |
-| skew p2/p2b and p1/p1b, 3 sigma of 30 samples | 20 ps | 7.8, 12.2 ps | tt | clock | extracted sha_core | met |
+| skew p2/p2b | 20 ps | 14.7 ps | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p1/p1b, p1n/p1nb, p1d/p1db | 20 ps | 8.8, 12.5, 10.2 ps | ff_3v6_85 | clock | extracted sha_core | met, read before the circuit settles (design notes, section 7.7) |
+| skew p2/p2b and p1/p1b, 3 sigma of 30 samples | 20 ps | 7.8, 12.1 ps | tt | clock | extracted sha_core | met, p1/p1b read before the circuit settles |
 | non-overlap | 0.5 ns | 0.677 ns | ff_3v6_85 | clock | extracted sha_core | met |
-| settling, half the specification's limit | 0.025 % FS | 0.0168 % FS | ss_3v0_85 | settle | extracted sha_core | met |
-| next-stage kept value against output | 20 mV | 9.2 mV (sine), 9.1 mV (settle) | ff_3v6_85 | sine, settle | extracted sha_core | met |
-| common mode at the start of the sine record | 10 mV | -3.4 mV | ff_3v6_85 | sine | extracted sha_core | met |
+| settling, half the specification's limit | 0.025 % FS | 0.0176 % FS | ss_3v0_85 | settle | extracted sha_core | met |
+| next-stage kept value against output | 20 mV | 9.1 mV (sine), 9.1 mV (settle) | ff_3v6_85 | sine, settle | extracted sha_core | met |
+| common mode at the start of the sine record | 10 mV | -3.7 mV | ff_3v6_85 | sine | extracted sha_core | met |
 | full noise with the sampled op-amp noise (estimate) | 200 uVrms | 296.2 uVrms (tt 264.3) | ss_3v0_85 | noise | extracted sha_core | unmet after three attempts, pending |
 | trimmed .op common mode, hold and sampling | 20 mV | 0.18, 0.05 mV | ff_3v6_85, ss_3v0_85 | loop, noise | extracted sha_core | met |
-| .op tail current against the transient | 5 % | -0.025 % | ss_3v0_85 | loop, noise | extracted sha_core | met |
+| .op tail current against the transient | 5 % | -0.026 % | ss_3v0_85 | loop, noise | extracted sha_core | met |
 
 signoff/core.toml passed on the same run (SIGNOFF PASS): DRC and LVS of
 sha_core, the hold-loop phase margin of Magic's own extracted netlist
@@ -195,16 +196,59 @@ ENOB), and
 one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
-The last CI run on a clean clone took 2619 s. signoff/core.toml ended
-SIGNOFF PASS and signoff/rousha.toml SIGNOFF OPEN, with 33 of 34 spec
-items passed and both planted faults of the configuration caught. The
-one open item is on signoff/pending: the own full-noise row, unmet after
-three recorded attempts (design notes, section 1.7). The stretch row
-model_enob_4m9 is printed and missed at three corners (10.70 bit at
-ss_3v0_85), and gates nothing. `signoff run signoff/rousha.toml
---release` on the same commit ended SIGNOFF FAIL (2498 s), on the
-full-noise row alone: a release admits a pending row only once it is
-marked out of reach in the configuration, and this one is not marked.
+The last CI run on a clean clone (commit "Model bench prints a failing
+agreement for a void transistor record, so that its own rows are still
+judged; review rows DR11, DR21, SR10") took 1,700 s on 8 cores and
+9,005 CPU-seconds. signoff/core.toml ended SIGNOFF PASS and
+signoff/rousha.toml SIGNOFF OPEN, with 33 of 34 spec items passed and
+both planted faults of the configuration caught. The one open item is on
+signoff/pending: the own full-noise row, unmet after three recorded
+attempts (design notes, section 1.7). The stretch row model_enob_4m9 is
+printed and missed at three corners (10.70 bit at ss_3v0_85), and gates
+nothing. The clock bench reads the p1/p1b and p1d/p1db skews before the
+summing nodes have settled, and in steady state they exceed the own
+20 ps (design notes, section 7.7). Those rows read as met and are to be
+measured again with clkgen's next trim. `signoff run signoff/rousha.toml
+--release` was last run on an earlier commit ("Model fault on clkgen's
+p2b tap, trim coarse range kept off the failing .op, shared ties text",
+2498 s) and ended SIGNOFF FAIL on the full-noise row alone: a release
+admits a pending row only once it is marked out of reach in the
+configuration, and this one is not marked.
+
+### 4.1 CI cost
+
+A CI machine may have two cores and 120 minutes, so .ci/run is held to
+8,000 CPU-seconds. It prints the CPU time (user plus system) of each
+stage and of the whole run, and for each sign-off configuration the
+run-folder seconds of each bench, which are single-core runs. The table
+below compares the run before the benches were cut (figures of that
+clean-clone run's folders) with the last two clean-clone runs of the
+same benches. The run before the last one lost the model fault's catch
+(design notes, section 7.8) but ran the same simulations. Every bench
+took 13 % to 15 % longer in the last run, because the machine itself ran
+slower, so the CPU total is met in one run and missed by 13 % in the
+other. The design notes, section 7, give each bench's change and the
+figures it was held to.
+
+| part | before | last run | run before |
+|---|---|---|---|
+| sine | 2,040 | 883 | 793 |
+| sine_se | 2,010 | 899 | 845 |
+| agreement (now within model) | 3,740 | | |
+| model | 1,260 | 1,964 | 1,628 |
+| offset, 30 samples | 1,520 | 1,024 | 802 |
+| startup | 1,300 | 757 | 640 |
+| clock, 4 corners and 30 samples | 1,230 | 747 | 595 |
+| settle, loop, noise and ron | 1,020 | 643 | 649 |
+| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 2,360 | 2,241 |
+| signoff/core.toml (CPU, with its layout fault) | | 178 | 161 |
+| tests, layout and set-up (CPU) | | 57 | 57 |
+| CI CPU total, printed by .ci/run | about 15,600 | 9,005 | 7,928 |
+| CI wall time on 8 cores | 2,619 s | 1,700 s | 1,514 s |
+
+The bench rows are run-folder seconds, which run about 6 % above the
+CPU time of the same runs because they include the post-processing and
+file writing around each simulation.
 
 The measurement package `rousha_measure` turns the benches' waveforms into
 THD, gain, SFDR, SINAD, ENOB, start-up time and loop phase margins. Its
