@@ -41,9 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Loosened for this transient alone. It reads the same start-up time to
-* 0.1 ns at every corner in half the time (design notes, section 7.6).
-option reltol=1e-3
+* Loosened for this transient alone. It reads the same start-up times in
+* three quarters of the time (design notes, section 7.6).
+option reltol=3e-4
 
 * The tail is read from its copy in the bias replica (half the tail at
 * 1:24), because the drawn op-amp's devices lose their names on extraction.

@@ -694,14 +694,13 @@ figure's own step) on the start-up time and its two parts, 0.1 % on the
 final tail current and 0.1 mV on the final common-mode error. reltol
 1e-3 read the same start-up times to 0.1 ns at the four corners (1.1762,
 1.2262, 1.2765 and 1.1261 us at tt, ss_3v0_m40, ss_3v0_85 and
-ff_3v6_85) and the same tail currents within 0.1 uA, at 664 against
-1,267 CPU-seconds, but moved the final common-mode error by up to
-0.30 mV (ss_3v0_85), past the bound set for it. reltol 3e-4 kept that
-within 0.05 mV at 994 CPU-seconds. The deck runs at 1e-3. The
-common-mode error at the end of the run is printed but judged by no
-row, and the start-up row judges the common mode against a 20 mV band,
-where 0.3 mV moved no start-up time. The run still reaches 6 us, so that
-any start-up time up to the 5 us limit can be read.
+ff_3v6_85) at 664 against 1,267 CPU-seconds, but moved the final
+common-mode error by up to 0.30 mV (ss_3v0_85), past its bound, and
+5e-4 moved it by 0.14 mV (ss_3v0_m40). reltol 3e-4 kept it within
+0.05 mV and the times within 2 ns, at 923 to 996 CPU-seconds, and is
+kept. A 2 ns step cap saved nothing, because most of the steps sit
+around the clock edges. The run still reaches 6 us, so that any start-up
+time up to the 5 us limit can be read.
 
 7.7 Clock rows measured before the summing nodes settle
 -------------------------------------------------------
