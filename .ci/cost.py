@@ -6,7 +6,8 @@
 # folder is that run's time. Each folder that holds a *.log.cmd is one
 # run, and runs are summed under the first two parts of their path
 # (spec/sine, faults/...). The figures are wall seconds of single-core
-# runs, a close estimate of their CPU seconds while no core is shared.
+# runs, which include the post-processing and file writing around each
+# simulation, so they read a few percent above the runs' CPU seconds.
 
 import sys
 from collections import defaultdict

@@ -829,7 +829,10 @@ Attempt 3 tried the largest remaining family, the four sine records at
 each corner, with a 1 ns and a 2 ns step cap in place of 0.5 ns (sine,
 four corners). They took 889 and 850 CPU-seconds against 793 to 883 for
 0.5 ns, so no saving, and moved THD by up to 0.5 and 1.6 dB, so neither
-was kept.
+was kept. The start-up deck then went from reltol 1e-3 to 3e-4
+(section 7.6), which costs about 300 CPU-seconds, and the last
+clean-clone run printed 8,049 CPU-seconds (1,503 s on 8 cores), 49 over
+the budget.
 
 What is left is set by what the rows need. Each corner runs four
 transistor sine records of 136 periods (sine, sine_se, the model's
@@ -837,13 +840,17 @@ agreement, and the agreement again in the model fault's run), about
 3,400 to 3,900 CPU-seconds, and two characterisations (the model bench
 and the model fault's run), about 1,700 to 2,000, most of it the step
 transient with its 21 held levels. The 30 offset samples take 800 to
-1,000, the 34 clock runs 600 to 750, the start-up runs 640 to 760, and
+1,000, the 34 clock runs 600 to 750, and
 settle, loop, noise, the drawn core's own run, the tests and the layout
-about 900. That is 7,900 to 9,000 CPU-seconds, by the machine's speed.
+about 800 to 900. With the start-up at reltol 3e-4 (920 to 1,000) that is
+7,900 to 9,100 CPU-seconds, by the machine's speed.
 The cuts measured beyond it all cost figures: the step transient at
 reltol 3e-4 moves the model's agreement by 0.6 dB at ss_3v0_m40, the
 offset deck at 1e-3 moves single samples by 9 uV against a 10 uV bound,
 and the sine decks' settle-in of 4 periods moves the record's common
 mode by 0.9 mV against 1 mV. The largest single item is the model
-fault's run (2,240 to 2,360), because a fault caught by a model row
+fault's run (2,030 to 2,360), because a fault caught by a model row
 reruns the whole model bench, agreement included, at every corner.
+The three clean-clone runs of these benches printed 7,928, 9,005 and
+8,049 CPU-seconds, so the budget sits within the spread of the
+machine's speed, and a two-core CI run takes about 67 to 75 minutes.

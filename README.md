@@ -95,9 +95,8 @@ from the last sign-off run.
 ## 2. Results
 
 The table below is from the last CI run on a clean clone (`signoff run
-signoff/rousha.toml`, commit "Model bench prints a failing agreement for
-a void transistor record, so that its own rows are still judged; review
-rows DR11, DR21, SR10"). Every
+signoff/rousha.toml`, commit "Start-up deck at reltol 3e-4, which holds its
+final common mode within the bound set for it"). Every
 transistor figure comes from the whole circuit with sha_core extracted
 from its layout (`build/extracted/sha_core.merged.spice`) and bias and
 clkgen as schematics with estimated wire loads; signoff labels these
@@ -196,10 +195,9 @@ ENOB), and
 one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
-The last CI run on a clean clone (commit "Model bench prints a failing
-agreement for a void transistor record, so that its own rows are still
-judged; review rows DR11, DR21, SR10") took 1,700 s on 8 cores and
-9,005 CPU-seconds. signoff/core.toml ended SIGNOFF PASS and
+The last CI run on a clean clone (commit "Start-up deck at reltol 3e-4,
+which holds its final common mode within the bound set for it") took
+1,503 s on 8 cores and 8,049 CPU-seconds. signoff/core.toml ended SIGNOFF PASS and
 signoff/rousha.toml SIGNOFF OPEN, with 33 of 34 spec items passed and
 both planted faults of the configuration caught. The one open item is on
 signoff/pending: the own full-noise row, unmet after three recorded
@@ -222,29 +220,32 @@ A CI machine may have two cores and 120 minutes, so .ci/run is held to
 stage and of the whole run, and for each sign-off configuration the
 run-folder seconds of each bench, which are single-core runs. The table
 below compares the run before the benches were cut (figures of that
-clean-clone run's folders) with the last two clean-clone runs of the
-same benches. The run before the last one lost the model fault's catch
-(design notes, section 7.8) but ran the same simulations. Every bench
-took 13 % to 15 % longer in the last run, because the machine itself ran
-slower, so the CPU total is met in one run and missed by 13 % in the
-other. The design notes, section 7, give each bench's change and the
-figures it was held to.
+clean-clone run's folders) with the last three clean-clone runs. The
+first of the three lost the model fault's catch (design notes, section
+7.8) but ran the same simulations, and the first two ran the start-up
+deck at reltol 1e-3 in place of 3e-4. Every bench of the second run
+took 13 % to 15 % longer than in the first, with the same time points,
+because the machine itself ran slower. The CPU total therefore reads
+7,928 to 9,005 CPU-seconds for the same work, about the 8,000 budget
+(design notes, section 7.9, where the floor is worked out). Section 7
+of the design notes gives each bench's change and the figures it was
+held to.
 
-| part | before | last run | run before |
-|---|---|---|---|
-| sine | 2,040 | 883 | 793 |
-| sine_se | 2,010 | 899 | 845 |
-| agreement (now within model) | 3,740 | | |
-| model | 1,260 | 1,964 | 1,628 |
-| offset, 30 samples | 1,520 | 1,024 | 802 |
-| startup | 1,300 | 757 | 640 |
-| clock, 4 corners and 30 samples | 1,230 | 747 | 595 |
-| settle, loop, noise and ron | 1,020 | 643 | 649 |
-| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 2,360 | 2,241 |
-| signoff/core.toml (CPU, with its layout fault) | | 178 | 161 |
-| tests, layout and set-up (CPU) | | 57 | 57 |
-| CI CPU total, printed by .ci/run | about 15,600 | 9,005 | 7,928 |
-| CI wall time on 8 cores | 2,619 s | 1,700 s | 1,514 s |
+| part | before | last run | second | first |
+|---|---|---|---|---|
+| sine | 2,040 | 813 | 883 | 793 |
+| sine_se | 2,010 | 807 | 899 | 845 |
+| agreement (now within model) | 3,740 | | | |
+| model | 1,260 | 1,698 | 1,964 | 1,628 |
+| offset, 30 samples | 1,520 | 777 | 1,024 | 802 |
+| startup | 1,300 | 955 | 757 | 640 |
+| clock, 4 corners and 30 samples | 1,230 | 612 | 747 | 595 |
+| settle, loop, noise and ron | 1,020 | 542 | 643 | 649 |
+| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 2,033 | 2,360 | 2,241 |
+| signoff/core.toml (CPU, with its layout fault) | | 185 | 178 | 161 |
+| tests, layout and set-up (CPU) | | 63 | 57 | 57 |
+| CI CPU total, printed by .ci/run | about 15,600 | 8,049 | 9,005 | 7,928 |
+| CI wall time on 8 cores | 2,619 s | 1,503 s | 1,700 s | 1,514 s |
 
 The bench rows are run-folder seconds, which run about 6 % above the
 CPU time of the same runs because they include the post-processing and
