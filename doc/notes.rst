@@ -684,7 +684,7 @@ fifth p1n edge on, over 640 ns at reltol 1e-4 with a 0.1 ns cap. Only
 the first two held values sit apart from the later ones (up to 45 uV
 low while the common mode leaves the trim), so the eight values are now
 read from the third edge on, over 490 ns, at reltol 3e-4 with a 0.5 ns
-cap. Each sample moved by under 3 uV and the 3-sigma spread read
+cap. Each sample moved by under 5 uV and the 3-sigma spread read
 -0.2775 to 0.2733 mV against -0.2771 to 0.2763 mV (offset, tt, 30
 samples), at 765 against 1,396 CPU-seconds. reltol 1e-3 moved single
 samples by up to 10 uV, at the edge of the bound, so it was not kept.
