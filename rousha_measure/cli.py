@@ -42,9 +42,10 @@ def build_parser():
     add("--threshold",  type=float, metavar="V", help="clock threshold (default half its maximum)")
     add("--supply",     metavar="NAME", help="supply current column, gives idd_ma")
     add("--vcm",        type=float, metavar="V", help="output common mode, gives cm_error_mv")
-    add("--load-plus",  metavar="NAME", help="positive load column")
-    add("--load-minus", metavar="NAME", help="negative load column")
-    add("--load-delay", type=float, metavar="S", help="load read delay after each edge, in seconds")
+    add("--kept-plus",  metavar="NAME", help="positive next-stage capacitor voltage column")
+    add("--kept-minus", metavar="NAME", help="negative next-stage capacitor voltage column")
+    add("--window",     nargs=4, metavar=("P1N", "P1NB", "P1D", "P1DB"),
+        help="next-stage sampling and input-switch phase columns, between whose edges the kept charge is read")
 
     startup = commands.add_parser("startup", help="start-up time of bias and output common mode")
     add = startup.add_argument
@@ -63,9 +64,9 @@ def main(argv=None):
     if arguments.command == "startup":
         return _startup(arguments)
 
-    load = (arguments.load_plus, arguments.load_minus, arguments.load_delay)
-    if any(item is not None for item in load) and None in load:
-        parser.error("--load-plus, --load-minus and --load-delay go together")
+    kept = (arguments.kept_plus, arguments.kept_minus, arguments.window)
+    if any(item is not None for item in kept) and None in kept:
+        parser.error("--kept-plus, --kept-minus and --window go together")
 
     setup = sine_setup(arguments)
     try:
@@ -95,9 +96,9 @@ def sine_setup(arguments):
         threshold=arguments.threshold,
         supply=arguments.supply,
         vcm=arguments.vcm,
-        load_plus=arguments.load_plus,
-        load_minus=arguments.load_minus,
-        load_delay=arguments.load_delay,
+        kept_plus=arguments.kept_plus,
+        kept_minus=arguments.kept_minus,
+        window=None if arguments.window is None else tuple(arguments.window),
     )
 
 

@@ -78,3 +78,39 @@ def time_average(time, signal, start, stop):
     values = sample_at(time, signal, grid)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return area / (stop - start)
+
+
+def kept_instants(time, sampling, sampling_b, release, release_b, high, sampled_at):
+    """Read instants of the charge a bottom-plate next stage keeps.
+
+    For each falling edge of the sampling phase at sampled_at, the instant
+    lies halfway between the end of that edge (sampling below 10 % and
+    sampling_b above 90 % of high) and the start of the input-switch edge
+    that follows it (release below 90 % or release_b above 10 %). Returns
+    the instants and the width of each window, refusing an empty window.
+    """
+    sampled_at = np.asarray(sampled_at, dtype=float)
+
+    def following(signal, fraction, edge, earliest):
+        edges = clock_edges(time, signal, fraction * high, edge)
+        index = np.searchsorted(edges, earliest)
+        if np.any(index >= edges.size):
+            raise SamplingError(f"no {edge} edge through {fraction:.0%} of {high:g} V "
+                                f"after the last sampling edge")
+        return edges[index]
+
+    # Each crossing is searched from a quarter of an edge before the 50 % point
+    start = sampled_at - 0.25e-9
+    sampled = np.maximum(following(sampling, 0.1, "falling", start),
+                         following(sampling_b, 0.9, "rising", start))
+    released = np.minimum(following(release, 0.9, "falling", start),
+                          following(release_b, 0.1, "rising", start))
+    window = released - sampled
+    if np.any(window <= 0):
+        worst_index = int(np.argmin(window))
+        raise SamplingError(
+            f"the input switches start to open {-1e12 * window[worst_index]:.0f} ps before the "
+            f"sampling switches have opened, at {1e9 * sampled_at[worst_index]:.3f} ns: "
+            f"no instant holds the kept charge alone"
+        )
+    return 0.5 * (sampled + released), window

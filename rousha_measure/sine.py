@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import SamplingError, SettleError
-from .sampling import clock_edges, sample_at, select_edges, time_average
+from .sampling import clock_edges, kept_instants, sample_at, select_edges, time_average
 from .spectrum import analyse
 from .waveform import TIME_COLUMN, pick_column
 
@@ -30,9 +30,9 @@ class SineSetup:
     threshold: float | None = None
     supply: str | None = None
     vcm: float | None = None
-    load_plus: str | None = None
-    load_minus: str | None = None
-    load_delay: float | None = None
+    kept_plus: str | None = None
+    kept_minus: str | None = None
+    window: tuple[str, str, str, str] | None = None
 
 
 def measure_sine(columns, setup, source="waveform"):
@@ -67,18 +67,22 @@ def measure_sine(columns, setup, source="waveform"):
                 {"cm_error_mv": cm_error_mv},
             )
 
-    # Spectrum
-    spectrum = analyse(
-        output,
-        setup.cycles,
-        input_amplitude=setup.amplitude,
-        min_amplitude=MINIMUM_GAIN * setup.amplitude,
-    )
-    figures["thd_dbc"] = spectrum.thd_dbc
-    figures["gain_db"] = spectrum.gain_db
-    figures["sfdr_dbc"] = spectrum.sfdr_dbc
-    figures["sinad_db"] = spectrum.sinad_db
-    figures["enob_bits"] = spectrum.enob_bits
+    # Spectrum of the kept charge, the SHA output beside it
+    kept = None
+    if setup.kept_plus is not None:
+        names = setup.window
+        high = float(np.max(clock))
+        instants, window = kept_instants(
+            time, *(pick_column(columns, name, source) for name in names), high, edges)
+        kept = (sample_at(time, pick_column(columns, setup.kept_plus, source), instants)
+                - sample_at(time, pick_column(columns, setup.kept_minus, source), instants))
+        figures.update(_spectrum(kept, setup))
+        figures.update(_spectrum(output, setup, "out_"))
+        figures["kept_error_mv"] = 1e3 * float(np.max(np.abs(kept - output)))
+        figures["kept_read_ps"] = 1e12 * float(np.mean(instants - edges))
+        figures["kept_window_ps"] = 1e12 * float(np.min(window))
+    else:
+        figures.update(_spectrum(output, setup))
 
     # Bench extras
     if setup.vcm is not None:
@@ -86,10 +90,20 @@ def measure_sine(columns, setup, source="waveform"):
     if setup.supply is not None:
         current = pick_column(columns, setup.supply, source)
         figures["idd_ma"] = -1e3 * time_average(time, current, edges[0], edges[-1])
-    if setup.load_plus is not None:
-        load_plus = pick_column(columns, setup.load_plus, source)
-        load_minus = pick_column(columns, setup.load_minus, source)
-        instants = edges + setup.load_delay
-        load = sample_at(time, load_plus, instants) - sample_at(time, load_minus, instants)
-        figures["kept_error_mv"] = 1e3 * float(np.max(np.abs(load - output)))
     return figures
+
+
+def _spectrum(record, setup, prefix=""):
+    spectrum = analyse(
+        record,
+        setup.cycles,
+        input_amplitude=setup.amplitude,
+        min_amplitude=MINIMUM_GAIN * setup.amplitude,
+    )
+    return {
+        f"{prefix}thd_dbc": spectrum.thd_dbc,
+        f"{prefix}gain_db": spectrum.gain_db,
+        f"{prefix}sfdr_dbc": spectrum.sfdr_dbc,
+        f"{prefix}sinad_db": spectrum.sinad_db,
+        f"{prefix}enob_bits": spectrum.enob_bits,
+    }
