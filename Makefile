@@ -7,7 +7,7 @@ CONFIG  := signoff/rousha.toml
 CORNERS := tt,ss_3v0_m40,ss_3v0_85,ff_3v6_85
 STAMP   := build/.requirements
 
-.PHONY: setup sine test signoff crossings duty model-sweep datasheet pending clean
+.PHONY: setup sine test signoff crossings duty handover model-sweep datasheet pending clean
 
 # ---------------------------------------------------------------- set-up
 setup: $(STAMP)
@@ -34,6 +34,10 @@ crossings: setup
 # Outside CI: sine, settle and clock benches at 45 % and 55 % clock high time
 duty: setup
 	$(PYTHON) benches/duty.py --jobs 6
+
+# Outside CI: the kept charge with p1d's edges slowed to 1 ns
+handover: setup
+	$(PYTHON) benches/handover.py --jobs 4
 
 # ---------------------------------------------------------------- model and datasheet
 # Both read the folders of the last `make signoff` (or CI) run. The sweep

@@ -11,7 +11,7 @@ from .errors import (
     SpectrumError,
     WaveformError,
 )
-from .sampling import clock_edges, held_samples, sample_at, time_average
+from .sampling import clock_edges, held_samples, kept_instants, sample_at, time_average
 from .spectrum import SpectrumFigures, analyse, folded_bin, validate_record
 from .sine import SineSetup, measure_sine
 from .waveform import pick_column, read_waveform
@@ -29,6 +29,7 @@ __all__ = [
     "clock_edges",
     "folded_bin",
     "held_samples",
+    "kept_instants",
     "measure_sine",
     "pick_column",
     "read_waveform",

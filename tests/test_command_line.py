@@ -39,14 +39,16 @@ def test_full_sine_figures():
     result = run(
         "hold_reset.txt",
         "--supply", "i(vdd)", "--vcm", "1.65",
-        "--load-plus", "v(loadp)", "--load-minus", "v(loadn)", "--load-delay", "10e-9",
+        "--kept-plus", "v(keptp)", "--kept-minus", "v(keptn)",
+        "--window", "v(p1n)", "v(p1nb)", "v(p1d)", "v(p1db)",
     )
 
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == [
         "thd_dbc", "gain_db", "sfdr_dbc", "sinad_db", "enob_bits",
-        "cm_error_mv", "idd_ma", "kept_error_mv",
+        "out_thd_dbc", "out_gain_db", "out_sfdr_dbc", "out_sinad_db", "out_enob_bits",
+        "kept_error_mv", "kept_read_ps", "kept_window_ps", "cm_error_mv", "idd_ma",
     ]
     thd = 10 * math.log10(1e-8 + 1e-7)
     assert values["thd_dbc"] == pytest.approx(thd, abs=0.05)
@@ -56,7 +58,14 @@ def test_full_sine_figures():
     assert values["enob_bits"] == pytest.approx((-thd - 1.76) / 6.02, abs=0.01)
     assert abs(values["cm_error_mv"]) < 0.01
     assert values["idd_ma"] == pytest.approx(2.5, abs=1e-4)
+
+    # the kept charge is the held value less the droop, read before the
+    # square-law kick at the p1d edge
+    assert values["out_thd_dbc"] == pytest.approx(thd, abs=0.05)
+    assert values["out_gain_db"] == pytest.approx(values["gain_db"], abs=1e-5)
     assert values["kept_error_mv"] == pytest.approx(0.25, abs=1e-3)
+    assert values["kept_read_ps"] == pytest.approx(1500.0, abs=1.0)
+    assert values["kept_window_ps"] == pytest.approx(2200.0, abs=1.0)
 
 
 def test_defaults_print_spectrum_figures_only():
@@ -120,7 +129,7 @@ def test_bad_waveform_exits_1(wave, message):
     "extra, message",
     [
         (("--plus", "v(nothere)"), "no column 'v(nothere)'"),
-        (("--load-plus", "v(loadp)"), "go together"),
+        (("--kept-plus", "v(keptp)"), "go together"),
         (("--points", "x"), "invalid int value"),
         (("--cycles", "8"), "not coherent"),
     ],

@@ -18,6 +18,7 @@ from rousha_measure import (
     clock_edges,
     folded_bin,
     held_samples,
+    kept_instants,
     read_waveform,
     validate_record,
     worst,
@@ -46,9 +47,10 @@ def test_reader_returns_named_columns():
     columns = read_waveform(CASES / "hold_reset.txt")
 
     assert list(columns) == [
-        "time", "v(p1n)", "v(outp)", "v(outn)", "v(loadp)", "v(loadn)", "i(vdd)",
+        "time", "v(p1n)", "v(outp)", "v(outn)", "v(p1nb)", "v(p1d)", "v(p1db)",
+        "v(keptp)", "v(keptn)", "i(vdd)",
     ]
-    assert all(len(values) == 6 * 133 + 2 for values in columns.values())
+    assert all(len(values) == 8 * 133 + 2 for values in columns.values())
     assert np.all(np.diff(columns["time"]) > 0)
     assert columns["i(vdd)"][0] == pytest.approx(-2.0e-3)
 
@@ -141,6 +143,34 @@ def test_held_samples_refuse_delay_past_the_end():
     with pytest.raises(SamplingError, match="leave the waveform span"):
         held_samples(columns["time"], columns["v(outp)"], columns["v(p1n)"], 1.65,
                      delay=1e-6)
+
+
+def kept_clocks(gap):
+    """p1n/p1nb fall and rise over 0.2 ns at 10 ns, p1d/p1db gap later."""
+    time = np.linspace(0, 20e-9, 20001)
+
+    def edge(at, falling):
+        level = np.clip((time - at) / 0.2e-9, 0.0, 1.0)
+        return 3.0 * (1 - level) if falling else 3.0 * level
+
+    return time, edge(10e-9, True), edge(10e-9, False), edge(10e-9 + gap, True), edge(10e-9 + gap, False)
+
+
+def test_kept_instants_halfway_between_edges():
+    time, p1n, p1nb, p1d, p1db = kept_clocks(0.5e-9)
+
+    instants, window = kept_instants(time, p1n, p1nb, p1d, p1db, 3.0, [10.1e-9])
+
+    # p1n below 10 % at 10.18 ns, p1d below 90 % at 10.52 ns
+    assert instants == pytest.approx([10.35e-9], abs=1e-13)
+    assert window == pytest.approx([0.34e-9], abs=1e-13)
+
+
+def test_kept_instants_refuse_overlapping_edges():
+    time, p1n, p1nb, p1d, p1db = kept_clocks(0.1e-9)
+
+    with pytest.raises(SamplingError, match="no instant holds the kept charge alone"):
+        kept_instants(time, p1n, p1nb, p1d, p1db, 3.0, [10.1e-9])
 
 
 def test_held_samples_refuse_unknown_edge():

@@ -19,12 +19,14 @@ CLOCK_EDGE    = 1e-9
 HOLD          = 25e-9
 RAMP          = 12e-9
 RETURN        = 5e-9
+RELEASE_GAP   = 2e-9
 FIRST_RISE    = 10e-9
 VDD           = 3.3
 VCM           = 1.65
 CM_STEP       = 0.06
 CM_TAU        = 25e-9
 LOAD_DROOP    = 0.25e-3
+RELEASE_KICK  = 0.01
 IDD_LOW       = 2.0e-3
 IDD_SWING     = 1.0e-3
 SKIP          = 4
@@ -109,28 +111,38 @@ def write_records():
 # ---------------------------------------------------------------
 
 def hold_reset_rows(held):
-    """Rows of p1n, differential output and differential load per period.
+    """Rows of the clocks, differential output and differential load per period.
 
-    p1n is high during hold. The output ramps from reset (0 V differential)
-    to the held sample from the start of the clock rise, stays there through
-    the fall and returns to reset afterwards. The load tracks the output and
-    keeps the held sample, less a fixed droop, after the fall.
+    p1n and p1d are high during hold, and p1d falls RELEASE_GAP after p1n
+    has fallen. The output ramps from reset (0 V differential) to the held
+    sample from the start of the clock rise, stays there through both falls
+    and returns to reset afterwards. The load tracks the output, keeps the
+    held sample less a fixed droop once p1n has fallen, and takes a
+    square-law kick when p1d falls, which a read of the kept charge must
+    leave out.
     """
-    rows = [(0.0, 0.0, 0.0, 0.0)]
-    kept = 0.0
+    low, high = 0.0, VDD
+    rows = [(0.0, low, high, low, high, 0.0, 0.0)]
+    after = 0.0
     for index, value in enumerate(held):
         start = FIRST_RISE + index * PERIOD
         early = value * CLOCK_EDGE / RAMP
-        rows += [
-            (start,                              0.0, 0.0,   kept),
-            (start + CLOCK_EDGE,                 VDD, early, early),
-            (start + RAMP,                       VDD, value, value),
-            (start + HOLD,                       VDD, value, value),
-            (start + HOLD + CLOCK_EDGE,          0.0, value, value - LOAD_DROOP),
-            (start + HOLD + CLOCK_EDGE + RETURN, 0.0, 0.0,   value - LOAD_DROOP),
-        ]
+        sampled = start + HOLD + CLOCK_EDGE
+        released = sampled + RELEASE_GAP
         kept = value - LOAD_DROOP
-    rows.append((FIRST_RISE + len(held) * PERIOD, 0.0, 0.0, kept))
+        rows += [
+            (start,                     low,  high, low,  high, 0.0,   after),
+            (start + CLOCK_EDGE,        high, low,  high, low,  early, early),
+            (start + RAMP,              high, low,  high, low,  value, value),
+            (start + HOLD,              high, low,  high, low,  value, value),
+            (sampled,                   low,  high, high, low,  value, kept),
+            (released,                  low,  high, high, low,  value, kept),
+            (released + CLOCK_EDGE,     low,  high, low,  high, value, kept + RELEASE_KICK * value**2),
+            (start + HOLD + CLOCK_EDGE + RETURN,
+                                        low,  high, low,  high, 0.0,   kept + RELEASE_KICK * value**2),
+        ]
+        after = kept + RELEASE_KICK * value**2
+    rows.append((FIRST_RISE + len(held) * PERIOD, low, high, low, high, 0.0, after))
     return np.array(rows)
 
 
@@ -140,7 +152,7 @@ def write_waveform(name, description, periods, with_extras=True):
     )
     held = np.resize(held, periods)
     rows = hold_reset_rows(held)
-    time, clock, output, load = rows.T
+    time, clock, clock_b, release, release_b, output, load = rows.T
 
     common = VCM + CM_STEP * np.exp(-time / CM_TAU)
     columns = {
@@ -150,8 +162,11 @@ def write_waveform(name, description, periods, with_extras=True):
         "v(outn)": (common - output / 2, "{:.8f}"),
     }
     if with_extras:
-        columns["v(loadp)"] = (VCM + load / 2, "{:.8f}")
-        columns["v(loadn)"] = (VCM - load / 2, "{:.8f}")
+        columns["v(p1nb)"] = (clock_b, "{:.4f}")
+        columns["v(p1d)"] = (release, "{:.4f}")
+        columns["v(p1db)"] = (release_b, "{:.4f}")
+        columns["v(keptp)"] = (load / 2, "{:.8f}")
+        columns["v(keptn)"] = (-load / 2, "{:.8f}")
         columns["i(vdd)"] = (-(IDD_LOW + IDD_SWING * clock / VDD), "{:.6e}")
 
     lines = [f"{ORIGIN}: {description}", " ".join(columns)]
