@@ -4,15 +4,19 @@
 * The next stage samples as a pipelined ADC's first stage does. Its
 * sampling-node plate (top) is released from vcm when p1n falls, which
 * freezes the charge, and its input plate (bottom) is released from the
-* output two gate delays later by p1d. Neither switch's channel charge
-* can then reach the kept value. The kept value is the differential
-* voltage across the two capacitors (keptp - keptn).
+* output two gate delays later by p1d. The input plates are driven again
+* in the next stage's own next phase, so only the charge frozen at p1n
+* is kept. The benches read it as the differential voltage across the
+* two capacitors (keptp - keptn) between the p1n and p1d edges, before
+* the p1d switches add their own charge.
 
 * ---------------------------------------------------------------- input switches, p1d
-xinnp    outp    p1d     botp    0      sg13_hv_nmos  w=16u  l=0.45u ng=4   ; carries a 1 V step onto 2 pF at ss_3v0_85
-xinpp    outp    p1db    botp    avdd   sg13_hv_pmos  w=36u  l=0.40u ng=8   ; ratio 2.25, as S1
-xinnn    outn    p1d     botn    0      sg13_hv_nmos  w=16u  l=0.45u ng=4
-xinpn    outn    p1db    botn    avdd   sg13_hv_pmos  w=36u  l=0.40u ng=8
+* Their resistance, in series with the short's, sets how closely the
+* kept charge follows the settling output at the end of hold.
+xinnp    outp    p1d     botp    0      sg13_hv_nmos  w=32u  l=0.45u ng=8   ; kept charge within 0.017 % FS of settled at ss_3v0_85
+xinpp    outp    p1db    botp    avdd   sg13_hv_pmos  w=72u  l=0.40u ng=16  ; ratio 2.25, as S1
+xinnn    outn    p1d     botn    0      sg13_hv_nmos  w=32u  l=0.45u ng=8
+xinpn    outn    p1db    botn    avdd   sg13_hv_pmos  w=72u  l=0.40u ng=16
 
 * ---------------------------------------------------------------- sampling-node switches, p1n
 * The short between the two sampling nodes carries the differential

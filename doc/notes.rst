@@ -178,21 +178,24 @@ nodes (32 um / 72 um on p1n and p1nb), as a pipelined ADC's first stage
 has, gave 2.30 ns. Settle then read 0.0182 % FS at ss_3v0_85 and
 0.0030 % FS at ss_3v0_m40 (settle, schematic).
 
-1.10 Kept value moved by the sampling-node short
-------------------------------------------------
+1.10 Kept value 9 mV from the held output
+-----------------------------------------
 
 With the short, the capacitors kept 8.97 mV (ss_3v0_85) and 9.91 mV
 (ss_3v0_m40) more than the held output (settle, schematic), and 10.5 mV
 in the sine record at ff_3v6_85. The p1n and p1nb drivers were sized for
-about 120 fF and now see three times that, so their edges were slow.
-During a slow edge the short's channel charge leaves through the two
-input switches, whose resistances differ between the high and the low
-side, so the charge splits unevenly and lands differentially. Drivers of
-about four times the width brought the kept error to 2.44 mV at
-ss_3v0_m40 (settle, schematic, drivers not yet trimmed for skew). The
-drivers kept are about twice what the load needs, trimmed for skew
-(section 2.8), and leave 7.2 mV at ss_3v0_m40 and 7.5 mV at ss_3v0_85
-(settle, extracted), against the own 20 mV.
+about 120 fF and now saw three times that. Drivers of about four times
+the width brought the kept error to 2.44 mV at ss_3v0_m40 (settle,
+schematic, drivers not yet trimmed for skew), and the drivers kept are
+about twice what the load needs, trimmed for skew (section 2.8), which
+left 7.2 mV at ss_3v0_m40 and 7.5 mV at ss_3v0_85 (settle, extracted).
+
+The cause given here at the time, the short's channel charge leaving
+unevenly through the two input switches during a slow p1n edge, does
+not hold. These readings were taken 2 ns after the p1n edge, when p1d
+had opened as well, and a run of the design review that opened the
+short on an ideal earlier phase read the same -58.57 dBc (DR10). The
+error is the p1d switches' own charge, and section 1.12 gives the fix.
 
 1.11 Where the gain error comes from
 ------------------------------------
@@ -204,6 +207,57 @@ loop gain's fall at the signal frequency and the difference of Cs and Cf
 through their wiring, which the layout keeps equal (section 3.1). The
 earlier +0.072 dB came from the next-stage switch of section 1.8, not
 from the SHA.
+
+1.12 Kept value read after p1d
+------------------------------
+
+The sine and settle benches read the next stage's kept value as the
+voltage across its capacitors 2 ns after the p1n edge, when p1d had
+opened too, and the thd row took the SHA output in the middle of the
+p1n edge, where the output is moving. Read 2 ns after p1n, the kept
+records of the runs below give -65.93, -59.36, -57.99 and -68.82 dBc and
++0.042 to +0.049 dB of gain (sine, tt, ss_3v0_m40, ss_3v0_85,
+ff_3v6_85, extracted sha_core, next stage of section 1.9). The jump
+comes at the p1d edge. The p1d switches' signal-dependent channel charge
+divides between two floating plates through the sampling-node
+parasitics. A next stage never sees it, because its sampling-node charge
+froze when p1n opened and its input plates are driven again in its next
+phase.
+
+Fix: the kept charge is read halfway between the end of the p1n edge
+(p1n below 10 % and p1nb above 90 % of its high level) and the start of
+the p1d edge (p1d below 90 % or p1db above 10 %), and a record whose
+window is empty is refused (``rousha_measure.sampling.kept_instants``,
+and the same .meas steps in settle.sp). thd, gain, the settling error
+and the kept-value rows now judge that charge, and the SHA output at the
+p1n edge is printed beside them as ``out_thd_dbc``, ``out_gain_db`` and
+``out_error_pct_fs``. The same runs then read -95.44, -87.63, -89.04
+and -91.03 dBc, gain -0.0294, -0.0264, -0.0269 and -0.0329 dB, and the
+kept charge within 0.13 to 0.75 mV of the SHA output at the p1n edge,
+in windows of 209 ps to 305 ps. The kept-value rows now hold the
+hand-over budget of 3 mV in place of 20 mV. ``make handover`` runs the
+sine deck once more with p1d and p1db slowed to a 1 ns edge at the
+input switches' gates and writes doc/handover.rst.
+
+1.13 Settling margin of the kept charge
+---------------------------------------
+
+Judged on the kept charge, settle read 0.02755 % FS at ss_3v0_85
+against the own 0.025 %, where the SHA output at the p1n edge read
+0.01755 % FS (settle, extracted sha_core, next stage of section 1.9).
+The kept charge follows the output through the next stage's input
+switches and short in series, and at the end of the hold phase that
+lag added 0.19 mV. Three variants were run at ss_3v0_85 (settle,
+extracted). Twice the input switches read 0.01635 % FS with the kept
+charge within 0.64 mV of the output. Twice the short read 0.02405 %
+FS, and its larger channel charge moved the kept value by 1.57 mV. Both
+together read 0.0138 % FS with 1.46 mV. The input switches are now
+32 um / 72 um on p1d and p1db, and the datasheet states this next stage
+as the load that every figure assumes. Settle then read 0.00125,
+0.0029, 0.01635 and 0.00085 % FS (settle, tt, ss_3v0_m40, ss_3v0_85,
+ff_3v6_85, extracted), and sine -96.20, -87.53, -89.36 and -90.63 dBc
+with gain -0.0296 to -0.0330 dB (sine, same corners, extracted, clock
+lines of section 2.8).
 
 2. Benches and simulator
 ========================
