@@ -198,6 +198,26 @@ says so plainly where nothing covers it yet.
      - own rows ``clock_skew_p2`` at four corners and
        ``clock_skew_p2_mismatch`` at tt; the clock bench at the four
        crossings in doc/crossings.rst (``make crossings``).
+   * - DR10
+     - thd, gain and the kept-value rows at every corner. The benches
+       read the next stage's kept value 2 ns after p1n, when p1d had
+       opened too, so the p1d switches' charge was in it (-58.5 dBc at
+       ss_3v0_85), and thd was taken from the SHA output in the middle
+       of the p1n edge.
+     - medium
+     - thd, gain, the settling error and the kept-value rows judge the
+       charge frozen at p1n, read halfway between the end of the p1n
+       edge and the start of the p1d edge. The SHA output at the p1n
+       edge is printed beside it. The kept-value rows hold the hand-over
+       budget of 3 mV (design notes, sections 1.10 and 1.12). The next
+       stage's input switches were doubled so that the kept charge
+       settles within the own margin (section 1.13).
+     - sine, sine_se and settle at four corners on the extracted core
+       (rows ``thd``, ``gain``, ``settle``, ``settle_margin``,
+       ``kept_load``, ``kept_load_settle``); ``make handover`` with p1d
+       slowed to 1 ns (doc/handover.rst); ``make crossings``
+       (doc/crossings.rst); the model's agreement on the kept charge
+       (DR14).
    * - DR11
      - CI on a machine of two cores. The clean-clone run used about
        15,600 CPU-seconds, about 130 minutes on two cores against CI's
