@@ -9,12 +9,13 @@ from rousha_measure import MeasurementError
 from rousha_measure.startup import measure_startup, settle_time
 
 
-def startup_columns(tail_tau, common_tau, stop=6e-6):
+def startup_columns(tail_tau, common_tau, held_tau=0.1e-6, stop=6e-6):
     time = np.arange(0, stop, 0.1e-9)
     clock = np.where((time % 50e-9) < 25e-9, 3.3, 0.0)
     tail = -1e-3 * (1 - np.exp(-time / tail_tau))
     common = 1.5 + 0.8 * np.exp(-time / common_tau)
-    return {"time": time, "p1n": clock, "outp": common + 0.1, "outn": common - 0.1, "itail": tail}
+    held = 0.2e-3 + 0.5 * np.exp(-time / held_tau)
+    return {"time": time, "p1n": clock, "outp": common + held / 2, "outn": common - held / 2, "itail": tail}
 
 
 def test_settle_time_is_the_last_exit_from_the_band():
@@ -42,8 +43,18 @@ def test_slower_of_tail_and_common_mode_sets_the_time():
     assert swapped["tail_time_us"] == pytest.approx(0.8 * np.log(20), abs=0.06)
 
 
+def test_held_differential_output_can_set_the_time():
+    # within 1 mV of its final value after ln(500) tau
+    figures = measure_startup(startup_columns(0.2e-6, 0.2e-6, held_tau=0.4e-6), "p1n", "outp", "outn", "itail", 1.5)
+    assert figures["held_time_us"] == pytest.approx(0.4 * np.log(500), abs=0.06)
+    assert figures["time_us"] == figures["held_time_us"]
+    assert figures["held_mv"] == pytest.approx(0.2, abs=1e-3)
+
+
 def test_too_short_a_run_is_refused():
     with pytest.raises(MeasurementError):
         measure_startup(startup_columns(0.2e-6, 0.5e-6, stop=0.2e-6), "p1n", "outp", "outn", "itail", 1.5)
     with pytest.raises(MeasurementError, match="still outside"):
         measure_startup(startup_columns(0.2e-6, 5e-6), "p1n", "outp", "outn", "itail", 1.5)
+    with pytest.raises(MeasurementError, match="still outside"):
+        measure_startup(startup_columns(0.2e-6, 0.2e-6, held_tau=2e-6), "p1n", "outp", "outn", "itail", 1.5)
