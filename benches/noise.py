@@ -6,7 +6,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -18,9 +17,7 @@ from rousha_measure import MeasurementError
 from rousha_measure.loop import feedback_factor
 
 BOLTZMANN = 1.380649e-23
-AREA_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-UNIT_AREA = 1.5e-15
-UNIT_EDGE = 40e-18
+PLATE_FREQUENCY = 1e6
 
 # Two AC runs at 1 MHz separate the feedback factor from the op-amp's own
 # output-to-input coupling, which the loop gain of about 2,000 would
@@ -64,29 +61,82 @@ echo "summing_uvrms = $&summing_uvrms"
 """
 
 
-def sampler_capacitance(plate):
-    """Capacitance of the cap_cmim units from sumn to the given plate at this corner.
+# sha_core alone with its switches in hold and the op-amp off. Each AC
+# run drives one pair of plate nets differentially and reads the charge
+# that reaches the summing nodes, so the extracted wiring, S2's off-state
+# coupling and the corner's cap_cmim model are all in Cs and Cf.
+PLATES = """* rousha sampler capacitances
+.include {header}
+.include {netlist}
+.option rshunt=1e12
 
-    The plate net is cfp or csp in the schematic and xsampler_cfp or
-    xsampler_csp in the flat extracted sha_core.
-    """
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    factor = AREA_FACTOR[os.environ.get("SIGNOFF_CAP", "typ")]
-    total = 0.0
-    for top, bottom, values in re.findall(r"(?im)^x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", text):
-        if top.lower() != "sumn" or not re.search(rf"(^|_){plate}$", bottom.lower()):
-            continue
-        width, length = (spice_number(re.search(rf"\b{key}=(\S+)", values, re.I)[1]) * 1e6 for key in ("w", "l"))
-        total += factor * UNIT_AREA * width * length + UNIT_EDGE * 2 * (width + length)
-    if total == 0:
-        sys.exit(f"noise: no cap_cmim from sumn to {plate} in the netlist")
-    return total
+vdd      avdd    0       {{vdd}}
+vp1      p1      0       {{vdd}}
+vp1b     p1b     0       0
+vp2      p2      0       0
+vp2b     p2b     0       {{vdd}}
+vp2e     p2e     0       0
+vp2eb    p2eb    0       {{vdd}}
+vbp      vbp     0       {{vdd}}
+vbpc     vbpc    0       {{vdd}}
+vbn      vbn     0       0
+vbnc     vbnc    0       0
+vcmfb    cmfb    0       0
+vvcm     vcm     0       1.5
+vinp     inp     0       1.5
+vinn     inn     0       1.5
+vaoutp   aoutp   0       1.5
+vaoutn   aoutn   0       1.5
+voutp    outp    0       dc 1.5 ac 0
+voutn    outn    0       dc 1.5 ac 0
+vcsp     csp     0       dc 1.5 ac 0
+vcsn     csn     0       dc 1.5 ac 0
+vsump    sump    0       1.5
+vsumn    sumn    0       1.5
+
+xcore    inp inn outp outn aoutp aoutn sump sumn cmfb csp csn vcm
++        vbp vbpc vbn vbnc p1 p1b p2 p2b p2e p2eb avdd 0            sha_core
+
+.control
+set num_threads=1
+let omega = 2*pi*{frequency}
+
+* feedback plates, through S4
+alter @voutp[acmag] = 0.5
+alter @voutn[acmag] = -0.5
+ac lin 1 {frequency} {frequency}
+let feedback_pf = 1e12*abs(imag(i(vsumn) - i(vsump)))/omega
+echo "feedback_pf = $&feedback_pf"
+alter @voutp[acmag] = 0
+alter @voutn[acmag] = 0
+
+* sampling plates
+alter @vcsp[acmag] = 0.5
+alter @vcsn[acmag] = -0.5
+ac lin 1 {frequency} {frequency}
+let sampling_pf = 1e12*abs(imag(i(vsumn) - i(vsump)))/omega
+echo "sampling_pf = $&sampling_pf"
+.endc
+.end
+"""
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    value = re.match(r"([-+.\deE]+)([fpnum]?)", text)
-    return float(value[1]) * scale.get(value[2].lower(), 1.0)
+def corner_value(name):
+    """A corner variable from signoff, which has no fallback."""
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"noise: {name} is not set")
+    return value
+
+
+def plate_capacitances():
+    """Cs and Cf of one side at this corner, in farads."""
+    text = PLATES.format(header=corner_value("SIGNOFF_HEADER"), netlist=corner_value("SIGNOFF_NETLIST"),
+                         frequency=PLATE_FREQUENCY)
+    figures = acbench.run("plates", text)
+    if min(figures["sampling_pf"], figures["feedback_pf"]) <= 0:
+        sys.exit("noise: a sampler capacitance reads zero")
+    return 1e-12 * figures["sampling_pf"], 1e-12 * figures["feedback_pf"]
 
 
 def measured_beta(figures):
@@ -102,22 +152,22 @@ def measured_beta(figures):
 
 def measure():
     """Noise figures at this corner, from a hold and a sampling .noise run."""
+    kelvin = float(corner_value("SIGNOFF_TEMP")) + 273.15
     hold = acbench.run("hold", acbench.fill(acbench.DECK, title="hold noise", clock="{vdd}", body=HOLD))
     sample = acbench.run("sample", acbench.fill(acbench.DECK, title="sampling noise", clock="0", body=SAMPLE))
-
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    feedback = sampler_capacitance("cfp")
-    sampling = sampler_capacitance("csp")
+    sampling, feedback = plate_capacitances()
     beta = measured_beta(hold)
     summing = feedback / beta
 
-    # kT/C of the plates, and the op-amp noise that S2 leaves on the summing nodes
+    # kT/C of the plates, and the noise that S2 freezes on the summing nodes
+    # The sampling run already holds S2's own noise beside the op-amp's.
+    # The computed plate term stands in for it in the specification's
+    # figure only, and is not added to the full one a second time.
     plate = 1e6 * math.sqrt(2 * BOLTZMANN * kelvin * summing / feedback**2)
     sampled = sample["summing_uvrms"] * summing / feedback
-    total = math.hypot(hold["hold_uvrms"], plate)
     return hold, {
-        "total_uvrms": total,
-        "full_uvrms": math.hypot(total, sampled),
+        "total_uvrms": math.hypot(hold["hold_uvrms"], plate),
+        "full_uvrms": math.hypot(hold["hold_uvrms"], sampled),
         "hold_uvrms": hold["hold_uvrms"],
         "plate_uvrms": plate,
         "sampled_uvrms": sampled,
