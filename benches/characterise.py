@@ -19,6 +19,7 @@ import acbench
 import loop
 import noise
 from rousha_measure import MeasurementError, clock_edges, sample_at
+from rousha_measure.sampling import kept_instants
 
 VCM        = 1.5
 SOURCE_OHM = 50.0
@@ -58,11 +59,13 @@ wrdata s1.txt r_p c_p r_n c_n
 """
 
 # ---------------------------------------------------------------- op-amp static transfer
-# Hold phase held by a DC clock. The summing nodes are tied to the output
-# nets, so the op-amp sits in unity feedback at DC, and a differential
-# drive between its outputs and the output nets moves it across the swing
-# (out = drive A/(1 + A), input = drive/(1 + A)). The tolerances are
-# tightened because the input is a millivolt on 1.5 V nodes.
+# Hold phase held by a DC clock at the supply, with the cmfb tie trimmed
+# in that phase. S2 is open there, so the summing nodes float at DC and
+# the 1 GOhm ties to the output nets put the op-amp in unity feedback. A
+# differential drive between its outputs and the output nets moves it
+# across the swing (out = drive A/(1 + A), input = drive/(1 + A)). The
+# tolerances are tightened because the input is a millivolt on 1.5 V
+# nodes.
 STATIC = """* rousha op-amp static transfer
 {preamble}
 xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
@@ -90,12 +93,14 @@ wrdata static.txt output input common
 # ---------------------------------------------------------------- steps, clock running
 # Held steps after a settle-in at zero: -1 V then +1 V (slew and the
 # next-stage charge share), two zeros (reset level), then a ramp of
-# seventeen levels across the swing (the held transfer and the kick at
-# the p1n edge). Each level is set early in a hold phase, while S1 is open.
+# seventeen levels across the swing (the held transfer). Each level is
+# set early in a hold phase, while S1 is open. Every held value is the
+# charge the next stage keeps, read across its capacitors between the p1n
+# and p1d edges as the sine bench reads it.
 SETTLE_IN = 4
 RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
 LEVELS    = [-1.0, 1.0, 0.0, 0.0, *RAMP]
-PLATEAU   = 0.5e-9
+STEP_CAP  = "0.05n"
 
 STEP = """* rousha held steps
 {preamble}
@@ -107,9 +112,11 @@ rinp     srcp    inp     50
 vinn     srcn    0       pwl({minus})
 rinn     srcn    inn     50
 
-""" + acbench.CONTROL + """save clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
-tran 0.02n {stop} 0 0.05n
-wrdata step.txt clk p1n p1d outp outn xdut.p1 xdut.p2 xdut.p2e
+""" + acbench.CONTROL + """save clk p1n p1nb p1d p1db outp outn topp botp topn botn xdut.p1 xdut.p2 xdut.p2e
+tran 0.02n {stop} 0 {cap}
+let keptp = v(botp) - v(topp)
+let keptn = v(botn) - v(topn)
+wrdata step.txt clk p1n p1nb p1d p1db outp outn keptp keptn xdut.p1 xdut.p2 xdut.p2e
 .endc
 .end
 """
@@ -134,7 +141,7 @@ def s1_table():
 
 # ---------------------------------------------------------------- static transfer
 def static_curve():
-    acbench.run("static", acbench.fill(STATIC))
+    acbench.run("static", acbench.fill(STATIC, clock="{vdd}"))
     columns = acbench.table("static.txt")
     output, single = columns["output"], columns["input"]
     if np.any(np.diff(output) <= 0):
@@ -176,12 +183,13 @@ def first_after(edges, start, window=20e-9):
 
 def steps():
     plus, minus, stop = step_sources()
-    acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}"))
+    acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}", cap=STEP_CAP))
     columns = acbench.table("step.txt")
     time = columns["time"]
     supply = float(os.environ["SIGNOFF_VDD"])
     half = supply / 2
     output = columns["outp"] - columns["outn"]
+    charge = columns["keptp"] - columns["keptn"]
 
     try:
         clock_rise = clock_edges(time, columns["clk"], half, "rising")
@@ -198,15 +206,13 @@ def steps():
     def frozen(index):
         return first_after(clock_rise, index * PERIOD + 3e-9, PERIOD)
 
-    def kept(index):
+    def kept_edge(index):
         return first_after(p1n_fall, frozen(index), PERIOD)
 
-    def held(index):
-        return float(sample_at(time, output, [kept(index)])[0])
-
     first = SETTLE_IN
+    samples = range(first, first + len(LEVELS))
     delays = {"delay_p2e_ps": [], "delay_p1_ps": [], "delay_p1n_ps": [], "delay_p2_ps": []}
-    for index in range(first, first + len(LEVELS)):
+    for index in samples:
         rise = frozen(index)
         fall = first_after(clock_fall, rise, PERIOD)
         delays["delay_p2e_ps"].append(first_after(p2e_fall, rise) - rise)
@@ -215,31 +221,32 @@ def steps():
         delays["delay_p2_ps"].append(first_after(p2_rise, fall) - fall)
     figures = {name: 1e12 * float(np.mean(values)) for name, values in delays.items()}
 
+    # kept value of every sample, read across the next stage's capacitors
+    try:
+        instants, _ = kept_instants(time, columns["p1n"], columns["p1nb"], columns["p1d"], columns["p1db"],
+                                    float(np.max(columns["p1n"])), [kept_edge(index) for index in samples])
+        kept = dict(zip(samples, sample_at(time, charge, instants)))
+    except MeasurementError as error:
+        fail(str(error))
+
     # reset level: the output in the sampling phase before the second zero is frozen
     zero = first + 3
     end = frozen(zero)
     window = (time > end - 5e-9) & (time < end)
     figures["reset_v"] = float(np.mean(output[window]))
 
-    # The held output reaches its plateau, then moves by a fraction of a
-    # millivolt as the next stage's switches open on the p1n edge. Both
-    # are read at each ramp level.
-    plateau, kick = [], []
-    for index in range(first + 4, first + 4 + len(RAMP)):
-        at = kept(index)
-        before = float(sample_at(time, output, [at - PLATEAU])[0])
-        plateau.append(before)
-        kick.append(held(index) - before)
-    figures["ramp"] = np.column_stack([RAMP, plateau, kick])
+    ramp = range(first + 4, first + 4 + len(RAMP))
+    figures["ramp"] = np.column_stack([RAMP, [kept[index] for index in ramp]])
 
-    # the -1 V to +1 V step: charge share at the hold start, then slew
+    # the -1 V to +1 V step: charge share at the hold start, from the
+    # previous kept value, then slew
     start = first_after(p1_rise, frozen(first + 1))
-    previous = held(first)
-    stop = kept(first + 1)
+    previous = kept[first]
+    stop = kept_edge(first + 1)
     inside = (time >= start) & (time <= start + 3e-9)
     lowest = float(np.min(output[inside]))
     figures["share"] = (lowest - figures["reset_v"]) / (previous - figures["reset_v"])
-    final = held(first + 1)
+    final = kept[first + 1]
     after = (time >= time[inside][np.argmin(output[inside])]) & (time <= stop)
     quarter = lowest + 0.25 * (final - lowest)
     three = lowest + 0.75 * (final - lowest)
@@ -273,13 +280,14 @@ def parameters(seed):
     loop_gain = 10 ** (static["opamp_gain_db"] / 20) * beta
 
     # Cs/Cf with its wiring from the ramp's slope, with the op-amp's linear
-    # static error taken out; what the op-amp's curve does not explain is
-    # left to the sampled level's own term (S2's charge and the rest).
+    # static error taken out. What the op-amp's curve does not explain is
+    # left to the sampled level's own term (S2's charge, the next stage's
+    # charge as p1n opens, and the rest).
     ramp = step["ramp"]
     held_gain = float(np.polyfit(ramp[:, 0], ramp[:, 1], 1)[0])
     gain = held_gain * (1 + 1 / loop_gain)
     residual = ramp[:, 1] - static_solution(gain * ramp[:, 0], static["table"], beta)
-    transfer = np.column_stack([ramp[:, 0], residual, ramp[:, 2]])
+    transfer = np.column_stack([ramp[:, 0], residual])
     scalars = {
         "vcm": VCM,
         "source_ohm": SOURCE_OHM,
@@ -309,7 +317,6 @@ def parameters(seed):
         "held_gain": held_gain,
         "injection_mv": 1e3 * float(np.interp(0.0, ramp[:, 0], residual)),
         "residual_span_mv": 1e3 * float(np.ptp(residual)),
-        "kick_span_mv": 1e3 * float(np.ptp(ramp[:, 2])),
         "step_final_v": step["step_final_v"],
     }
     return scalars, s1, static["table"], transfer, figures

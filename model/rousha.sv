@@ -41,11 +41,11 @@ module rousha #(
     int  static_points;
     real static_out[TABLE], static_in[TABLE];
 
-    // held transfer at DC: the part of the held level that neither Cs/Cf
-    // nor the op-amp's curve gives (S2's charge, offset), and the move of
-    // the output as the next stage opens on the p1n edge
+    // kept transfer at DC: the part of the kept value that neither Cs/Cf
+    // nor the op-amp's curve gives (S2's charge, the next stage's own
+    // charge as p1n opens, offset)
     int  transfer_points;
-    real transfer_level[TABLE], transfer_residual[TABLE], transfer_kick[TABLE];
+    real transfer_level[TABLE], transfer_residual[TABLE];
 
     // ---------------------------------------------------------------- state
     typedef enum {TRACK, FROZEN, HOLD, RESET} phase_t;
@@ -55,7 +55,7 @@ module rousha #(
     real    target;                           // charge-conservation output
     real    settled;                          // with the op-amp's static error
     real    out;                              // op-amp output
-    real    kept;                             // next stage's input plate
+    real    kept;                             // next stage's frozen charge, as a voltage
     realtime rise_at, fall_at;
 
     // ---------------------------------------------------------------- tables
@@ -95,11 +95,10 @@ module rousha #(
                 static_in[static_points] = b;
                 static_points++;
             end else if (key == "transfer") begin
-                if ($fscanf(file, "%g %g %g\n", a, b, c) != 3) $fatal(1, "rousha: short transfer line");
+                if ($fscanf(file, "%g %g\n", a, b) != 2) $fatal(1, "rousha: short transfer line");
                 if (transfer_points == TABLE) $fatal(1, "rousha: transfer table longer than %0d", TABLE);
                 transfer_level[transfer_points] = a;
                 transfer_residual[transfer_points] = b;
-                transfer_kick[transfer_points] = c;
                 transfer_points++;
             end else begin
                 if ($fscanf(file, "%g\n", value) != 1) $fatal(1, "rousha: no value for %s", key);
@@ -207,10 +206,10 @@ module rousha #(
                     end
                 end
 
+                // the next stage keeps the settled output as p1n opens
                 HOLD: begin
                     out = settle(out, settled);
                     if (fall_at > rise_at && $realtime >= fall_at + delay_p1n) begin
-                        out = out + interpolate(out, transfer_points, transfer_level, transfer_kick);
                         kept = out;
                         p1n = 1'b0;
                         phase = RESET;

@@ -21,7 +21,7 @@ POINTS  = 128
 CYCLES  = 7
 
 # An ideal corner: flat S1, an op-amp with 1e9 of gain, no residual,
-# no kick, no noise, fast settling.
+# no noise, fast settling.
 IDEAL = {
     "vcm": 1.5, "source_ohm": 50, "delay_p2e_ps": 1200, "delay_p1_ps": 2900,
     "delay_p1n_ps": 900, "delay_p2_ps": 2900, "gain": 1.0, "beta": 0.43,
@@ -30,14 +30,14 @@ IDEAL = {
 }
 
 
-def lines(scalars, static=lambda v: v * 1e-9, tables=("s1", "static", "transfer")):
+def lines(scalars, static=lambda v: v * 1e-9, residual=lambda v: 0.0, tables=("s1", "static", "transfer")):
     text = [f"{name} {value}" for name, value in scalars.items()]
     if "s1" in tables:
         text += [f"s1 {level:.3f} 1 3.3e-12 1 3.3e-12" for level in np.linspace(0.9, 2.1, 25)]
     if "static" in tables:
         text += [f"static {out:.4f} {static(out):.9e}" for out in np.linspace(-1.3, 1.3, 131)]
     if "transfer" in tables:
-        text += [f"transfer {level:.4f} 0 0" for level in np.linspace(-1, 1, 17)]
+        text += [f"transfer {level:.4f} {residual(level):.9e}" for level in np.linspace(-1, 1, 41)]
     return "\n".join(text) + "\n"
 
 
@@ -76,6 +76,12 @@ def test_static_cubic_gives_its_third_harmonic(binary, tmp_path):
     assert figures.harmonic_dbc[3] == pytest.approx(20 * math.log10(1e-3), abs=0.5)
 
 
+def test_kept_residual_gives_its_third_harmonic(binary, tmp_path):
+    # kept = s + c s^3 with Cs/Cf of one, so HD3 = c/4 at 1 V
+    figures = spectrum(binary, tmp_path, lines(IDEAL, residual=lambda v: 4e-3 * v**3))
+    assert figures.harmonic_dbc[3] == pytest.approx(20 * math.log10(1e-3), abs=0.5)
+
+
 def test_noise_draw_sets_sinad(binary, tmp_path):
     figures = spectrum(binary, tmp_path, lines({**IDEAL, "noise_vrms": 1e-3}))
     assert figures.sinad_db == pytest.approx(20 * math.log10(math.sqrt(0.5) / 1e-3), abs=1.5)
@@ -96,3 +102,11 @@ def test_unknown_parameter_fails(binary, tmp_path):
     done, _ = record(binary, tmp_path, lines({**IDEAL, "bandwidth_hz": 1e8}))
     assert done.returncode != 0
     assert "unknown parameter" in done.stdout + done.stderr
+
+
+def test_transfer_with_a_kick_column_fails(binary, tmp_path):
+    text = lines(IDEAL, tables=("s1", "static"))
+    text += "".join(f"transfer {level:.4f} 0 0\n" for level in np.linspace(-1, 1, 17))
+    done, _ = record(binary, tmp_path, text)
+    assert done.returncode != 0
+    assert "rousha:" in done.stdout + done.stderr
