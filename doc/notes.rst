@@ -327,8 +327,8 @@ The extracted sha_core is flat with one device per finger and new
 device names, so ``@n.xdut.xota.xtail`` no longer exists. The loop and
 noise benches find the tail's fingers in the netlist by their gate on
 vbp and their channel between avdd and the tail net, and sum their
-currents. The start-up bench reads the tail's copy in the bias replica,
-which stays schematic.
+currents. The start-up bench first read the tail's copy in the bias
+replica instead, which section 2.10 corrects.
 
 2.7 Benches ten times slower on the extracted core
 --------------------------------------------------
@@ -382,6 +382,73 @@ second in 10 uV steps, and reads the level by interpolation, because the
 output common mode is a straight line over one step. The .op check read
 0.17 mV (loop, ss_3v0_m40, extracted), and all 30 offset samples ran
 (offset, tt, extracted).
+
+2.10 Start-up powered through vcm and read on the replica
+---------------------------------------------------------
+
+The start-up deck ramped avdd and iref from 0 V while vcm and the clock
+ran at full level from t = 0, so the vcm pin powered the core (outputs
+at 1.0 V with avdd at 0.6 V), and it read the tail from the bias
+replica. With the ramps below, 48 times the replica current was 569 uA
+at 0.5 us while the op-amp's own tail carried 2.3 uA (startup, tt,
+extracted), so the replica says nothing about the op-amp. The bench is
+now ``benches/startup.py``, a command bench that writes its deck from
+the corner's header and netlist. vcm ramps from 0 V to 1.5 V with avdd
+through its 100 ohm, and the clock's amplitude follows avdd through its
+50 ohm. It reads the tail device of the extracted op-amp, found by its
+connections as in section 2.6, and judges the held differential output
+as well: outp - outn at each p1n edge must come within 1 mV (0.05 % of
+full scale) of its final value. The tail read on the extracted netlist
+agreed with the named xtail of the schematic within 0.15 uA from 1.5 us
+on, and with the sum of the input pair's currents within 0.01 uA
+(startup, tt). The start-up time read 1.276, 1.276, 1.227 and 1.326 us
+(tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85, extracted), set by the output
+common mode, with the held output settled from 0.51 to 0.53 us. reltol
+3e-4 against 1e-4 kept every time to 0.1 ns and the final common-mode
+error within 0.054 mV.
+
+2.11 Trim passed a failed level on
+----------------------------------
+
+trim.control passed its measured tie level on unchecked. A failed
+measure keeps its old value, so a sweep that found no crossing left the
+tie at 1.0 V, and the deck ran on from a railed operating point. A copy
+of the settle bench with vcm at 3.5 V ran its whole transient and
+printed an .op common-mode error of -1,037 mV, and a copy with the tie
+set 0.1 mV off after the trim met the settle rows from an operating
+point 36.6 mV off vcm (settle, tt, extracted, copies outside the
+project). Each measured level is now preset outside the swept range and
+checked, and a trim with no crossing, a failed .op or an .op common mode
+more than 1 mV from vcm stops ngspice with an error before the deck's
+own block prints a figure. settle and offset print the trimmed error,
+and own rows hold it to 20 mV (every offset sample). The largest value
+in the last clean-clone CI run's 126 trims had been 0.18 mV.
+
+2.12 Noise terms counted twice
+------------------------------
+
+The full noise total added the plate term 2kT(Cs+Cf+Cp)/Cf^2 to the
+sampling-phase .noise, which already holds S2's own noise frozen on the
+summing nodes, and a missing SIGNOFF_CAP silently gave typical
+capacitance. The full total is now the hold .noise and the sampled term
+alone, the bench stops when SIGNOFF_TEMP is missing, and Cs and Cf are
+measured on the corner's netlist by a 1 MHz differential drive of the
+plates with the switches in hold (3.0007 pF on the schematic at tt,
+3.0129 and 3.0209 pF extracted). The specification's figure keeps its
+definition. The full total read 251.9, 224.8, 284.5 and 280.0 uVrms
+against 264.3, 234.5, 296.2 and 295.0 before (noise, tt, ss_3v0_m40,
+ss_3v0_85, ff_3v6_85, extracted, estimate from .noise).
+
+The sampled term is read as the summing-node voltage times the noise
+gain. A scratch deck that read instead the charge that S2 freezes
+(Csum Vsum - Cs Vcsp - Cf Vcfp) gave about half the noise, 132.6 uV
+against 218.8 uV at tt, and that charge stops growing above the corner
+of S1 and S3 with the plates, where the voltage-based figure still
+grows with the upper frequency limit. Read that way, the full total
+would be about 182, 155, 190 and 209 uVrms, still above 200 uVrms at
+ff_3v6_85. The bench keeps the voltage-based figure, which is the
+larger. The charge-based reading needs a measurement source in the
+noise deck and was not made part of the bench.
 
 3. Layout
 =========
