@@ -59,13 +59,12 @@ wrdata s1.txt r_p c_p r_n c_n
 """
 
 # ---------------------------------------------------------------- op-amp static transfer
-# Hold phase held by a DC clock at the supply, with the cmfb tie trimmed
-# in that phase. S2 is open there, so the summing nodes float at DC and
-# the 1 GOhm ties to the output nets put the op-amp in unity feedback. A
-# differential drive between its outputs and the output nets moves it
-# across the swing (out = drive A/(1 + A), input = drive/(1 + A)). The
-# tolerances are tightened because the input is a millivolt on 1.5 V
-# nodes.
+# Hold phase held by a DC clock at the supply, so S2 is open and the cmfb
+# tie is trimmed in hold. The 1 GOhm ties from the summing nodes to the
+# output nets put the op-amp in unity feedback at DC, and a differential
+# drive between its outputs and the output nets moves it across the swing
+# (out = drive A/(1 + A), input = drive/(1 + A)). The tolerances are
+# tightened because the input is a millivolt on 1.5 V nodes.
 STATIC = """* rousha op-amp static transfer
 {preamble}
 xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
@@ -96,11 +95,14 @@ wrdata static.txt output input common
 # seventeen levels across the swing (the held transfer). Each level is
 # set early in a hold phase, while S1 is open. Every held value is the
 # charge the next stage keeps, read across its capacitors between the p1n
-# and p1d edges as the sine bench reads it.
+# and p1d edges as the sine bench reads it. The read falls about 0.2 ns
+# after p1n opens, while the output still moves, so the step is capped at
+# 0.05 ns. A 0.1 ns cap moved the residual span by 6 % at ss_3v0_85 and a
+# 0.2 ns cap moved the model's THD by 0.21 dB at tt. Neither saved more
+# than 4 % of the bench's CPU time.
 SETTLE_IN = 4
 RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
 LEVELS    = [-1.0, 1.0, 0.0, 0.0, *RAMP]
-STEP_CAP  = "0.05n"
 
 STEP = """* rousha held steps
 {preamble}
@@ -113,7 +115,7 @@ vinn     srcn    0       pwl({minus})
 rinn     srcn    inn     50
 
 """ + acbench.CONTROL + """save clk p1n p1nb p1d p1db outp outn topp botp topn botn xdut.p1 xdut.p2 xdut.p2e
-tran 0.02n {stop} 0 {cap}
+tran 0.02n {stop} 0 0.05n
 let keptp = v(botp) - v(topp)
 let keptn = v(botn) - v(topn)
 wrdata step.txt clk p1n p1nb p1d p1db outp outn keptp keptn xdut.p1 xdut.p2 xdut.p2e
@@ -183,7 +185,7 @@ def first_after(edges, start, window=20e-9):
 
 def steps():
     plus, minus, stop = step_sources()
-    acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}", cap=STEP_CAP))
+    acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}"))
     columns = acbench.table("step.txt")
     time = columns["time"]
     supply = float(os.environ["SIGNOFF_VDD"])
