@@ -92,7 +92,9 @@ wrdata static.txt output input common
 # ---------------------------------------------------------------- steps, clock running
 # Held steps after a settle-in at zero: -1 V then +1 V (slew and the
 # next-stage charge share), two zeros (reset level), then a ramp of
-# seventeen levels across the swing (the held transfer). Each level is
+# seventeen levels across the swing (the held transfer). The ramp starts
+# one step below its first level, so that every ramp level follows the
+# same step from the one before. Each level is
 # set early in a hold phase, while S1 is open. Every held value is the
 # charge the next stage keeps, read across its capacitors between the p1n
 # and p1d edges as the sine bench reads it. The read falls about 0.2 ns
@@ -102,7 +104,8 @@ wrdata static.txt output input common
 # than 4 % of the bench's CPU time.
 SETTLE_IN = 4
 RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
-LEVELS    = [-1.0, 1.0, 0.0, 0.0, *RAMP]
+LEAD_IN   = float(RAMP[0] - (RAMP[1] - RAMP[0]))
+LEVELS    = [-1.0, 1.0, 0.0, 0.0, LEAD_IN, *RAMP]
 
 STEP = """* rousha held steps
 {preamble}
@@ -237,7 +240,7 @@ def steps():
     window = (time > end - 5e-9) & (time < end)
     figures["reset_v"] = float(np.mean(output[window]))
 
-    ramp = range(first + 4, first + 4 + len(RAMP))
+    ramp = range(first + 5, first + 5 + len(RAMP))
     figures["ramp"] = np.column_stack([RAMP, [kept[index] for index in ramp]])
 
     # the -1 V to +1 V step: charge share at the hold start, from the
