@@ -74,8 +74,8 @@ xp2ek     p2eb_2 p2e_2 avdd avss     clkgen_inv   wn=1.8u   wp=4.5u   ng=1      
 * sampling pair
 * The sampling and hold pairs are trimmed on the extracted sha_core, whose
 * clock wiring adds 150 fF to 190 fF a line. On the schematic core the
-* p1 and p2 skews reach SCHEMATIC_PS ps, so a new layout of the core needs these
-* pairs trimmed again.
+* p1 and p2 skews reach 23 ps at ss_3v0_85, so a new layout of the core
+* needs these pairs trimmed again.
 * The p2 pair's fall edge moves about 40 ps per volt of supply against
 * its rise edge; keepers at 0.8 of the taper stage pull that to 30 ps
 * over 3.0 V to 3.6 V, and xp23's nmos with the pass width centres both
