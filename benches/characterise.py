@@ -103,6 +103,7 @@ wrdata static.txt output input common
 # 0.2 ns cap moved the model's THD by 0.21 dB at tt. Neither saved more
 # than 4 % of the bench's CPU time.
 SETTLE_IN = 4
+SHARE_SPAN = 0.5e-9
 RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
 LEAD_IN   = float(RAMP[0] - (RAMP[1] - RAMP[0]))
 LEVELS    = [-1.0, 1.0, 0.0, 0.0, LEAD_IN, *RAMP]
@@ -203,6 +204,7 @@ def steps():
         p1_rise = clock_edges(time, columns["xdut.p1"], half, "rising")
         p1n_fall = clock_edges(time, columns["p1n"], half, "falling")
         p2_rise = clock_edges(time, columns["xdut.p2"], half, "rising")
+        p1d_rise = clock_edges(time, columns["p1d"], half, "rising")
     except MeasurementError as error:
         fail(str(error))
 
@@ -245,12 +247,18 @@ def steps():
 
     # the -1 V to +1 V step: charge share at the hold start, from the
     # previous kept value, then slew
+    # The share is the output's jump across the p1d rise, where the next
+    # stage's input plates join the output. At ss_3v0_85 the op-amp has
+    # moved the output up before then, so the lowest point of the hold
+    # start no longer shows the share.
     start = first_after(p1_rise, frozen(first + 1))
+    joined = first_after(p1d_rise, frozen(first + 1))
     previous = kept[first]
     stop = kept_edge(first + 1)
+    before, after = sample_at(time, output, [joined - SHARE_SPAN, joined + SHARE_SPAN])
+    figures["share"] = float((after - before) / (previous - before))
     inside = (time >= start) & (time <= start + 3e-9)
     lowest = float(np.min(output[inside]))
-    figures["share"] = (lowest - figures["reset_v"]) / (previous - figures["reset_v"])
     final = kept[first + 1]
     after = (time >= time[inside][np.argmin(output[inside])]) & (time <= stop)
     quarter = lowest + 0.25 * (final - lowest)

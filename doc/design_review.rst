@@ -218,6 +218,78 @@ says so plainly where nothing covers it yet.
        slowed to 1 ns (doc/handover.rst); ``make crossings``
        (doc/crossings.rst); the model's agreement on the kept charge
        (DR14).
+   * - DR12
+     - startup at ss_3v0_m40. vcm and the clock ran at full level while
+       avdd ramped, so the vcm pin powered the core, and the tail was
+       read from the bias replica, which carried 523 uA while the
+       op-amp's own tail carried 1 uA.
+     - medium
+     - vcm and the clock amplitude ramp with avdd, the bench reads the
+       extracted op-amp's own tail device, and the held differential
+       output must settle within 1 mV as well (design notes, section
+       2.10).
+     - row ``startup`` at four corners on the extracted core
+       (``benches/startup.py``).
+   * - DR13
+     - settle and offset wherever the CMFB trim fails. trim.control
+       passed its level on unchecked, so a railed operating point could
+       give plausible figures.
+     - medium
+     - The trim checks each measure and its final .op, and stops ngspice
+       with an error beyond 1 mV (design notes, section 2.11).
+     - own rows ``settle_op_cm`` at four corners and ``offset_op_cm``
+       over the 30 samples.
+   * - DR14
+     - model_agreement and model_enob. The op-amp's static curve was
+       taken with the clock low, and the output move at the p1n edge
+       (transfer_kick) stood for the bench's read instant. The planted
+       clkgen fault's patch text described only part of what it does.
+     - medium
+     - The static curve is taken in hold, and the model hands over the
+       kept charge read between the p1n and p1d edges, with no kick term
+       (design notes, section 5.4). The patch texts, the leftover term's
+       row and the hold-feedthrough check are left to release 1.0.
+     - model at four corners, its agreement on the kept charge (row
+       ``model_agreement``); the fault ``clkgen_p2b_tap`` on
+       ``model_enob``.
+   * - DR15
+     - noise.py. The full total counted S2's own noise twice, and a
+       missing corner variable became typical capacitance.
+     - low
+     - Each term is counted once, SIGNOFF_TEMP is read without a
+       default, and Cs and Cf are measured on the corner's netlist
+       (design notes, section 2.12).
+     - noise at four corners; own row ``noise_full`` stays pending,
+       unmet.
+   * - DR16
+     - sha_core layout: summing nodes matched only by cancelling errors,
+       no guard ring on the pair, unmirrored bottom-plate buses, the CMFB
+       capacitors' Metal5 on the floating node, no well capacitance in
+       the extraction.
+     - medium
+     - Left to release 1.0.
+     - nothing covers it yet.
+   * - DR17
+     - clock skews and the kept value. p1n, p1nb, p1d, p1db and vcm
+       carried no wire estimate, and clkgen none inside.
+     - medium
+     - Every line from clkgen to the next stage, vcm and clkgen's inner
+       lines carry an estimate, and clkgen was trimmed again on them. The
+       clock bench starts from the trimmed level and measures from the
+       second period (design notes, section 6.2).
+     - clock at four corners with rows ``clock_skew_p2``,
+       ``clock_skew_p1``, ``clock_skew_p1n``, ``clock_skew_p1d`` and the
+       mismatch rows of all four pairs over 30 samples.
+   * - DR18
+     - the datasheet states no reference-current range.
+     - medium
+     - Left to release 1.0.
+     - nothing covers it yet.
+   * - DR19, DR20
+     - the flip-around variant's budgets and sign-off.
+     - high, medium
+     - Left to the flip-around variant.
+     - the variant is not built.
    * - DR11
      - CI on a machine of two cores. The clean-clone run used about
        15,600 CPU-seconds, about 130 minutes on two cores against CI's
@@ -238,15 +310,13 @@ says so plainly where nothing covers it yet.
        measured for cost (design notes, sections 7.1 to 7.6).
      - model at four corners; .ci/run's printed CPU total.
    * - SR10
-     - clock skews in steady state. The clock bench starts from an
-       untrimmed operating point and measures from 110 ns, while the
-       summing nodes are still falling from 3.17 V with a time constant
-       near 115 ns. Measured later, the p1/p1b and p1d/p1db skews pass
-       20 ps (about 40 ps at ff_3v6_85 from 360 ns).
+     - clock skews in steady state. The clock bench started from an
+       untrimmed operating point and measured while the summing nodes
+       were still falling from 3.17 V. Measured later, the p1/p1b and
+       p1d/p1db skews passed 20 ps (about 40 ps at ff_3v6_85).
      - medium
-     - None yet. The clock bench must start from the trimmed level and
-       measure after the summing nodes settle, and the p1 and p1d pairs
-       be trimmed again with the clock-line wire loads (DR17).
-     - nothing covers it yet. The rows clock_skew_p1, clock_skew_p1d and
-       clock_skew_p1_mismatch read as met in the early window (design
-       notes, section 7.7).
+     - The clock bench starts from the trimmed level, and clkgen was
+       trimmed again with the wire loads of DR17 (design notes, section
+       6.2).
+     - own clock rows at four corners and the mismatch rows over 30
+       samples.

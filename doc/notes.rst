@@ -621,6 +621,49 @@ Fix: none in the circuit. The datasheet specifies a clock high time of
 50 % to 55 % of the period, over which every row holds, and states that
 the specification's rows still hold at 45 %.
 
+6.2 Clock lines without wire loads
+----------------------------------
+
+The top level loaded only the bias lines and the six sha_core clocks.
+p1n, p1nb, p1d and p1db, which run past sha_core to the next stage, and
+vcm carried no wire estimate, and clkgen had none inside, while the
+clock bench started from an untrimmed operating point and measured
+while the summing nodes still fell from 3.17 V (section 7.7). The top
+level now puts 70 fF on each next-stage clock line (about 400 um of
+Metal3) and 50 fF on vcm, and clkgen carries 1 fF to 20 fF on its inner
+lines, each with its assumed length beside it. Metal2 and Metal3 are
+taken at the kit's routing estimates of 0.169 and 0.183 fF/um. With the
+wires and the old sizes the gate delay rose from 119 to 131 ps and,
+settled, the p1 and p1d fall edges sat 36 ps from their complements
+(clock, tt, trimmed start, scratch run).
+
+The clock bench now includes the trim and measures one full period
+after the operating point, from 60 ns to 110 ns. Against a window from
+360 ns every skew and edge moved by 0.18 ps or less and every advance by
+0.007 gate delays (clock, four corners). clkgen was trimmed again: the
+p1n, p1 and p1d pairs got wider tapers, drivers and keepers, the pass
+gates and final-stage NMOS re-centred each pair over the corners, and
+the p2e pair, which has no row, came from 72 ps to 12.9 ps at worst.
+Keepers at 0.8 of the taper stage made each pair close to a latch, and
+the trim's .op failed at 4 of 30 mismatch samples (tt). Keepers at 0.5
+to 0.6 of the taper gave no failure over the 30 samples or at the other
+corners, and are kept. The p1d and p1db drivers were then scaled by
+1.35 and 1.43 for the doubled input switches of section 1.13. Two
+mismatch rows now cover the exported pairs (p1n against p1nb, p1d
+against p1db). The clock bench read skews of at most 13.8 ps (p2,
+ss_3v0_85), 12.2 ps (p1, ss_3v0_85), 6.0 ps (p1n, ff_3v6_85) and
+13.0 ps (p1d, ff_3v6_85), and 3-sigma ends of 8.2, 11.5, 8.6 and
+14.0 ps over 30 samples at tt (clock, extracted sha_core, before the
+clean-clone run), at about 15 CPU-seconds a run against 18 before.
+
+Run with samples at ss_3v0_85, which CI does not do, the p2 and p1
+mismatch rows read -24.5 and -20.5 ps at their 3-sigma ends (clock, 30
+samples, ss_3v0_85, before the p1d drivers were scaled). The old design
+read -25.2 and -21.6 ps there. The rows are specified at the typical
+corner, and the corner spread of the p1 fall edge (-9.1 ps to +8.8 ps)
+leaves no room to centre both ends at once. This is recorded as a limit
+of the present clkgen.
+
 7. CI cost
 ==========
 
@@ -912,6 +955,8 @@ the other transient benches do, and measure once the summing nodes have
 settled, and clkgen's p1 and p1d pairs must then be trimmed again. That
 belongs with the wire loads on the clock lines and the new clkgen trim
 (design review, DR17), which change the same edges.
+Section 6.2 gives that change. The clock bench now starts from the
+trimmed level and measures once the circuit has settled.
 
 7.8 Model fault lost when the agreement joined the model bench
 --------------------------------------------------------------
