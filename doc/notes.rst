@@ -564,6 +564,8 @@ way, to the sampled level. Model and transistors then read -85.74 and
 -90.9 dBc in the longer-hold run).
 Without the move the model reads -90.1 dBc, and without the plateau
 term it reads -88.0 dBc.
+The benches and the model now take the kept charge instead, and the
+move is gone (section 5.4).
 
 5.2 Agreement nearest its limit at ss_3v0_85
 --------------------------------------------
@@ -602,6 +604,53 @@ now runs from 1.45 V to 0.9 V. Every tie level met over the corners, the
 mismatch samples and the fault runs lies between 1.00 V and 1.21 V, and
 the grid points are the same as before, so no figure of the clean design
 moves.
+
+5.4 Model handed over the bench's read instant
+----------------------------------------------
+
+The model took the op-amp's static curve with the clock low, in the
+sampling configuration, although its comment said hold, and it added to
+its output at the p1n edge the move that the step deck read there
+(transfer_kick, section 5.1). That move stood for the instant at which
+the bench read the SHA output, not for anything the next stage keeps.
+The static curve is now taken with the clock held high (the trimmed tie
+moved by 6 uV and the curve's figures by 0.005 dB or less, tt). The step
+deck reads the next stage's kept charge at each level, between the p1n
+and p1d edges as the sine bench does, the transfer table has no kick
+column, and the model's output at its p1n edge is the kept value. The
+share of DR9 is taken from the previous kept value.
+
+On the kept charge the agreement first missed at tt and ss_3v0_85
+(4.73 and 5.50 dB, model, next stage of section 1.9). Two causes were
+found. At ss_3v0_85 the first ramp level followed two zeros while every
+other level followed one a step below it, and the kept value carries
+about 150 uV of that history, so the residual jumped between the first
+two levels. The ramp now starts from a lead-in level one step below it.
+With the clock lines of section 6.2 and the next stage of section 1.13
+the gap at ss_3v0_85 still read 5.75 dB (model -84.16 dBc against
+-89.90 dBc), and the hold-start share read -0.094 there against 0.50 to
+0.60 at the other corners. The op-amp moves the output up before p1d
+joins the next stage's input plates, so the lowest point of the hold
+start no longer showed the share. The share is now the output's jump
+across the p1d rise (0.5 ns either side), which reads 0.56, 0.50, 0.36
+and 0.56 (tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85), and the model
+parameters of that run with it read -87.85 dBc at ss_3v0_85, a gap of
+2.05 dB, with the other corners within 0.01 dB of before (model binary
+on that run's parameters).
+
+At tt the transistor sine at the bench's reltol 1e-3 reads the kept
+charge at -95.27 dBc, against -97.43 dBc at 3e-4 and at 1e-4 (sine, tt,
+extracted, 335 and 483 CPU-seconds against about 210), and the model
+reads -97.34 dBc. About 2 dB of the tt gap is therefore the transistor
+run's own tolerance. Running the agreement's sine at 3e-4 would cost
+about 1,000 CPU-seconds over the model bench and its fault run, which
+the budget does not hold, so the spread is recorded here.
+
+The step transient keeps its 0.05 ns cap. A 0.1 ns cap moved the
+residual span by 6 % at ss_3v0_85 and a 0.2 ns cap the model's THD by
+0.21 dB at tt, and neither saved more than 4 % of the bench. The planted
+clkgen fault still fails model_enob at every corner (7.73, 1.84, 4.06 and
+8.16 bit, model, patched clkgen, before the clock lines of section 6.2).
 
 6. Clock
 ========
