@@ -203,6 +203,45 @@ doc/duty.rst (``make duty``).
        rows also hold at 45 %
      - sine, settle and clock at 45 % and 55 % (doc/duty.rst)
 
+2.4 Next stage
+--------------
+
+Every figure assumes the next stage of ``benches/next_stage.spice``, a
+pipelined ADC's first stage that samples on its bottom plate. Its parts
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - part
+     - size
+     - phase
+   * - sampling capacitor, each side
+     - 2 pF cap_cmim (36.46 um square)
+     - none
+   * - input switch, output to input plate
+     - 32 um / 0.45 um NMOS with 72 um / 0.40 um PMOS
+     - p1d, p1db
+   * - short between the sampling-node plates
+     - 32 um / 0.45 um NMOS with 72 um / 0.40 um PMOS
+     - p1n, p1nb
+   * - sampling-node plate to vcm, each side
+     - 8 um / 0.45 um NMOS with 18 um / 0.40 um PMOS
+     - p1n, p1nb
+
+The next stage keeps the charge on its sampling-node plates, frozen when
+p1n falls. Its input plates are driven again in its own next phase, so
+the charge that the p1d switches leave on them never reaches its
+residue. The benches read the kept charge across the capacitors halfway
+between the end of the p1n edge and the start of the p1d edge, and the
+p1d advance keeps that window open. The input switches' resistance, in
+series with the short's, sets how closely the kept charge follows the
+settling output. A next stage with input switches half as wide misses
+the own settling margin at ss_3v0_85 (0.0276 % FS against 0.025 %, design
+notes, section 1.13), so an ADC that uses rousha must keep at least
+this switch width or an equal on-resistance.
+
 3. Electrical characteristics
 =============================
 

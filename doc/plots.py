@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from characterise import PERIOD, SETTLE_IN
 from model import sine_post
 from rousha_measure import read_waveform
-from rousha_measure.sampling import clock_edges, sample_at, select_edges
+from rousha_measure.sampling import clock_edges, kept_instants, sample_at, select_edges
 from rousha_measure.spectrum import bin_powers
 
 COMMAND = "make datasheet (doc/plots.py)"
@@ -39,15 +39,17 @@ def save(figure, path, source):
     print(f"wrote {path}")
 
 
-# ---------------------------------------------------------------- held output spectrum
+# ---------------------------------------------------------------- kept value spectrum
 def spectrum(runs, out):
     columns = read_waveform(runs / "sine" / "tt" / "sine.txt")
     time = columns["time"]
     edges = clock_edges(time, columns["p1n"], 0.5 * float(np.max(columns["p1n"])), "falling")
     setup = sine_post()
     edges = select_edges(edges, setup.skip, setup.points)
-    held = sample_at(time, columns["outp"], edges) - sample_at(time, columns["outn"], edges)
-    powers = bin_powers(held)
+    instants, _ = kept_instants(time, *(columns[name] for name in setup.window),
+                                float(np.max(columns["p1n"])), edges)
+    kept = sample_at(time, columns[setup.kept_plus], instants) - sample_at(time, columns[setup.kept_minus], instants)
+    powers = bin_powers(kept)
     carrier = powers[setup.cycles]
     level = 10 * np.log10(np.maximum(powers / carrier, 1e-16))
     frequency = np.arange(len(powers)) * 20.0 / setup.points
@@ -57,9 +59,9 @@ def spectrum(runs, out):
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
-    axes.set_title("Held output, 1.09375 MHz, 2 Vpp, tt")
+    axes.set_title("Kept value, 1.09375 MHz, 2 Vpp, tt")
     axes.grid(alpha=0.3)
-    save(figure, out / "spectrum_tt.png", "sine bench, tt, extracted sha_core, 128 held samples")
+    save(figure, out / "spectrum_tt.png", "sine bench, tt, extracted sha_core, 128 kept samples")
 
 
 # ---------------------------------------------------------------- S1 on-resistance
