@@ -60,7 +60,12 @@ The ports of the top level are listed below.
 The next stage that the benches load each output with is a pipelined
 ADC's first stage, sampled on its bottom plate (benches/next_stage.spice):
 2 pF cap_cmim per side, a short between its sampling nodes and switches to
-vcm on p1n and p1nb, and input switches on p1d and p1db.
+vcm on p1n and p1nb, and input switches on p1d and p1db. It keeps the
+charge frozen on its sampling-node plates when p1n falls. THD, gain and
+settling are taken from that charge, read across its capacitors between
+the p1n and p1d edges, and the SHA output at the p1n edge is printed
+beside them. `make handover` repeats the sine bench with p1d's edges
+slowed past 1 ns and writes doc/handover.rst.
 
 ## 1.1 Layout
 
@@ -80,7 +85,8 @@ sample tracks the input through S1's on-resistance into Cs in 10 ps
 steps, freezes the charge at the p2e edge with a seeded draw of the full
 noise estimate, settles the hold output from the next stage's charge
 share with the slew limit, the closed-loop time constant and the op-amp's
-static curve, and keeps it at the p1n edge. Its parameters are
+static curve (taken in hold), and hands the next stage the value it keeps
+at the p1n edge. Its parameters are
 characterised by `benches/characterise.py` at the same corner and on the
 same netlists as the transistor rows (S1 at 25 levels by AC, the op-amp's
 static curve by a DC sweep, the hold loop, the noise estimate and a step
