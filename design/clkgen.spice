@@ -127,7 +127,7 @@ xp1bk     p1_2 p1b_2 avdd avss       clkgen_inv   wn=2.5u   wp=6.3u   ng=1      
 * Sized and trimmed as the hold pair, for the next stage's input switches.
 xp1d1     h5 p1d_1 avdd avss         clkgen_inv   wn=0.5u   wp=1.25u  ng=1                        $ first split stage
 xp1d2     p1d_1 p1d_2 avdd avss      clkgen_inv   wn=2.2u   wp=5.5u   ng=1                        $ taper to the driver
-xp1d3     p1d_2 p1d avdd avss        clkgen_inv   wn=7u     wp=16.2u  ng=2                        $ drives the next-stage input NMOS and its line, about 135 fF
+xp1d3     p1d_2 p1d avdd avss        clkgen_inv   wn=7.6u   wp=16.2u  ng=2                        $ drives the next-stage input NMOS and its line, about 135 fF; nmos sets p1d's fall against p1db's rise
 xp1db1    h5 p1db_1 avdd avss        clkgen_pass  wn=0.49u  wp=1.22u  ng=1                        $ width trims the pair skew
 xp1db2    p1db_1 p1db_2 avdd avss    clkgen_inv   wn=3u     wp=7.5u   ng=1                        $ taper to the driver
 xp1db3    p1db_2 p1db avdd avss      clkgen_inv   wn=10.7u  wp=26.9u  ng=2                        $ drives the next-stage input PMOS and its line, about 220 fF

@@ -73,63 +73,63 @@ The results are listed in the following table.
      - status
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 4.00956 gate delays
+     - 4.12556 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.54611 gate delays
+     - 3.5934 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.86893 gate delays
+     - 3.91081 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.60587 gate delays
+     - 3.71582 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.14054 gate delays
+     - 5.55022 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.79035 gate delays
+     - 5.02923 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.93409 gate delays
+     - 5.27527 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.92759 gate delays
+     - 5.21441 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 14.6 ps
+     - 15.2 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
@@ -143,154 +143,154 @@ The results are listed in the following table.
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 7.1 ps
+     - 8.47 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 8.0 ps
+     - 9.8 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 13.3 ps
+     - 14.02 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 5.7 ps
+     - 12.31 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 9.3 ps
+     - 4.3 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 8.1 ps
+     - 2.4 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 13.4 ps
+     - 4.82 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 9.1 ps
+     - 6.5 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 7.7 ps
+     - 2.98 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 3.7 ps
+     - 5.2 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.77533 gate delays
+     - 4.36604 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.63401 gate delays
+     - 4.02264 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.67307 gate delays
+     - 4.17411 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.70577 gate delays
+     - 4.15272 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 14.8 ps
+     - 21.4 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
-     - met
+     - missed
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 2.8 ps
+     - 8.9 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 8.6 ps
+     - 9.97 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 8.6 ps
+     - 5.56 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.6698 ns
+     - 0.9375 ns
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.7935 ns
+     - 1.1024 ns
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.8097 ns
+     - 1.1377 ns
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.6428 ns
+     - 0.8901 ns
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -325,364 +325,364 @@ The results are listed in the following table.
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - 0.00657521 mV
+     - 0.00667976 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.0222257 mV
+     - -0.0210727 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.116787 mV
+     - -0.116784 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.092345 mV
+     - -0.092344 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.111638 mV
+     - 0.115802 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.00825753 mV
+     - 0.00885837 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.148061 mV
+     - -0.147577 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.173902 mV
+     - -0.175358 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0102861 %
+     - -0.0110207 %
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0191533 %
+     - -0.0198898 %
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0132643 %
+     - -0.0147379 %
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0102502 %
+     - -0.0109823 %
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 81.2081 deg
+     - 80.1501 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 80.9239 deg
+     - 79.6747 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 80.9329 deg
+     - 79.6425 deg
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 81.6932 deg
+     - 80.5584 deg
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 78.7351 deg
+     - 78.7219 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 76.9047 deg
+     - 76.8756 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 76.9309 deg
+     - 76.9062 deg
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 79.4536 deg
+     - 79.433 deg
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 97.7056 deg
+     - 96.6549 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 96.1999 deg
+     - 95.0153 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 96.4891 deg
+     - 95.367 deg
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 97.5676 deg
+     - 96.4071 deg
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - startup (startup.time_us)
      - at most 5 us
-     - 1.126127 us
+     - 1.32639 us
      - ss_3v6_m40
      - startup
      - schematic, sha_core extracted
      - met
    * - startup (startup.time_us)
      - at most 5 us
-     - 1.226271 us
+     - 1.22658 us
      - ff_3v0_85
      - startup
      - schematic, sha_core extracted
      - met
    * - startup (startup.time_us)
      - at most 5 us
-     - 1.176288 us
+     - 1.27661 us
      - ss_bcs_3v3_27
      - startup
      - schematic, sha_core extracted
      - met
    * - startup (startup.time_us)
      - at most 5 us
-     - 1.176098 us
+     - 1.27635 us
      - ff_wcs_3v3_27
      - startup
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 4.93604 mV
+     - at most 3 mV
+     - 1.371931 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 11.05893 mV
+     - at most 3 mV
+     - 0.7355438 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 8.602448 mV
+     - at most 3 mV
+     - 0.2268131 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 8.44751 mV
+     - at most 3 mV
+     - 0.06044319 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -5.916027 mV
+     - -7.304279 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - 4.004882 mV
+     - 4.165884 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -2.079278 mV
+     - -2.80947 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -0.8535613 mV
+     - -1.614757 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -75.93284 dBc
+     - -77.66076 dBc
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -76.72058 dBc
+     - -85.61192 dBc
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -80.97508 dBc
+     - -90.39036 dBc
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -91.78982 dBc
+     - -94.5448 dBc
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.01990138 dB
+     - -0.03266276 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03844304 dB
+     - -0.03229693 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03020346 dB
+     - -0.03312186 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02747466 dB
+     - -0.02750896 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.01990138 dB
+     - -0.03266276 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03844304 dB
+     - -0.03229693 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03020346 dB
+     - -0.03312186 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02747466 dB
+     - -0.02750896 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.300097 mA
+     - 3.42292 mA
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.258536 mA
+     - 3.364488 mA
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.262739 mA
+     - 3.370141 mA
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.303524 mA
+     - 3.42319 mA
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted

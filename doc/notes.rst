@@ -697,7 +697,12 @@ Keepers at 0.8 of the taper stage made each pair close to a latch, and
 the trim's .op failed at 4 of 30 mismatch samples (tt). Keepers at 0.5
 to 0.6 of the taper gave no failure over the 30 samples or at the other
 corners, and are kept. The p1d and p1db drivers were then scaled by
-1.35 and 1.43 for the doubled input switches of section 1.13. Two
+1.35 and 1.43 for the doubled input switches of section 1.13. That put
+p1d's fall 21.4 ps after p1db's rise at the crossing of ss devices,
+3.6 V and -40 C (clock, ``make crossings``), against -7.3 ps at
+ss_3v0_85, and xp1d3's NMOS went from 7.0 um to 7.6 um to centre it:
+15.1 ps at that crossing, -14.4 ps at ff devices, 3.0 V and 85 C, and
+-14.5 ps at ss_3v0_85. Two
 mismatch rows now cover the exported pairs (p1n against p1nb, p1d
 against p1db). The clock bench read skews of at most 13.8 ps (p2,
 ss_3v0_85), 12.2 ps (p1, ss_3v0_85), 6.0 ps (p1n, ff_3v6_85) and
