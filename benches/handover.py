@@ -162,7 +162,7 @@ def compare(corner, normal_folder, slow_folder):
 # document
 # ---------------------------------------------------------------
 
-def write_doc(results):
+def write_doc(results, commit):
     lines = [
         "============================",
         "rousha next-stage hand-over",
@@ -180,6 +180,7 @@ def write_doc(results):
         "single kept samples move by up to 88 uV between tolerances. A reading that",
         "holds the frozen charge alone does not move, because the slowed",
         "input switches open later and only their own charge changes.",
+        f"The runs were made on commit {commit}.",
         "",
         "The results are listed in the following table. The largest move is",
         "that of any of the 128 kept samples between the two runs.",
@@ -218,6 +219,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     args = parser.parse_args()
 
+    commit = subprocess.run(["git", "log", "-1", "--format=%h (%s)"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     write_decks()
     jobs = [(OUT / "handover.toml", "sine_fine", corner) for corner in CORNERS]
     jobs += [(OUT / "handover.toml", "sine_slow", corner) for corner in CORNERS]
@@ -226,7 +229,7 @@ def main():
 
     results = [compare(corner, folders[index], folders[index + len(CORNERS)])
                for index, corner in enumerate(CORNERS)]
-    write_doc(results)
+    write_doc(results, commit)
     for result in results:
         print(result)
     print(f"table in {DOC}")
