@@ -597,17 +597,14 @@ in the following table. Each is a patch that CI applies to a copy.
 
 The crossings of the specification's ranges (ss devices at 3.6 V and
 -40 C, ff at 3.0 V and 85 C, and ss and ff devices against fast and slow
-passives at 3.3 V) are in doc/crossings.rst: 88 of 88 figures met.
-Mismatch runs 30 fixed-seed samples at tt for the offset and for the
-p2/p2b and p1/p1b skews. The clock bench measures its edges from 110 ns
-to 210 ns after a start from an untrimmed operating point, while the
-summing nodes are still settling. Measured in steady state, the p1/p1b
-and p1d/p1db skews exceed 20 ps (about 40 ps at ff_3v6_85), so the
-figures in the table above for those two pairs do not hold in steady
-state and their rows are to be measured again (design notes, section
-7.7). S4 and S5 open on p1 after p1n has frozen the next stage's charge,
-so no conversion row depends on that skew. doc/design_review.rst lists each fault found in
-review with its severity, fix and covering row.
+passives at 3.3 V) are in doc/crossings.rst (``make crossings``).
+Mismatch runs 30 fixed-seed samples at tt for the offset, its trimmed
+operating point and the skews of the p2, p1, p1n and p1d pairs. The
+clock bench starts from the trimmed operating point and measures the
+second period, by which every skew has settled to 0.2 ps (design notes,
+section 6.2). doc/handover.rst (``make handover``) shows the kept charge
+unchanged with p1d's edges slowed past 1 ns. doc/design_review.rst lists
+each fault found in review with its severity, fix and covering row.
 
 The specification asks for no synthesised logic. clkgen is the only
 logic acting during a conversion and it is transistor level, so there is
