@@ -73,56 +73,56 @@ The results are listed in the following table.
      - status
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 4.12556 gate delays
+     - 4.12539 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.5934 gate delays
+     - 3.59407 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.91081 gate delays
+     - 3.90114 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.71582 gate delays
+     - 3.71266 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.55022 gate delays
+     - 5.5499 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.02923 gate delays
+     - 5.03234 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.27527 gate delays
+     - 5.26293 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.21441 gate delays
+     - 5.21219 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -143,35 +143,35 @@ The results are listed in the following table.
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 8.47 ps
+     - 8.48 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 9.8 ps
+     - 9.81 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 14.02 ps
+     - 14.07 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 12.31 ps
+     - 12.26 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 4.3 ps
+     - 4.38 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -185,7 +185,7 @@ The results are listed in the following table.
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 4.82 ps
+     - 4.83 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
@@ -199,70 +199,70 @@ The results are listed in the following table.
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 2.98 ps
+     - 3.04 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 5.2 ps
+     - 5.3 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.36604 gate delays
+     - 4.31841 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.02264 gate delays
+     - 3.98957 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.17411 gate delays
+     - 4.12455 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.15272 gate delays
+     - 4.10992 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 21.4 ps
+     - 15.11 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
-     - missed
+     - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 8.9 ps
+     - 14.35 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 9.97 ps
+     - 3.4 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 5.56 ps
+     - 2.6 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -276,7 +276,7 @@ The results are listed in the following table.
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 1.1024 ns
+     - 1.1025 ns
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
@@ -325,56 +325,56 @@ The results are listed in the following table.
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - 0.00667976 mV
+     - 0.00651196 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.0210727 mV
+     - -0.0212387 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.116784 mV
+     - -0.116785 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.092344 mV
+     - -0.0923639 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.115802 mV
+     - 0.115796 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.00885837 mV
+     - 0.00832266 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.147577 mV
+     - -0.148146 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.175358 mV
+     - -0.175379 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
@@ -521,168 +521,168 @@ The results are listed in the following table.
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 1.371931 mV
+     - 1.387882 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 0.7355438 mV
+     - 0.7440764 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 0.2268131 mV
+     - 0.2265441 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 0.06044319 mV
+     - 0.06035048 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -7.304279 mV
+     - -7.290379 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - 4.165884 mV
+     - 4.131646 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -2.80947 mV
+     - -2.884806 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -1.614757 mV
+     - -1.621242 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -77.66076 dBc
+     - -77.6135 dBc
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -85.61192 dBc
+     - -85.44057 dBc
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -90.39036 dBc
+     - -90.42301 dBc
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -94.5448 dBc
+     - -94.67909 dBc
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03266276 dB
+     - -0.03266713 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03229693 dB
+     - -0.03229374 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03312186 dB
+     - -0.03313072 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02750896 dB
+     - -0.02752951 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03266276 dB
+     - -0.03266713 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03229693 dB
+     - -0.03229374 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03312186 dB
+     - -0.03313072 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02750896 dB
+     - -0.02752951 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.42292 mA
+     - 3.423136 mA
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.364488 mA
+     - 3.364679 mA
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.370141 mA
+     - 3.370341 mA
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.42319 mA
+     - 3.423434 mA
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
