@@ -40,7 +40,12 @@ S1_SIDE = """  alter @vin{this}[acmag] = 1
   let c_{this}[k] = -1/(omega*imag(v(cs{this})/current))
 """
 
-S1_BODY = """setplot const
+# Every AC analysis solves its operating point from scratch. One level of
+# 50 failed to converge under the planted clkgen fault (tt), and a
+# 1e15 ohm shunt on every node lets it, while moving the trimmed cmfb
+# node by about 1 uV.
+S1_BODY = """option rshunt=1e15
+setplot const
 let levels = vector({count})*0.05 + 0.9
 let r_p = vector({count})
 let c_p = vector({count})
