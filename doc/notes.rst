@@ -236,8 +236,19 @@ and -91.03 dBc, gain -0.0294, -0.0264, -0.0269 and -0.0329 dB, and the
 kept charge within 0.13 to 0.75 mV of the SHA output at the p1n edge,
 in windows of 209 ps to 305 ps. The kept-value rows now hold the
 hand-over budget of 3 mV in place of 20 mV. ``make handover`` runs the
-sine deck once more with p1d and p1db slowed to a 1 ns edge at the
-input switches' gates and writes doc/handover.rst.
+sine deck once more with p1d and p1db slowed at the input switches'
+gates and writes doc/handover.rst. Its RC slowed the edges to 1.57 to
+1.86 ns (10-90 %), and both runs ran at reltol 3e-4. No kept sample
+moved by more than 59 uV (32.6, 46.3, 38.6 and 59.0 uV at tt,
+ss_3v0_m40, ss_3v0_85, ff_3v6_85), against the 8 mV that the p1d edge
+put into the old reading, and THD moved by 0.2 to 1.1 dB at -87 to
+-98 dBc. That is above the 20 uV that the script calls unchanged, so
+its table reads "moved". The slowed rise of p1d also joins the next
+stage's input plates to the output about 0.8 ns later at the start of
+hold, which leaves the charge share of DR9 less time to settle, and a
+move of a few tens of microvolts (0.003 % of full scale) is of that
+size. An RC slows both edges alike, so the run does not separate the
+two, and the falling edge's share of the move was not measured.
 
 1.13 Settling margin of the kept charge
 ---------------------------------------
