@@ -7,7 +7,7 @@ amplifier (SHA) for the input of a 20 MS/s video ADC on IHP SG13G2. It
 takes a 2 Vpp differential input around a 1.5 V common mode and holds it
 at unity gain for a pipelined ADC's first stage, which samples it on its
 bottom plate at the falling edge of p1n. The op-amp offset is cancelled
-and the op-amp input common mode stays fixed. It draws 3.3 mA from one
+and the op-amp input common mode stays fixed. It draws 3.4 mA from one
 3.0 V to 3.6 V supply.
 
 Every figure below names the run that made it (bench, corner and netlist
@@ -263,93 +263,93 @@ transient is noiseless.
      - corner
      - bench
      - kind
-   * - THD, 1.09375 MHz, 2 Vpp differential
+   * - THD of the kept value, 1.09375 MHz, 2 Vpp differential
      - -66 dBc
-     - -84.38 dBc (tt -85.82)
-     - ss_3v0_85
+     - -87.39 dBc (tt -96.53)
+     - ff_3v6_85
      - sine
      - extracted
    * - gain at the fundamental, typical
      - +/-0.1 dB
-     - -0.0293 dB
+     - -0.02976 dB
      - tt
      - sine
      - extracted
    * - gain at the fundamental
      - +/-0.1 dB
-     - -0.0333 dB
-     - ss_3v0_85
+     - -0.03251 dB
+     - ff_3v6_85
      - sine
      - extracted
    * - supply current
      - 4 mA
-     - 3.28 mA
+     - 3.395 mA
      - tt
      - sine
      - extracted
-   * - THD, 2 Vpp single-ended drive (stretch)
+   * - THD of the kept value, single-ended drive (stretch)
      - -60 dBc
-     - -63.92 dBc
+     - -63.9 dBc
      - ss_3v0_m40
      - sine_se
      - extracted
-   * - settling error, full-scale step
+   * - settling of the kept value, full-scale step
      - 0.05 % FS
-     - 0.0176 % FS
+     - 0.0213 % FS
      - ss_3v0_85
      - settle
      - extracted
    * - phase margin, hold
      - 55 deg
-     - 79.9 deg
+     - 79 deg
      - ff_3v6_85
      - loop
      - extracted
    * - phase margin, sampling
      - 55 deg
-     - 75.7 deg
+     - 75.73 deg
      - ff_3v6_85
      - loop
      - extracted
    * - phase margin, common mode
      - 55 deg
-     - 95.2 deg
+     - 94.14 deg
      - ff_3v6_85
      - loop
      - extracted
-   * - start-up from a 0 V supply
+   * - start-up from a 0 V supply, vcm and clock ramped
      - 5 us
-     - 1.28 us
-     - ss_3v0_85
+     - 1.326 us
+     - ff_3v6_85
      - startup
      - extracted
-   * - output noise, estimate from .noise plus kT/C
+   * - output noise, hold .noise plus plate kT/C (estimate)
      - 200 uVrms
-     - 167.8 uVrms (tt 148.3)
+     - 164 uVrms (tt 144.8)
      - ff_3v6_85
      - noise
      - extracted, estimate
    * - output offset, 3 sigma of 30 samples
-     - 4 mV
-     - 0.28 mV
+     - +/-4 mV
+     - 0.2866 mV
      - tt
      - offset
      - extracted
    * - model ENOB, 1.015625 MHz, 256 points
      - 10.3 bit
-     - 10.85 bit (tt 11.02)
-     - ff_3v6_85
+     - 10.93 bit (tt 11.11)
+     - ss_3v0_85
      - model
      - model
-   * - model THD against transistor THD
+   * - model THD against transistor THD of the kept value
      - 3 dB
-     - 2.54 dB (tt 0.09)
+     - 1.661 dB (tt 0.8643)
      - ss_3v0_m40
      - model
      - model and extracted
-   * - model ENOB, 4.921875 MHz, 256 points (stretch)
+   * - model ENOB, 4.921875 MHz (stretch)
      - 11 bit
-     - 10.70 bit, missed (stretch)
+     - 10.8 bit, missed (stretch)
      - ss_3v0_85
      - model
      - model
@@ -369,87 +369,153 @@ table.
      - kind
    * - S1 even-part bump times C
      - 70 ohm pF
-     - 20.8 ohm pF
+     - 20.82 ohm pF
      - ss_3v0_m40
      - ron
      - sampler schematic
    * - p2e advance
      - 2 gate delays
-     - 3.52
+     - 3.64 gate delays
      - ff_3v6_85
      - clock
      - extracted
    * - p1n advance
      - 2 gate delays
-     - 4.80
+     - 5.079 gate delays
      - ss_3v0_85
      - clock
      - extracted
    * - p1d after p1n
      - 2 gate delays
-     - 3.61
+     - 4.002 gate delays
      - ss_3v0_85
      - clock
      - extracted
    * - skew p2/p2b
      - 20 ps
-     - 14.7 ps
+     - 13.8 ps
      - ss_3v0_85
      - clock
      - extracted
-   * - skew p1/p1b, p1n/p1nb, p1d/p1db
+   * - skew p1/p1b
      - 20 ps
-     - 8.8, 12.5, 10.2 ps
+     - 12.14 ps
+     - ss_3v0_85
+     - clock
+     - extracted
+   * - skew p1n/p1nb
+     - 20 ps
+     - 5.9 ps
      - ff_3v6_85
      - clock
      - extracted
-   * - skew p2/p2b, p1/p1b, 3 sigma of 30 samples
+   * - skew p1d/p1db
      - 20 ps
-     - 7.8, 12.1 ps
+     - 14.53 ps
+     - ss_3v0_85
+     - clock
+     - extracted
+   * - skew p2/p2b, 3 sigma of 30 samples
+     - +/-20 ps
+     - 8.238 ps
+     - tt
+     - clock
+     - extracted
+   * - skew p1/p1b, 3 sigma of 30 samples
+     - +/-20 ps
+     - 11.53 ps
+     - tt
+     - clock
+     - extracted
+   * - skew p1n/p1nb, 3 sigma of 30 samples
+     - +/-20 ps
+     - 8.574 ps
+     - tt
+     - clock
+     - extracted
+   * - skew p1d/p1db, 3 sigma of 30 samples
+     - +/-20 ps
+     - 7.84 ps
      - tt
      - clock
      - extracted
    * - non-overlap
      - 0.5 ns
-     - 0.677 ns
+     - 0.9359 ns
      - ff_3v6_85
      - clock
      - extracted
-   * - settling error, half the specification's limit
+   * - settling, half the specification's limit
      - 0.025 % FS
-     - 0.0176 % FS
+     - 0.0213 % FS
      - ss_3v0_85
      - settle
      - extracted
-   * - next-stage kept value against output
-     - 20 mV
-     - 9.1 mV (sine), 9.1 mV (settle)
-     - ff_3v6_85
-     - sine, settle
+   * - kept value against the SHA output at the p1n edge
+     - 3 mV
+     - 0.63 mV
+     - ss_3v0_85
+     - sine
+     - extracted
+   * - kept value against the SHA output at the p1n edge, after a step
+     - 3 mV
+     - 0.653 mV
+     - ss_3v0_85
+     - settle
      - extracted
    * - common mode at the start of the sine record
-     - 10 mV
-     - -3.7 mV
+     - +/-10 mV
+     - -4.77 mV
      - ff_3v6_85
      - sine
      - extracted
-   * - full noise with the op-amp noise that S2 freezes, estimate
+   * - full noise with the sampled noise, each term once (estimate)
      - 200 uVrms
-     - 296.2 uVrms (tt 264.3), unmet
+     - 281.8 uVrms (tt 249.7), unmet (pending)
      - ss_3v0_85
      - noise
      - extracted, estimate
-   * - trimmed .op common mode, hold and sampling
-     - 20 mV
-     - 0.18, 0.05 mV
-     - ff_3v6_85, ss_3v0_85
-     - loop, noise
+   * - trimmed .op common mode, hold
+     - +/-20 mV
+     - -0.1759 mV
+     - ff_3v6_85
+     - loop
+     - extracted
+   * - trimmed .op common mode, sampling
+     - +/-20 mV
+     - -0.04879 mV
+     - ss_3v0_85
+     - loop
      - extracted
    * - .op tail current against the transient
-     - 5 %
-     - -0.026 %
+     - +/-5 %
+     - -0.02671 %
      - ss_3v0_85
-     - loop, noise
+     - loop
+     - extracted
+   * - trimmed .op common mode, noise bench
+     - +/-20 mV
+     - -0.1759 mV
+     - ff_3v6_85
+     - noise
+     - extracted
+   * - .op tail current against the transient, noise bench
+     - +/-5 %
+     - -0.02671 %
+     - ss_3v0_85
+     - noise
+     - extracted
+   * - trimmed .op common mode, settle bench
+     - +/-20 mV
+     - -0.0484 mV
+     - ss_3v0_85
+     - settle
+     - extracted
+   * - trimmed .op common mode, every offset sample
+     - +/-20 mV
+     - -0.182 mV
+     - tt sample 29
+     - offset
      - extracted
 
 The model's parameters at each corner, as the model bench characterised
@@ -466,10 +532,10 @@ sha_core).
      - ss_3v0_85
      - ff_3v6_85
    * - Cs/Cf with wiring
-     - 0.9971
-     - 0.9974
      - 0.9973
-     - 0.9969
+     - 0.9978
+     - 0.9977
+     - 0.9970
    * - hold feedback factor
      - 0.432
      - 0.438
@@ -481,40 +547,47 @@ sha_core).
      - 70.6, 66.9 dB
      - 71.3, 69.6 dB
    * - closed-loop time constant
-     - 1.94 ns
-     - 1.90 ns
-     - 2.27 ns
-     - 1.95 ns
+     - 1.99 ns
+     - 1.96 ns
+     - 2.36 ns
+     - 2.00 ns
    * - slew rate, differential
-     - 206 V/us
-     - 191 V/us
-     - 177 V/us
-     - 223 V/us
+     - 202 V/us
+     - 187 V/us
+     - 156 V/us
+     - 218 V/us
+   * - hold-start share of the previous kept value
+     - 0.56
+     - 0.50
+     - 0.37
+     - 0.56
    * - S1 on-resistance at 1.5 V, span over 1.0 V to 2.0 V
      - 59.9, 23.4 ohm
      - 76.8, 65.6 ohm
-     - 108.5, 49.6 ohm
+     - 108.4, 49.6 ohm
      - 53.8, 6.2 ohm
-   * - output move at the p1n edge, span over the swing
-     - 0.45 mV
-     - 0.46 mV
-     - 0.69 mV
-     - 1.01 mV
+   * - kept transfer left after Cs/Cf and the op-amp, span
+     - 62 uV
+     - 73 uV
+     - 179 uV
+     - 84 uV
    * - full noise, estimate from .noise
-     - 264.3 uVrms
-     - 234.5 uVrms
-     - 296.2 uVrms
-     - 295.0 uVrms
+     - 249.7 uVrms
+     - 222.7 uVrms
+     - 281.8 uVrms
+     - 277.7 uVrms
 
 4. Typical curves
 =================
 
-Figure 1 is the spectrum of 128 held samples at tt (sine, tt, extracted
-sha_core, reltol 1e-3). Its THD is -85.82 dBc, mostly HD3, HD5 and HD7.
+Figure 1 is the spectrum of the 128 values kept by the next stage at tt
+(sine, tt, extracted sha_core, reltol 1e-3). Its THD is -96.53 dBc.
+The deck's tolerance spreads this figure by about 2 dB (design notes,
+section 5.4).
 
 .. figure:: spectrum_tt.png
 
-   Figure 1. Held output spectrum, 1.09375 MHz, 2 Vpp differential, tt.
+   Figure 1. Kept value spectrum, 1.09375 MHz, 2 Vpp differential, tt.
 
 Figure 2 is S1's on-resistance across the input swing (model bench
 characterisation, tt, extracted sha_core, 1 MHz AC). Its odd part, which

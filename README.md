@@ -101,8 +101,10 @@ from the last sign-off run.
 ## 2. Results
 
 The table below is from the last CI run on a clean clone (`signoff run
-signoff/rousha.toml`, commit "Start-up deck at reltol 3e-4, which holds its
-final common mode within the bound set for it"). Every
+signoff/rousha.toml`, commit "S1 sweep: a 1e15 ohm shunt on every node,
+so that each AC operating point converges under the planted clkgen
+fault"). THD, gain and settling are those of the charge that the next
+stage keeps. Every
 transistor figure comes from the whole circuit with sha_core extracted
 from its layout (`build/extracted/sha_core.merged.spice`) and bias and
 clkgen as schematics with estimated wire loads; signoff labels these
@@ -112,47 +114,56 @@ over the four corners, with its bench. Noise figures are estimates from
 
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| THD, 1.09375 MHz, 2 Vpp differential | -66 dBc | -84.38 dBc (tt -85.82) | ss_3v0_85 | sine | extracted sha_core | met |
-| gain at the fundamental, typical | +/-0.1 dB | -0.0293 dB | tt | sine | extracted sha_core | met |
-| gain at the fundamental | +/-0.1 dB | -0.0333 dB | ss_3v0_85 | sine | extracted sha_core | met |
-| supply current | 4 mA | 3.28 mA | tt | sine | extracted sha_core | met |
-| THD, single-ended drive (stretch) | -60 dBc | -63.92 dBc | ss_3v0_m40 | sine_se | extracted sha_core | met |
-| settling, full-scale step | 0.05 % FS | 0.0176 % FS | ss_3v0_85 | settle | extracted sha_core | met |
-| phase margin, hold | 55 deg | 79.9 deg | ff_3v6_85 | loop | extracted sha_core | met |
-| phase margin, sampling | 55 deg | 75.7 deg | ff_3v6_85 | loop | extracted sha_core | met |
-| phase margin, common mode | 55 deg | 95.2 deg | ff_3v6_85 | loop | extracted sha_core | met |
-| start-up from a 0 V supply | 5 us | 1.28 us | ss_3v0_85 | startup | extracted sha_core | met |
-| output noise, hold .noise plus plate kT/C (estimate) | 200 uVrms | 167.8 uVrms (tt 148.3) | ff_3v6_85 | noise | extracted sha_core | met |
-| output offset, 3 sigma of 30 samples | 4 mV | 0.28 mV | tt | offset | extracted sha_core | met |
-| model ENOB, 1.015625 MHz, 256 points | 10.3 bit | 10.85 bit (tt 11.02) | ff_3v6_85 | model | model, parameters from the extracted sha_core | met |
-| model THD against transistor THD | 3 dB | 2.54 dB (tt 0.09) | ss_3v0_m40 | model | model and extracted sha_core | met |
-| model ENOB, 4.921875 MHz (stretch) | 11 bit | 10.70 bit | ss_3v0_85 | model | model | missed (stretch) |
+| THD of the kept value, 1.09375 MHz, 2 Vpp differential | -66 dBc | -87.39 dBc (tt -96.53) | ff_3v6_85 | sine | extracted sha_core | met |
+| gain at the fundamental, typical | +/-0.1 dB | -0.02976 dB | tt | sine | extracted sha_core | met |
+| gain at the fundamental | +/-0.1 dB | -0.03251 dB | ff_3v6_85 | sine | extracted sha_core | met |
+| supply current | 4 mA | 3.395 mA | tt | sine | extracted sha_core | met |
+| THD of the kept value, single-ended drive (stretch) | -60 dBc | -63.9 dBc | ss_3v0_m40 | sine_se | extracted sha_core | met |
+| settling of the kept value, full-scale step | 0.05 % FS | 0.0213 % FS | ss_3v0_85 | settle | extracted sha_core | met |
+| phase margin, hold | 55 deg | 79 deg | ff_3v6_85 | loop | extracted sha_core | met |
+| phase margin, sampling | 55 deg | 75.73 deg | ff_3v6_85 | loop | extracted sha_core | met |
+| phase margin, common mode | 55 deg | 94.14 deg | ff_3v6_85 | loop | extracted sha_core | met |
+| start-up from a 0 V supply, vcm and clock ramped | 5 us | 1.326 us | ff_3v6_85 | startup | extracted sha_core | met |
+| output noise, hold .noise plus plate kT/C (estimate) | 200 uVrms | 164 uVrms (tt 144.8) | ff_3v6_85 | noise | extracted sha_core | met |
+| output offset, 3 sigma of 30 samples | +/-4 mV | 0.2866 mV | tt | offset | extracted sha_core | met |
+| model ENOB, 1.015625 MHz, 256 points | 10.3 bit | 10.93 bit (tt 11.11) | ss_3v0_85 | model | model, parameters from the extracted sha_core | met |
+| model THD against transistor THD of the kept value | 3 dB | 1.661 dB (tt 0.8643) | ss_3v0_m40 | model | model and extracted sha_core | met |
+| model ENOB, 4.921875 MHz (stretch) | 11 bit | 10.8 bit | ss_3v0_85 | model | model | missed (stretch) |
 
 The project's own rows from the same run follow.
 
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
-| S1 even-part bump times C | 70 ohm pF | 20.8 ohm pF | ss_3v0_m40 | ron | sampler schematic | met |
-| p2e advance | 2 gate delays | 3.52 | ff_3v6_85 | clock | extracted sha_core | met |
-| p1n advance | 2 gate delays | 4.80 | ss_3v0_85 | clock | extracted sha_core | met |
-| p1d after p1n | 2 gate delays | 3.61 | ss_3v0_85 | clock | extracted sha_core | met |
-| skew p2/p2b | 20 ps | 14.7 ps | ss_3v0_85 | clock | extracted sha_core | met |
-| skew p1/p1b, p1n/p1nb, p1d/p1db | 20 ps | 8.8, 12.5, 10.2 ps | ff_3v6_85 | clock | extracted sha_core | met, read before the circuit settles (design notes, section 7.7) |
-| skew p2/p2b and p1/p1b, 3 sigma of 30 samples | 20 ps | 7.8, 12.1 ps | tt | clock | extracted sha_core | met, p1/p1b read before the circuit settles |
-| non-overlap | 0.5 ns | 0.677 ns | ff_3v6_85 | clock | extracted sha_core | met |
-| settling, half the specification's limit | 0.025 % FS | 0.0176 % FS | ss_3v0_85 | settle | extracted sha_core | met |
-| next-stage kept value against output | 20 mV | 9.1 mV (sine), 9.1 mV (settle) | ff_3v6_85 | sine, settle | extracted sha_core | met |
-| common mode at the start of the sine record | 10 mV | -3.7 mV | ff_3v6_85 | sine | extracted sha_core | met |
-| full noise with the sampled op-amp noise (estimate) | 200 uVrms | 296.2 uVrms (tt 264.3) | ss_3v0_85 | noise | extracted sha_core | unmet after three attempts, pending |
-| trimmed .op common mode, hold and sampling | 20 mV | 0.18, 0.05 mV | ff_3v6_85, ss_3v0_85 | loop, noise | extracted sha_core | met |
-| .op tail current against the transient | 5 % | -0.026 % | ss_3v0_85 | loop, noise | extracted sha_core | met |
+| S1 even-part bump times C | 70 ohm pF | 20.82 ohm pF | ss_3v0_m40 | ron | sampler schematic | met |
+| p2e advance | 2 gate delays | 3.64 gate delays | ff_3v6_85 | clock | extracted sha_core | met |
+| p1n advance | 2 gate delays | 5.079 gate delays | ss_3v0_85 | clock | extracted sha_core | met |
+| p1d after p1n | 2 gate delays | 4.002 gate delays | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p2/p2b | 20 ps | 13.8 ps | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p1/p1b | 20 ps | 12.14 ps | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p1n/p1nb | 20 ps | 5.9 ps | ff_3v6_85 | clock | extracted sha_core | met |
+| skew p1d/p1db | 20 ps | 14.53 ps | ss_3v0_85 | clock | extracted sha_core | met |
+| skew p2/p2b, 3 sigma of 30 samples | +/-20 ps | 8.238 ps | tt | clock | extracted sha_core | met |
+| skew p1/p1b, 3 sigma of 30 samples | +/-20 ps | 11.53 ps | tt | clock | extracted sha_core | met |
+| skew p1n/p1nb, 3 sigma of 30 samples | +/-20 ps | 8.574 ps | tt | clock | extracted sha_core | met |
+| skew p1d/p1db, 3 sigma of 30 samples | +/-20 ps | 7.84 ps | tt | clock | extracted sha_core | met |
+| non-overlap | 0.5 ns | 0.9359 ns | ff_3v6_85 | clock | extracted sha_core | met |
+| settling, half the specification's limit | 0.025 % FS | 0.0213 % FS | ss_3v0_85 | settle | extracted sha_core | met |
+| kept value against the SHA output at the p1n edge | 3 mV | 0.63 mV | ss_3v0_85 | sine | extracted sha_core | met |
+| kept value against the SHA output at the p1n edge, after a step | 3 mV | 0.653 mV | ss_3v0_85 | settle | extracted sha_core | met |
+| common mode at the start of the sine record | +/-10 mV | -4.77 mV | ff_3v6_85 | sine | extracted sha_core | met |
+| full noise with the sampled noise, each term once (estimate) | 200 uVrms | 281.8 uVrms (tt 249.7) | ss_3v0_85 | noise | extracted sha_core | unmet after three attempts, pending |
+| trimmed .op common mode, hold | +/-20 mV | -0.1759 mV | ff_3v6_85 | loop | extracted sha_core | met |
+| trimmed .op common mode, sampling | +/-20 mV | -0.04879 mV | ss_3v0_85 | loop | extracted sha_core | met |
+| .op tail current against the transient | +/-5 % | -0.02671 % | ss_3v0_85 | loop | extracted sha_core | met |
+| trimmed .op common mode, noise bench | +/-20 mV | -0.1759 mV | ff_3v6_85 | noise | extracted sha_core | met |
+| .op tail current against the transient, noise bench | +/-5 % | -0.02671 % | ss_3v0_85 | noise | extracted sha_core | met |
+| trimmed .op common mode, settle bench | +/-20 mV | -0.0484 mV | ss_3v0_85 | settle | extracted sha_core | met |
+| trimmed .op common mode, every offset sample | +/-20 mV | -0.182 mV | tt sample 29 | offset | extracted sha_core | met |
 
 signoff/core.toml passed on the same run (SIGNOFF PASS): DRC and LVS of
 sha_core, the hold-loop phase margin of Magic's own extracted netlist
-alone (79.7 deg at ff_3v6_85), and zero violations of LU.b and the four
-wide-metal spacing rules by `layout/rule_check.py`. At tt the hold loop
-crosses over at 82.1 MHz with a feedback factor of 0.432 (loop), and the
-summing-node parasitic is 0.94 pF (noise).
+alone, and zero violations of LU.b and the four wide-metal spacing rules
+by `layout/rule_check.py`.
 
 ## 3. Use
 
