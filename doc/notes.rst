@@ -1085,3 +1085,19 @@ reruns the whole model bench, agreement included, at every corner.
 The three clean-clone runs of these benches printed 7,928, 9,005 and
 8,049 CPU-seconds, so the budget sits within the spread of the
 machine's speed, and a two-core CI run takes about 67 to 75 minutes.
+
+7.10 Cost after the kept-charge work
+------------------------------------
+
+The clean-clone run of the commit "S1 sweep: a 1e15 ohm shunt on every
+node, so that each AC operating point converges under the planted
+clkgen fault" was green and printed 9,032 CPU-seconds (1,661 s on 8
+cores), over the 8,000 budget. Its run-folder seconds were: clkgen
+fault 2,418, model 1,793, startup 1,171, offset 945, sine 923, sine_se
+913, clock 548, settle 306, noise 179 and loop 165. The clock bench fell
+from 612 to 548 (section 6.2). The start-up bench rose from 955 to
+1,171 and the fault run from 2,033 to 2,418: the step deck has one more
+level (section 5.4) and the model bench's trims and sine decks now run
+on larger clkgen drivers. An earlier clean-clone run of the same
+benches, made while four other simulations shared the machine, printed
+9,005. No cut was made for this run, so the budget stands missed.
