@@ -663,6 +663,20 @@ residual span by 6 % at ss_3v0_85 and a 0.2 ns cap the model's THD by
 clkgen fault still fails model_enob at every corner (7.73, 1.84, 4.06 and
 8.16 bit, model, patched clkgen, before the clock lines of section 6.2).
 
+5.5 Clkgen fault counted as not caught
+--------------------------------------
+
+The first clean-clone run after the clock-line work counted the planted
+clkgen fault as not caught. Under the fault, one of the 50 AC operating
+points of the S1 sweep (tt, the second input level) failed to converge
+through gmin, source stepping and the transient op, so the model bench
+exited with no figures at tt, and signoff counts a run with no value as
+an error, not a catch. Every AC analysis solves its operating point from
+scratch. A 1e15 ohm shunt on every node of that sweep (option rshunt)
+let all 50 converge under the fault, and left the clean S1 table at tt
+unchanged to a part in 1e8 (the trimmed cmfb node moves by about
+1 uV). The next clean-clone run caught both faults.
+
 6. Clock
 ========
 
