@@ -29,15 +29,15 @@ signoff: setup
 
 # Outside CI: each block's shortest bench at the crossings of the ranges
 crossings: setup
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) sweeps/crossings.py
 
 # Outside CI: sine, settle and clock benches at 45 % and 55 % clock high time
 duty: setup
-	$(PYTHON) benches/duty.py --jobs 6
+	$(PYTHON) sweeps/duty.py --jobs 6
 
 # Outside CI: the kept charge with p1d's edges slowed to 1 ns
 handover: setup
-	$(PYTHON) benches/handover.py --jobs 4
+	$(PYTHON) sweeps/handover.py --jobs 4
 
 # ---------------------------------------------------------------- model and datasheet
 # Both read the folders of the last `make signoff` (or CI) run. The sweep

@@ -8,8 +8,8 @@ rousha crossings
 The specification's corners take slow devices with slow passives at
 the low supply and fast devices with fast passives at the high supply.
 The ranges also allow the crossings below, at which each block's
-shortest bench is run once by ``benches/crossings.py``. The script is
-run by hand, never by CI. Its configuration, ``benches/crossings.toml``,
+shortest bench is run once by ``sweeps/crossings.py``. The script is
+run by hand, never by CI. Its configuration, ``sweeps/crossings.toml``,
 adds the passives corners to ``signoff/rousha.toml``, and the other two
 are locked corners with their supply moved by ``--at``.
 

@@ -3,7 +3,7 @@ rousha clock duty cycle
 =======================
 
 The clock is high in hold. The sine, settle and clock benches were run
-by ``benches/duty.py`` (``make duty``, outside CI) with the clock high
+by ``sweeps/duty.py`` (``make duty``, outside CI) with the clock high
 for 22.5 ns and 27.5 ns of its 50 ns period (45 % and 55 %), at
 ss_3v0_85 and ff_3v6_85, with sha_core extracted and bias and clkgen
 as schematics. Rows judged over mismatch samples were not run.

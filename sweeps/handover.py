@@ -171,7 +171,7 @@ def write_doc(results, commit):
         "The next stage keeps the charge on its sampling-node plates, frozen",
         "when p1n opens them, and the sine, sine_se and settle benches read it",
         "across its capacitors halfway between the end of the p1n edge and the",
-        "start of the p1d edge. ``benches/handover.py`` (``make handover``,",
+        "start of the p1d edge. ``sweeps/handover.py`` (``make handover``,",
         "outside CI) ran the sine deck and once more with an RC of",
         f"{SLOW_R_OHM:.0f} ohm and {SLOW_C_PF:g} pF on the next stage's p1d and p1db gate",
         "lines, which slows their edges to the 10-90 % times in the table, at the",

@@ -87,7 +87,7 @@ noise estimate, settles the hold output from the next stage's charge
 share with the slew limit, the closed-loop time constant and the op-amp's
 static curve (taken in hold), and hands the next stage the value it keeps
 at the p1n edge. Its parameters are
-characterised by `benches/characterise.py` at the same corner and on the
+characterised by `model/characterise.py` at the same corner and on the
 same netlists as the transistor rows (S1 at 25 levels by AC, the op-amp's
 static curve by a DC sweep, the hold loop, the noise estimate and a step
 and ramp transient). The model bench characterises once at each corner,
