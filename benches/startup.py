@@ -10,21 +10,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acbench
-from rousha_measure import MeasurementError
+from rousha_measure import MeasurementError, SettleError
 from rousha_measure.startup import measure_startup
 from rousha_measure.waveform import read_waveform
 
-VCM = 1.5
+VCM   = 1.5
+INPUT = 0.5
 
 # vcm comes from the chip's own reference and the clock from logic on
 # avdd, so both ramp with the supply. The clock source keeps its 0.5 ns
-# edges and scales them by the supply it runs from.
+# edges and scales them by the supply it runs from. The input driver sits
+# on the same vcm and ramps with it.
 DECK = """* rousha start-up, supply, references and clock ramped from zero
 .include {header}
 .include {netlist}
 {schematics}.include {root}/design/rousha.spice
-.param vcm  = {vcm}
-.param ramp = 1u
+.param vcm   = {vcm}
+.param input = {input}
+.param ramp  = 1u
 
 * ---------------------------------------------------------------- supply and references
 vdd      avdd    0       pwl(0 0 {{ramp}} {{vdd}})
@@ -43,10 +46,10 @@ rclk     clksrc  clk     50
 xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
-* ---------------------------------------------------------------- inputs at vcm, 50 ohm sources
-vinp     srcp    0       {{vcm}}
+* ---------------------------------------------------------------- 0.5 V differential input, 50 ohm sources
+vinp     srcp    0       pwl(0 0 {{ramp}} {{vcm + input/2}})
 rinp     srcp    inp     50
-vinn     srcn    0       {{vcm}}
+vinn     srcn    0       pwl(0 0 {{ramp}} {{vcm - input/2}})
 rinn     srcn    inn     50
 
 * ---------------------------------------------------------------- cmfb node discharged
@@ -68,29 +71,94 @@ set wr_vecnames
 option reltol=3e-4
 
 * op-amp tail, every finger
-save p1n outp outn {tail_vectors}
+save p1n outp outn inp inn {tail_vectors}
 tran 0.1n 6u 0 0.5n
 let itail = {tail}
-wrdata startup.txt p1n outp outn itail
+wrdata startup.txt p1n outp outn inp inn itail
 let steps = length(time)
 echo "steps = $&steps"
 .endc
 .end
 """
 
+# The final tail is judged against this plain operating point, not the
+# cmfb trim, so that a fault which stops the trim still leaves the rows
+# judged. In hold the tail is set by the bias alone: the summing nodes and
+# vx, which float at DC, sit at vcm, and the cmfb node is tied to vbn, the
+# level at which the sinks balance, while the output common mode rails.
+REFERENCE = """* rousha tail current, operating point at full supply
+.include {header}
+.include {netlist}
+{schematics}.include {root}/design/rousha.spice
+.param vcm   = {vcm}
+.param input = {input}
 
-def deck():
+* ---------------------------------------------------------------- supply and references
+vdd      avdd    0       {{vdd}}
+vrefsup  refsup  0       {{vdd}}
+iiref    refsup  iref    20u
+rirefo   refsup  iref    10meg
+vvcm     vcmsrc  0       {{vcm}}
+rvcm     vcmsrc  vcm     100
+
+* ---------------------------------------------------------------- clock held high, hold phase
+vclk     clksrc  0       {{vdd}}
+rclk     clksrc  clk     50
+.nodeset v(xdut.xclkgen.s0)=0 v(xdut.xclkgen.h0)={{vdd}}
+
+* ---------------------------------------------------------------- device
+xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
++        outp outn sump sumn cmfb csp csn                  rousha_open
+
+vinp     srcp    0       {{vcm + input/2}}
+rinp     srcp    inp     50
+vinn     srcn    0       {{vcm - input/2}}
+rinn     srcn    inn     50
+
+* ---------------------------------------------------------------- ties for the nodes that float at DC
+rtsump   sump    vcm       1g  noisy=0
+rtsumn   sumn    vcm       1g  noisy=0
+rtvxp    csp     vcm       1g  noisy=0
+rtvxn    csn     vcm       1g  noisy=0
+rtie     cmfb    xdut.vbn  1g  noisy=0
+
+.include {root}/benches/next_stage.spice
+
+.control
+set num_threads=1
+
+* A failed .op leaves an empty plot, so its points are preset and counted.
+op
+let op_points = 0
+let op_points = length(v(outp))
+if op_points <> 1
+  echo "Error: startup, the operating point for the tail failed"
+  quit 1
+end
+let tail_op_ua = 1e6*({tail})
+echo "tail_op_ua = $&tail_op_ua"
+.endc
+.end
+"""
+
+
+def fill(template):
     vectors = acbench.tail_vectors()
-    return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       schematics=acbench.outside_blocks(), root=acbench.ROOT, vcm=VCM,
-                       tail=" + ".join(f"abs({vector})" for vector in vectors), tail_vectors=" ".join(vectors))
+    return template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                           schematics=acbench.outside_blocks(), root=acbench.ROOT, vcm=VCM, input=INPUT,
+                           tail=" + ".join(f"abs({vector})" for vector in vectors), tail_vectors=" ".join(vectors))
 
 
 def main():
-    acbench.run("startup", deck())
+    reference = acbench.run("startup_op", fill(REFERENCE))["tail_op_ua"]
+    acbench.run("startup", fill(DECK))
     wave = acbench.folder() / "startup.txt"
     try:
-        figures = measure_startup(read_waveform(wave), "p1n", "outp", "outn", "itail", VCM, source=wave.name)
+        figures = measure_startup(read_waveform(wave), "p1n", "outp", "outn", "itail", VCM, source=wave.name,
+                                  input_plus="inp", input_minus="inn", reference_tail=1e-6 * reference)
+    except SettleError as error:
+        acbench.emit(error.figures)
+        sys.exit(f"startup: {error}")
     except MeasurementError as error:
         sys.exit(f"startup: {error}")
     acbench.emit(figures)

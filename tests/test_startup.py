@@ -5,17 +5,25 @@
 import numpy as np
 import pytest
 
-from rousha_measure import MeasurementError
+from rousha_measure import MeasurementError, SettleError
 from rousha_measure.startup import measure_startup, settle_time
 
 
-def startup_columns(tail_tau, common_tau, held_tau=0.1e-6, stop=6e-6):
+def startup_columns(tail_tau, common_tau, held_tau=0.1e-6, stop=6e-6, held_final=0.2e-3, tail_final=1e-3,
+                    common_final=1.5, driven=0.5):
     time = np.arange(0, stop, 0.1e-9)
     clock = np.where((time % 50e-9) < 25e-9, 3.3, 0.0)
-    tail = -1e-3 * (1 - np.exp(-time / tail_tau))
-    common = 1.5 + 0.8 * np.exp(-time / common_tau)
-    held = 0.2e-3 + 0.5 * np.exp(-time / held_tau)
-    return {"time": time, "p1n": clock, "outp": common + held / 2, "outn": common - held / 2, "itail": tail}
+    tail = -tail_final * (1 - np.exp(-time / tail_tau))
+    common = common_final + 0.8 * np.exp(-time / common_tau)
+    held = held_final + 0.5 * np.exp(-time / held_tau)
+    ramp = np.minimum(time / 1e-6, 1.0)
+    return {"time": time, "p1n": clock, "outp": common + held / 2, "outn": common - held / 2, "itail": tail,
+            "inp": ramp * (1.5 + driven / 2), "inn": ramp * (1.5 - driven / 2)}
+
+
+def finals(columns, reference=1e-3):
+    return measure_startup(columns, "p1n", "outp", "outn", "itail", 1.5, input_plus="inp", input_minus="inn",
+                           reference_tail=reference)
 
 
 def test_settle_time_is_the_last_exit_from_the_band():
@@ -58,3 +66,53 @@ def test_too_short_a_run_is_refused():
         measure_startup(startup_columns(0.2e-6, 5e-6), "p1n", "outp", "outn", "itail", 1.5)
     with pytest.raises(MeasurementError, match="still outside"):
         measure_startup(startup_columns(0.2e-6, 0.2e-6, held_tau=2e-6), "p1n", "outp", "outn", "itail", 1.5)
+
+
+def test_final_values_against_input_reference_and_vcm():
+    figures = finals(startup_columns(0.2e-6, 0.3e-6, held_final=0.9968 * 0.5, common_final=1.5021),
+                     reference=1.02e-3)
+    assert figures["held_ratio"] == pytest.approx(0.9968, abs=1e-9)
+    assert figures["input_mv"] == pytest.approx(500.0, abs=1e-9)
+    assert figures["held_mv"] == pytest.approx(498.4, abs=1e-6)
+    assert figures["tail_op_ua"] == pytest.approx(1020.0, rel=1e-12)
+    assert figures["tail_error_pct"] == pytest.approx(100 * (1.0 - 1.02) / 1.02, abs=1e-6)
+    assert figures["cm_error_mv"] == pytest.approx(2.1, abs=1e-4)
+
+
+def test_swapped_input_gives_a_negative_ratio():
+    figures = finals(startup_columns(0.2e-6, 0.3e-6, held_final=-0.9968 * 0.5))
+    assert figures["held_ratio"] == pytest.approx(-0.9968, abs=1e-9)
+    assert figures["time_us"] < 2.0
+
+    reversed_drive = finals(startup_columns(0.2e-6, 0.3e-6, held_final=0.9968 * 0.5, driven=-0.5))
+    assert reversed_drive["held_ratio"] == pytest.approx(-0.9968, abs=1e-9)
+
+
+def test_dead_op_amp_keeps_its_final_values():
+    # no tail current, so no start-up time, but every final value is printed
+    columns = startup_columns(0.2e-6, 0.3e-6, held_final=1e-3, tail_final=0.0)
+    with pytest.raises(SettleError, match="tail current ends at zero") as caught:
+        finals(columns)
+    figures = caught.value.figures
+    assert figures["tail_error_pct"] == pytest.approx(-100.0, abs=1e-9)
+    assert figures["held_ratio"] == pytest.approx(2e-3, abs=1e-9)
+    assert figures["cm_error_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert "time_us" not in figures
+
+
+def test_common_mode_still_moving_keeps_its_final_values():
+    with pytest.raises(SettleError, match="still outside") as caught:
+        finals(startup_columns(0.2e-6, 5e-6))
+    assert caught.value.figures["held_ratio"] == pytest.approx(0.2e-3 / 0.5, abs=1e-9)
+
+
+def test_reference_and_input_faults_are_refused():
+    columns = startup_columns(0.2e-6, 0.3e-6)
+    with pytest.raises(MeasurementError, match="not positive"):
+        finals(columns, reference=0.0)
+    with pytest.raises(MeasurementError, match="too small"):
+        finals(startup_columns(0.2e-6, 0.3e-6, driven=0.0))
+    with pytest.raises(MeasurementError, match="both input columns"):
+        measure_startup(columns, "p1n", "outp", "outn", "itail", 1.5, input_plus="inp")
+    with pytest.raises(MeasurementError, match="no column"):
+        measure_startup(columns, "p1n", "outp", "outn", "itail", 1.5, input_plus="inp", input_minus="vin")
