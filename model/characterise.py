@@ -154,7 +154,11 @@ def s1_table():
 def static_curve():
     acbench.run("static", acbench.fill(STATIC, clock="{vdd}"))
     columns = acbench.table("static.txt")
-    output, single = columns["output"], columns["input"]
+    return static_figures(columns["output"], columns["input"], columns["common"])
+
+
+def static_figures(output, single, common):
+    """Offset, gains and common-mode shift of the op-amp's swept curve."""
     if np.any(np.diff(output) <= 0):
         fail("static transfer is not monotonic in the drive")
     offset = float(np.interp(0.0, output, single))
@@ -167,7 +171,7 @@ def static_curve():
         "opamp_offset_mv": 1e3 * offset,
         "opamp_gain_db": 20 * math.log10(slope[middle]),
         "opamp_gain_edge_db": 20 * math.log10(float(np.min(slope[swing]))),
-        "static_cm_shift_mv": 1e3 * float(np.ptp(columns["common"][swing])),
+        "static_cm_shift_mv": 1e3 * float(np.ptp(common[swing])),
     }
 
 
@@ -285,6 +289,21 @@ def static_solution(goal, static, beta):
     return value
 
 
+def ramp_fit(ramp, static, beta, opamp_gain_db):
+    """Cs/Cf with its wiring, and the residual of each kept ramp level.
+
+    The ramp's slope is corrected for the op-amp's linear static error.
+    What the op-amp's curve does not explain is the residual, left to the
+    sampled level's own term (S2's charge, the next stage's charge as p1n
+    opens, and the rest).
+    """
+    loop_gain = 10 ** (opamp_gain_db / 20) * beta
+    held_gain = float(np.polyfit(ramp[:, 0], ramp[:, 1], 1)[0])
+    gain = held_gain * (1 + 1 / loop_gain)
+    residual = ramp[:, 1] - static_solution(gain * ramp[:, 0], static, beta)
+    return held_gain, gain, residual
+
+
 # ---------------------------------------------------------------- all
 def parameters(seed):
     """Every model parameter at this corner, with the figures behind them."""
@@ -295,16 +314,8 @@ def parameters(seed):
     step = steps()
 
     beta = hold["beta_hold"]
-    loop_gain = 10 ** (static["opamp_gain_db"] / 20) * beta
-
-    # Cs/Cf with its wiring from the ramp's slope, with the op-amp's linear
-    # static error taken out. What the op-amp's curve does not explain is
-    # left to the sampled level's own term (S2's charge, the next stage's
-    # charge as p1n opens, and the rest).
     ramp = step["ramp"]
-    held_gain = float(np.polyfit(ramp[:, 0], ramp[:, 1], 1)[0])
-    gain = held_gain * (1 + 1 / loop_gain)
-    residual = ramp[:, 1] - static_solution(gain * ramp[:, 0], static["table"], beta)
+    held_gain, gain, residual = ramp_fit(ramp, static["table"], beta, static["opamp_gain_db"])
     transfer = np.column_stack([ramp[:, 0], residual])
     scalars = {
         "vcm": VCM,

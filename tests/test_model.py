@@ -48,6 +48,11 @@ def binary(tmp_path_factory):
     return model.build(tmp_path_factory.mktemp("model"))
 
 
+# The model's own step, and the tracking time constant of the flat S1 in lines()
+MODEL_STEP = 10e-12
+TRACK_TAU  = (50 + 1) * 3.3e-12
+
+
 def record(binary, tmp_path, text):
     params = tmp_path / "params.txt"
     params.write_text(text)
@@ -67,6 +72,39 @@ def test_ideal_parameters_hold_the_input(binary, tmp_path):
     figures = spectrum(binary, tmp_path, lines(IDEAL))
     assert abs(figures.gain_db) < 0.01
     assert figures.thd_dbc < -120
+
+
+def held_record(binary, tmp_path, text):
+    done, held = record(binary, tmp_path, text)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = np.loadtxt(held, ndmin=2)
+    return data[:, 0], data[:, 1]
+
+
+def sampled_input(kept_at, scalars):
+    """The differential input at each sample's p2e edge, behind the S1 tracking lag."""
+    frozen_at = kept_at - (25e-9 + 1e-12 * (scalars["delay_p1n_ps"] - scalars["delay_p2e_ps"]))
+    return np.sin(2 * math.pi * CYCLES * 20e6 / POINTS * (frozen_at - TRACK_TAU))
+
+
+def test_held_value_is_the_input_at_the_p2e_edge(binary, tmp_path):
+    # same sign and instant as the input: a flipped sign or a sample taken
+    # at another edge misses by far more than 10 uV
+    kept_at, held = held_record(binary, tmp_path, lines(IDEAL))
+    assert np.max(np.abs(held - sampled_input(kept_at, IDEAL))) < 10e-6
+
+
+def test_hold_starts_from_the_kept_value_through_the_share(binary, tmp_path):
+    # A slow hold loop leaves exp(-2) of the hold's start in each kept value,
+    # and the start is the reset level plus the share of the previous kept
+    # value over it.
+    hold = 25e-9 + 1e-12 * (IDEAL["delay_p1n_ps"] - IDEAL["delay_p1_ps"])
+    scalars = {**IDEAL, "tau_ps": 1e12 * hold / 2, "reset_v": 0.1, "share": 0.6}
+    kept_at, held = held_record(binary, tmp_path, lines(scalars))
+    settled = sampled_input(kept_at, scalars)[1:]
+    start = scalars["reset_v"] + scalars["share"] * (held[:-1] - scalars["reset_v"])
+    left = math.exp(-round(hold / MODEL_STEP) * MODEL_STEP / (1e-12 * scalars["tau_ps"]))
+    assert np.max(np.abs(held[1:] - (settled + (start - settled) * left))) < 10e-6
 
 
 def test_static_cubic_gives_its_third_harmonic(binary, tmp_path):
