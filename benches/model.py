@@ -17,7 +17,7 @@ sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
 
 import acbench
 import characterise
-from rousha_measure import MeasurementError, SettleError, analyse, measure_sine, read_waveform
+from rousha_measure import MeasurementError, analyse, measure_sine, read_waveform
 from rousha_measure.cli import build_parser, sine_setup
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -32,10 +32,6 @@ RECORDS = {
     "enob":     (256, 13),
     "enob_4m9": (256, 63),
 }
-
-# printed for the agreement when the transistor record is void, so that
-# the row fails
-VOID_GAP_DB = 999.0
 
 # The sine bench's deck is run as it is, with the command bench's own
 # includes in place of its first lines.
@@ -88,18 +84,11 @@ def sine_post():
 
 
 def transistor_sine():
-    """Figures of one fresh transistor run of the sine deck at this corner.
-
-    A record refused by the settle-in check has no THD (None), so that the
-    model's own rows are still printed and judged.
-    """
+    """Figures of one fresh transistor run of the sine deck at this corner."""
     setup = sine_post()
     acbench.run("sine", sine_deck())
     try:
         return setup, measure_sine(read_waveform(acbench.folder() / "sine.txt"), setup)
-    except SettleError as error:
-        print(f"model: transistor sine: {error}", file=sys.stderr)
-        return setup, {**error.figures, "thd_dbc": None}
     except MeasurementError as error:
         sys.exit(f"model: transistor sine: {error}")
 
@@ -127,11 +116,8 @@ def main():
 
     setup, transistors = transistor_sine()
     agreement = record(binary, quiet, setup.points, setup.cycles, "thd")
-    if transistors["thd_dbc"] is None:
-        results["thd_gap_db"] = VOID_GAP_DB
-    else:
-        results["thd_gap_db"] = abs(agreement.thd_dbc - transistors["thd_dbc"])
-        results["transistor_thd_dbc"] = transistors["thd_dbc"]
+    results["thd_gap_db"] = abs(agreement.thd_dbc - transistors["thd_dbc"])
+    results["transistor_thd_dbc"] = transistors["thd_dbc"]
     results["transistor_cm_error_mv"] = transistors["cm_error_mv"]
     results["model_thd_dbc"] = agreement.thd_dbc
     results["model_gain_db"] = agreement.gain_db

@@ -6,12 +6,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import SamplingError, SettleError
+from .errors import RecordError, SamplingError, SettleError
 from .sampling import clock_edges, kept_instants, sample_at, select_edges, time_average
 from .spectrum import analyse
 from .waveform import TIME_COLUMN, pick_column
 
-CM_LIMIT_MV  = 10.0
+CM_DRIFT_MV  = 1.0
 MINIMUM_GAIN = 0.5
 
 
@@ -56,15 +56,18 @@ def measure_sine(columns, setup, source="waveform"):
     output = plus_held - minus_held
 
     # Settle-in check
+    # A record is refused only while its common mode still moves. Its error
+    # against vcm is printed, for a row to judge, because a circuit can
+    # settle at a wrong common mode and still hold a valid record.
     figures = {}
     if setup.vcm is not None:
         cm_error_mv = 1e3 * (0.5 * (plus_held[0] + minus_held[0]) - setup.vcm)
-        if abs(cm_error_mv) > CM_LIMIT_MV:
+        cm_drift_mv = common_mode_drift_mv(plus_held, minus_held)
+        if abs(cm_drift_mv) > CM_DRIFT_MV:
             raise SettleError(
-                f"common mode at the first record sample is {cm_error_mv:.3f} mV "
-                f"from {setup.vcm:g} V, beyond +/-{CM_LIMIT_MV:g} mV: "
-                f"the settle-in has not settled",
-                {"cm_error_mv": cm_error_mv},
+                f"common mode moves by {cm_drift_mv:.3f} mV between the record's halves, "
+                f"beyond +/-{CM_DRIFT_MV:g} mV: the settle-in has not settled",
+                {"cm_error_mv": cm_error_mv, "cm_drift_mv": cm_drift_mv},
             )
 
     # Spectrum of the kept charge, the SHA output beside it
@@ -91,6 +94,21 @@ def measure_sine(columns, setup, source="waveform"):
         current = pick_column(columns, setup.supply, source)
         figures["idd_ma"] = -1e3 * time_average(time, current, edges[0], edges[-1])
     return figures
+
+
+def common_mode_drift_mv(plus, minus):
+    """Mean common mode of a record's second half less its first half, in mV.
+
+    Each half of a coherent record of even length holds a whole number of
+    cycles of every even harmonic of the input, where a fully differential
+    circuit puts its common-mode ripple, so only a common mode that is
+    still settling reads as drift.
+    """
+    common = 0.5 * (np.asarray(plus, dtype=float) + np.asarray(minus, dtype=float))
+    half = common.size // 2
+    if half < 1:
+        raise RecordError("a record of one sample has no common-mode drift")
+    return 1e3 * float(np.mean(common[-half:]) - np.mean(common[:half]))
 
 
 def _spectrum(record, setup, prefix=""):

@@ -92,20 +92,25 @@ def test_rising_edge_is_refused():
     assert "no held signal" in result.stderr
 
 
-def test_wrong_common_mode_prints_figure_then_fails():
+def test_settled_wrong_common_mode_is_printed_with_the_record():
+    # settled 50 mV from vcm: a valid record, whose error a row judges
     result = run("hold_reset.txt", "--vcm", "1.70")
 
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cm_error_mv"] == pytest.approx(-50.0, abs=0.1)
+    assert values["thd_dbc"] == pytest.approx(10 * math.log10(1e-8 + 1e-7), abs=0.05)
+
+
+def test_moving_common_mode_voids_record():
+    result = run("hold_drift.txt", "--vcm", "1.65")
+
     assert result.returncode == 1
-    assert figures(result.stdout) == {"cm_error_mv": pytest.approx(-50.0, abs=0.1)}
+    values = figures(result.stdout)
+    assert list(values) == ["cm_error_mv", "cm_drift_mv"]
+    assert values["cm_error_mv"] > 10.0
+    assert values["cm_drift_mv"] < -1.0
     assert "settle-in has not settled" in result.stderr
-
-
-def test_unsettled_settle_in_voids_record():
-    result = run("hold_reset.txt", "--vcm", "1.65", "--skip", "0")
-
-    assert result.returncode == 1
-    assert figures(result.stdout)["cm_error_mv"] > 10.0
-    assert "settle-in" in result.stderr
 
 
 @pytest.mark.parametrize(

@@ -25,6 +25,7 @@ VDD           = 3.3
 VCM           = 1.65
 CM_STEP       = 0.06
 CM_TAU        = 25e-9
+CM_DRIFT_TAU  = 3e-6
 LOAD_DROOP    = 0.25e-3
 RELEASE_KICK  = 0.01
 IDD_LOW       = 2.0e-3
@@ -146,7 +147,7 @@ def hold_reset_rows(held):
     return np.array(rows)
 
 
-def write_waveform(name, description, periods, with_extras=True):
+def write_waveform(name, description, periods, with_extras=True, cm_tau=CM_TAU):
     held = np.roll(
         tone(128, 7, 0.995, [(2, -80, 0.6), (3, -70, 1.3)]), SKIP
     )
@@ -154,7 +155,7 @@ def write_waveform(name, description, periods, with_extras=True):
     rows = hold_reset_rows(held)
     time, clock, clock_b, release, release_b, output, load = rows.T
 
-    common = VCM + CM_STEP * np.exp(-time / CM_TAU)
+    common = VCM + CM_STEP * np.exp(-time / cm_tau)
     columns = {
         "time": (time, "{:.6e}"),
         "v(p1n)": (clock, "{:.4f}"),
@@ -182,6 +183,13 @@ def write_hold_reset():
         "hold/reset outputs, 4 settle-in + 128 + 1 periods, "
         "held 0.995 V, h2 -80, h3 -70 dBc",
         SKIP + 128 + 1,
+    )
+    write_waveform(
+        "hold_drift.txt",
+        "hold/reset outputs as hold_reset.txt, common mode still settling "
+        "through the record",
+        SKIP + 128 + 1,
+        cm_tau=CM_DRIFT_TAU,
     )
     write_waveform(
         "truncated.txt",
