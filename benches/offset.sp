@@ -40,10 +40,19 @@ let level = supply/2
 let total = 0
 let edge  = 3
 while edge < 11
-  unlet held_at held_plus held_minus
+
+  * A failed measure keeps its old value, and a failed let keeps the last
+  * sample's, so each sample is preset outside its range and checked.
+  let held_at    = 0
+  let held_plus  = -1
+  let held_minus = -1
   meas tran held_at when v(p1n)=$&level fall=$&edge
   meas tran held_plus find v(outp) at=held_at
   meas tran held_minus find v(outn) at=held_at
+  if held_at = 0 | held_plus = -1 | held_minus = -1
+    echo "Error: offset, no held value at falling edge $&edge of p1n"
+    quit 1
+  end
   let held_v = held_plus - held_minus
   let total = total + held_v
   let edge = edge + 1
