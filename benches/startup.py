@@ -65,10 +65,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Loosened for this transient alone. Against 1e-4 it reads the same
-* start-up times to 0.1 ns and moves the final common mode by under
-* 0.06 mV, in two thirds of the time.
-option reltol=3e-4
+* Loosened for this transient alone. Against 3e-4 it reads the same
+* start-up times and moves the final tail by 0.002 %, the common mode by
+* 0.18 mV and the held ratio by 7e-5 at the four corners, in 62 % of the
+* CPU time.
+option reltol=1e-3
 
 * op-amp tail, every finger
 save p1n outp outn inp inn {tail_vectors}
