@@ -47,8 +47,9 @@ def measure_startup(columns, clock, plus, minus, tail, vcm, source="waveform",
     input, and with a reference tail current (A) the final tail as an error
     against it.
 
-    A start-up time that cannot be read raises SettleError, which carries
-    the final values so that a bench can still print them.
+    A start-up time or tail error that cannot be read raises SettleError,
+    which carries the final values read so that a bench can still print
+    them.
     """
     time = columns["time"]
     clock_values = pick_column(columns, clock, source)
@@ -67,11 +68,13 @@ def measure_startup(columns, clock, plus, minus, tail, vcm, source="waveform",
     final_current = final_value(current)
     final_held = final_value(held)
     finals = {"tail_ua": 1e6 * final_current}
+    unread = []
     if reference_tail is not None:
-        if not reference_tail > 0:
-            raise MeasurementError(f"{source}: reference tail current {reference_tail:.6g} A is not positive")
         finals["tail_op_ua"] = 1e6 * reference_tail
-        finals["tail_error_pct"] = 100 * (final_current - reference_tail) / reference_tail
+        if reference_tail > 0:
+            finals["tail_error_pct"] = 100 * (final_current - reference_tail) / reference_tail
+        else:
+            unread.append(f"reference tail current {reference_tail:.6g} A is not positive")
     finals["cm_error_mv"] = 1e3 * (final_value(common) - vcm)
     finals["held_mv"] = 1e3 * final_held
     if (input_plus is None) != (input_minus is None):
@@ -93,7 +96,9 @@ def measure_startup(columns, clock, plus, minus, tail, vcm, source="waveform",
         common_time = settle_time(edges, common, vcm, COMMON_BAND)
         held_time = settle_time(edges, held, final_held, HELD_BAND)
     except MeasurementError as error:
-        raise SettleError(f"{source}: start-up time not read: {error}", finals) from None
+        unread.insert(0, f"start-up time not read: {error}")
+    if unread:
+        raise SettleError(f"{source}: {'; '.join(unread)}", finals)
     return {
         "time_us": 1e6 * max(tail_time, common_time, held_time),
         "tail_time_us": 1e6 * tail_time,

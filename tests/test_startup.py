@@ -108,8 +108,10 @@ def test_common_mode_still_moving_keeps_its_final_values():
 
 def test_reference_and_input_faults_are_refused():
     columns = startup_columns(0.2e-6, 0.3e-6)
-    with pytest.raises(MeasurementError, match="not positive"):
+    with pytest.raises(SettleError, match="not positive") as caught:
         finals(columns, reference=0.0)
+    assert "tail_error_pct" not in caught.value.figures
+    assert caught.value.figures["held_ratio"] == pytest.approx(0.2e-3 / 0.5, abs=1e-9)
     with pytest.raises(MeasurementError, match="too small"):
         finals(startup_columns(0.2e-6, 0.3e-6, driven=0.0))
     with pytest.raises(MeasurementError, match="both input columns"):
