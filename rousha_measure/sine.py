@@ -8,7 +8,7 @@ import numpy as np
 
 from .errors import RecordError, SamplingError, SettleError
 from .sampling import clock_edges, kept_instants, sample_at, select_edges, time_average
-from .spectrum import analyse
+from .spectrum import HARMONIC_ORDERS, analyse
 from .waveform import TIME_COLUMN, pick_column
 
 CM_DRIFT_MV  = 1.0
@@ -56,13 +56,13 @@ def measure_sine(columns, setup, source="waveform"):
     output = plus_held - minus_held
 
     # Settle-in check
-    # A record is refused only while its common mode still moves. Its error
-    # against vcm is printed, for a row to judge, because a circuit can
-    # settle at a wrong common mode and still hold a valid record.
+    # A record is refused only while its common mode still moves. A common
+    # mode settled away from vcm leaves a valid record, so its error is
+    # printed for a row to judge.
     figures = {}
     if setup.vcm is not None:
         cm_error_mv = 1e3 * (0.5 * (plus_held[0] + minus_held[0]) - setup.vcm)
-        cm_drift_mv = common_mode_drift_mv(plus_held, minus_held)
+        cm_drift_mv = common_mode_drift_mv(plus_held, minus_held, setup.cycles)
         if abs(cm_drift_mv) > CM_DRIFT_MV:
             raise SettleError(
                 f"common mode moves by {cm_drift_mv:.3f} mV between the record's halves, "
@@ -96,19 +96,25 @@ def measure_sine(columns, setup, source="waveform"):
     return figures
 
 
-def common_mode_drift_mv(plus, minus):
-    """Mean common mode of a record's second half less its first half, in mV.
+def common_mode_drift_mv(plus, minus, cycles):
+    """Move of a record's common mode from its first half to its second, in mV.
 
-    Each half of a coherent record of even length holds a whole number of
-    cycles of every even harmonic of the input, where a fully differential
-    circuit puts its common-mode ripple, so only a common mode that is
-    still settling reads as drift.
+    The common mode can follow the signal (a single-ended drive, a circuit
+    fault), so the input's fundamental and the harmonics that THD counts
+    are fitted alongside the step between the halves, and only a common
+    mode that is still settling reads as drift.
     """
     common = 0.5 * (np.asarray(plus, dtype=float) + np.asarray(minus, dtype=float))
-    half = common.size // 2
-    if half < 1:
+    count = common.size
+    if count < 2:
         raise RecordError("a record of one sample has no common-mode drift")
-    return 1e3 * float(np.mean(common[-half:]) - np.mean(common[:half]))
+    index = np.arange(count)
+    columns = [np.ones(count), (index >= count - count // 2).astype(float)]
+    for order in (1, *HARMONIC_ORDERS):
+        phase = 2 * np.pi * order * cycles * index / count
+        columns += [np.cos(phase), np.sin(phase)]
+    fit = np.linalg.lstsq(np.column_stack(columns), common, rcond=None)[0]
+    return 1e3 * float(fit[1])
 
 
 def _spectrum(record, setup, prefix=""):

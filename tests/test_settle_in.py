@@ -48,24 +48,30 @@ def record_common(offset=0.0, ripple=0.0, drift=None):
     return common
 
 
-def test_ripple_at_even_harmonics_is_no_drift():
-    phase = 2 * np.pi * CYCLES * np.arange(POINTS) / POINTS
-    common = 0.035 + 0.013 * np.cos(2 * phase + 0.3) + 0.002 * np.sin(4 * phase)
-    assert common_mode_drift_mv(common, common) == pytest.approx(0.0, abs=1e-9)
+def record_phase():
+    return 2 * np.pi * CYCLES * np.arange(POINTS) / POINTS + 0.4
 
 
-def test_linear_drift_gives_its_half_record_move():
-    # a + D n/(N-1): the halves' means differ by D (N/2)/(N-1)
-    common = VCM + 4e-3 * np.arange(POINTS) / (POINTS - 1)
-    assert common_mode_drift_mv(common, common) == pytest.approx(4.0 * (POINTS / 2) / (POINTS - 1), rel=1e-9)
-    assert common_mode_drift_mv(common[::-1], common[::-1]) == pytest.approx(-4.0 * (POINTS / 2) / (POINTS - 1),
-                                                                          rel=1e-9)
+def test_common_mode_following_the_signal_is_no_drift():
+    # fundamental, as a single-ended drive gives, and the even harmonics
+    # of a fully differential circuit
+    phase = record_phase()
+    common = VCM + 0.035 + 2e-3 * np.sin(phase + 1.1) + 0.013 * np.cos(2 * phase + 0.3) + 1e-3 * np.sin(9 * phase)
+    assert common_mode_drift_mv(common, common, CYCLES) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_between_halves_reads_its_size():
+    phase = record_phase()
+    ripple = 2e-3 * np.sin(phase) + 5e-3 * np.cos(2 * phase)
+    for step in (3e-3, -3e-3):
+        common = VCM + ripple + step * (np.arange(POINTS) >= POINTS // 2)
+        assert common_mode_drift_mv(common, common, CYCLES) == pytest.approx(1e3 * step, abs=1e-9)
 
 
 def test_drift_uses_both_outputs():
-    plus = VCM + 2e-3 * np.arange(POINTS) / (POINTS - 1)
+    plus = VCM + 2e-3 * (np.arange(POINTS) >= POINTS // 2)
     minus = np.full(POINTS, VCM)
-    assert common_mode_drift_mv(plus, minus) == pytest.approx(0.5 * common_mode_drift_mv(plus, plus), rel=1e-12)
+    assert common_mode_drift_mv(plus, minus, CYCLES) == pytest.approx(1.0, abs=1e-9)
 
 
 def test_settled_offset_record_is_kept_and_its_error_printed():
@@ -92,4 +98,4 @@ def test_small_drift_is_kept_in_either_direction():
 
 def test_one_sample_has_no_drift():
     with pytest.raises(MeasurementError):
-        common_mode_drift_mv([VCM], [VCM])
+        common_mode_drift_mv([VCM], [VCM], CYCLES)
