@@ -84,9 +84,9 @@ echo "steps = $&steps"
 
 # The final tail is judged against this plain operating point, not the
 # cmfb trim, so that a fault which stops the trim still leaves the rows
-# judged. In hold the tail is set by the bias alone: the summing nodes and
-# vx, which float at DC, sit at vcm, and the cmfb node is tied to vbn, the
-# level at which the sinks balance, while the output common mode rails.
+# judged. In hold the tail is set by the bias alone. The summing nodes and
+# vx, which float at DC, are tied to vcm and the cmfb node to vbn, the
+# level at which the sinks balance, and the output common mode rails.
 REFERENCE = """* rousha tail current, operating point at full supply
 .include {header}
 .include {netlist}

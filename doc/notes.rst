@@ -461,6 +461,259 @@ ff_3v6_85. The bench keeps the voltage-based figure, which is the
 larger. The charge-based reading needs a measurement source in the
 noise deck and was not made part of the bench.
 
+2.13 Start-up judged by its final values
+----------------------------------------
+
+The start-up bench drove its inputs at vcm, so a dead op-amp held about
+zero differential, and its row asked only that the tail and the output
+common mode settle, not where (DR24). A wiring slip that swaps S1's
+inputs makes the SHA hold -(inp - inn), which no row saw (DR33). A tail
+judged against the trimmed operating point showed nothing under a fault
+of the circuit, because the trim shares the fault and stops with "never
+crosses vcm" before any row is judged (DR34).
+
+The bench now drives 0.5 V differential about vcm through the 50 ohm
+sources, ramped from zero with vcm in 1 us, and three own rows judge the
+means over the last five p1n edges. startup_tail holds the op-amp's own
+tail within 5 % of a plain .op, startup_cm holds the output common mode
+within 20 mV of vcm, and startup_ratio holds the signed ratio of the
+held differential output to the input at the pins to 0.99 to 1.01. Only
+the ratio sees the SHA's polarity. The locked row keeps startup.time_us
+as it was defined.
+
+The plain .op is the whole circuit at full supply with the clock held
+high. In hold the summing nodes and vx float at DC, so they are tied to
+vcm, and the cmfb node is tied to vbn, the level at which the bias
+replica balances the sinks, each through a noiseless 1 GOhm. The output
+common mode is left to rail, but the input pair sits at vcm as it does
+in operation, so the tail is set by the bias alone. Ties of the cmfb
+node from 0.9 V to 1.45 V moved the tail by 0.05 uA in 1,361.2 uA while
+the output common mode went from 3.20 V to 0.14 V (scratch decks, tt,
+extracted sha_core). In sampling, S2 would tie the pair's gates to the
+railed outputs. A start-up time that cannot be read, or a reference
+tail that is not positive, still leaves the final values printed before
+the bench fails.
+
+The bench read the figures below (startup, reltol 1e-3, extracted
+sha_core, CPU-seconds of ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - time_us
+     - tail_error_pct
+     - cm_error_mv
+     - held_ratio
+     - CPU s
+   * - tt
+     - 1.2765
+     - 0.0011
+     - -2.222
+     - 0.99681
+     - 171
+   * - ss_3v0_m40
+     - 1.2765
+     - -0.0305
+     - 0.548
+     - 0.99656
+     - 198
+   * - ss_3v0_85
+     - 1.2269
+     - -0.0312
+     - 1.659
+     - 0.99654
+     - 171
+   * - ff_3v6_85
+     - 1.3264
+     - 0.0355
+     - -4.665
+     - 0.99674
+     - 170
+
+The start-up time is set by the output common mode at every corner. The
+tail comes within 5 % at 0.98 us and the held output within 1 mV at
+1.03 us, at the end of the ramp. The held ratio sits 0.32 % to 0.35 %
+low, which is the circuit's gain of about -0.03 dB (section 1.11).
+
+Three scratch runs on patched copies show each new row failing
+(startup, tt, extracted sha_core, reltol 1e-3). signoff sim refused the
+copy with the tail cut, because its netlist is no longer an extraction
+of the layout, so that copy ran ``python3 benches/startup.py`` with the
+header and netlist of the clean run's folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change on the copy
+     - tail_error_pct
+     - cm_error_mv
+     - held_ratio
+     - start-up time
+     - rows missed
+     - CPU s
+   * - the op-amp's tail (X31) with its source on a net of its own, extracted netlist
+     - not read, the .op's tail is 0 A
+     - -413.4
+     - -0.634
+     - not read, the common mode still 413 mV out at 5.98 us
+     - startup_ratio and startup_cm printed out of band, startup_tail and startup without a value, and the bench fails
+     - 159
+   * - S1's inputs swapped at xcore in design/rousha.spice
+     - 0.0025
+     - -2.247
+     - -0.99669
+     - 1.2765 us
+     - startup_ratio alone
+     - 175
+   * - iref ramped to 16 uA in the transient, 20 uA in the .op
+     - -19.47
+     - -2.513
+     - 0.99683
+     - 1.3265 us
+     - startup_tail alone
+     - 175
+
+2.14 Held values and a failed .op in the control blocks
+-------------------------------------------------------
+
+offset.sp unset held_at, held_plus and held_minus before each of its
+eight samples, but not held_v. A failed measure then made the let of
+held_v fail, and a failed let keeps the vector's old value, so the mean
+counted the previous sample twice (a small deck with one edge too many,
+ngspice-45). Each sample's three values are now preset outside their
+range and checked, and a missing one stops ngspice with an error.
+
+trim.control judged its final .op by the length of op_cm_error_mv, on
+the belief that a failed .op keeps the DC sweep's vectors. In
+ngspice-45 a failed .op leaves a new, empty plot, so the let on v(outp)
+fails, the vector is never made, and the test could not fire (a small
+deck whose .op cannot converge, with the transient fallback turned off
+by ``optran 1 1 1 0 0 0``). The trim now presets the point count of
+v(outp) and requires exactly one. Note that with the fallback on, as
+installed, a .op whose Newton iterations, gmin stepping and source
+stepping all fail is finished by a transient and leaves a full plot, so
+only the 1 mV check of the common mode judges that case. The offset
+bench read the same vos_mv (0.039 mV) and op_cm_error_mv
+(-0.0133722 mV) with the old and the new control blocks, at 26.9 and
+26.8 CPU-seconds (offset, tt, nominal sample, extracted sha_core).
+
+2.15 Sine record settled at a wrong common mode
+-----------------------------------------------
+
+Under the planted clkgen fault the model bench's transistor record was
+refused by the settle-in check, which then stood at 10 mV on the common
+mode at the first record sample (43.9 mV at tt), and the agreement
+printed 999 dB, a value that reads like a figure (DR26). A void record
+that fails the bench would lose the fault's catch, because signoff
+counts a crashed run as no catch. One run of the model bench on a
+patched copy (model, tt, extracted sha_core, 441 CPU-seconds) shows that
+the record has settled at a wrong common mode and is not still moving.
+Over its 128 samples the common mode averages 34.6 mV above vcm and
+follows the signal with 13.1 mV at twice the input frequency, with the
+PMOS halves on p2b on through hold (section 2.17). Its mean moves by 0.12 mV
+between the record's halves, against 0.005 mV on the clean circuit.
+
+Fix: the settle-in check refuses a record whose common mode moves by
+more than 1 mV between the record's halves. The move is the step
+between the halves in a least-squares fit that also holds the input's
+fundamental and the harmonics that THD counts, so a common mode that
+follows the signal does not read as drift. The error at the first record
+sample is still printed as cm_error_mv and judged by the own row
+sine_settle_in (10 mV), so no gate is eased. A record that is still
+refused fails the model bench, in place of the 999 dB of section 7.8.
+
+The table lists cm_error_mv and the move, both in mV, of every record
+(sine and sine_se, extracted sha_core; the fault's records from the sine
+bench on a patched copy, tt from the model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - tt
+     - ss_3v0_m40
+     - ss_3v0_85
+     - ff_3v6_85
+   * - sine
+     - -2.38, -0.005
+     - 0.41, -0.003
+     - 1.68, -0.005
+     - -4.77, -0.009
+   * - sine_se
+     - -1.19, -0.020
+     - 1.43, -0.004
+     - 3.02, -0.013
+     - -3.59, -0.009
+   * - sine, clkgen fault
+     - 43.94, 0.117
+     - 53.53, 0.191
+     - 55.30, 0.265
+     - 39.39, 0.088
+
+A first form of the check compared the plain means of the halves. Each
+half holds a whole number of cycles of every even harmonic, but not of
+the fundamental, and the single-ended records, whose common mode
+carries 1.8 mV to 2.3 mV at the fundamental, read -0.27 to -0.40 mV
+from it, which the fit removes. Every figure of both benches at the four
+corners is the same, digit for digit, from the old and the new
+post-processing of the same waveforms (sine and sine_se, 198 to 237
+CPU-seconds a run), and the sine figures equal those of the README's
+results table from the last clean-clone run (THD -96.53 dBc at tt and
+-87.39 dBc at ff_3v6_85, common mode -4.77 mV at ff_3v6_85). The
+fault's records at the other corners read -31.52, -38.83 and
+-53.91 dBc (sine, patched copy).
+
+With the new check the model bench under the fault printed
+thd_gap_db = 1.61 dB (transistors -46.83 dBc, model -48.44 dBc) and
+model_enob 7.73 bit, which fails its row, so the fault is still caught
+at tt (model, tt, patched copy, 461 CPU-seconds). The model bench under
+the fault was not run at the other corners. Its transistor records
+there are the sine records above, which the check keeps. The clean model
+bench read enob_bits 11.11 and thd_gap_db 0.864 dB, as in the README's
+results table (model, tt, 465 CPU-seconds).
+
+2.16 Model tests blind to a sign flip
+-------------------------------------
+
+The model's tests judged THD, gain in dB and SINAD, which a flipped
+output sign leaves unchanged, and no case depended on the hand-over of
+the kept value. Two cases now compare every held value of a record with
+a value worked out by hand. With ideal parameters each held value must
+be the input at its p2e edge behind S1's tracking lag, within 10 uV.
+With a hold loop slow enough to leave exp(-2) of each hold's start in
+the kept value, that start must be the reset level plus the share of
+the previous kept value over it, within 10 uV. The model as committed
+met them within 0.75 uV and 0.65 uV. Three scratch copies of
+model/rousha.sv were run against the tests, and each failed a new case
+while the eight earlier cases passed. They were the output's sign
+flipped, the hold started at the reset level, and the kept value taken
+from the settled target instead of the output. A hold one model step
+longer or shorter misses the second case by 66 uV.
+
+The fits of model/characterise.py are now pure functions
+(``static_figures``, ``ramp_fit`` and ``static_solution``), called by
+the bench as before. On a random swept curve and ramp they return bit
+for bit what the previous code computed. They are tested against an
+op-amp curve of known offset, gain and cubic term, whose middle and edge
+gains are known, and a ramp whose gain and residual are known.
+
+2.17 Fault texts
+----------------
+
+The planted faults' patches said less than they do. With the p2b
+driver fed from p2b_1 (tests/faults/clkgen_p2b_tap.patch), p2b has the
+polarity of p2, so every PMOS on p2b is off in sampling and on through
+hold. S1 samples through its NMOS alone and in hold joins both inputs to
+the Cs input plates that S5 shorts. The CMFB's PMOS halves on p2b join
+each output to a refresh plate held at vcm through hold, and its p2b
+dummy switches with p2, so its charge adds to that of the p2 switches.
+With S1's PMOS gates on p2 (tests/faults/s1_nmos_only.patch) the PMOS
+halves are off while S1 samples but on through hold. Both texts now say
+so. All three patches still apply to the tree (``patch -p1
+--dry-run``), and the text of sha_core_swapped_unit.patch was found
+right.
+
 3. Layout
 =========
 
@@ -927,23 +1180,93 @@ fifth p1n edge on, over 640 ns at reltol 1e-4 with a 0.1 ns cap. Only
 the first two held values sit apart from the later ones (up to 45 uV
 low while the common mode leaves the trim), so the eight values are now
 read from the third edge on, over 490 ns, at reltol 3e-4 with a 0.5 ns
-cap. Each sample moved by under 5 uV and the 3-sigma spread read
--0.2775 to 0.2733 mV against -0.2771 to 0.2763 mV (offset, tt, 30
-samples), at 765 against 1,396 CPU-seconds. reltol 1e-3 moved single
-samples by up to 10 uV, at the edge of the bound, so it was not kept.
+cap. On the circuit of that time each sample moved by under 5 uV and
+the 3-sigma ends by under 4 uV, in 45 % less CPU time (offset, tt, 30
+samples). reltol 1e-3 moved single samples by up to 10 uV, at the edge
+of the bound, so it was not kept. The current figures are those of the
+clean-clone run of section 7.10, which read 0.2866 mV at 3 sigma (the
+README's results table) in 945 run-folder seconds.
 
-For the start-up row the bound was 0.05 us (one clock period, the
-figure's own step) on the start-up time and its two parts, 0.1 % on the
-final tail current and 0.1 mV on the final common-mode error. reltol
-1e-3 read the same start-up times to 0.1 ns at the four corners (1.1762,
-1.2262, 1.2765 and 1.1261 us at tt, ss_3v0_m40, ss_3v0_85 and
-ff_3v6_85) at 664 against 1,267 CPU-seconds, but moved the final
-common-mode error by up to 0.30 mV (ss_3v0_85), past its bound, and
-5e-4 moved it by 0.14 mV (ss_3v0_m40). reltol 3e-4 kept it within
-0.05 mV and the times within 2 ns, at 923 to 996 CPU-seconds, and is
-kept. A 2 ns step cap saved nothing, because most of the steps sit
-around the clock edges. The run still reaches 6 us, so that any start-up
-time up to the 5 us limit can be read.
+The start-up bench ran its transient for 6 us at reltol 3e-4, which
+took 1,171 run-folder seconds over the four corners in the clean-clone
+run of section 7.10. With the final-value rows of section 2.13, the
+bound for reltol 1e-3 was set before the runs at one clock period
+(0.05 us) on the start-up time and each of its three parts, and at a
+tenth of each final-value row's band: 0.5 % on the tail error, 2 mV on
+the common-mode error and 0.001 on the held ratio. The table lists both
+tolerances on the new bench (startup, extracted sha_core, CPU-seconds of
+``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - time_us
+     - tail_error_pct
+     - cm_error_mv
+     - held_ratio
+     - CPU s
+   * - tt, 3e-4
+     - 1.2765
+     - 0.0000
+     - -2.076
+     - 0.99676
+     - 289
+   * - tt, 1e-3
+     - 1.2765
+     - 0.0011
+     - -2.222
+     - 0.99681
+     - 171
+   * - ss_3v0_m40, 3e-4
+     - 1.2765
+     - -0.0325
+     - 0.726
+     - 0.99649
+     - 318
+   * - ss_3v0_m40, 1e-3
+     - 1.2765
+     - -0.0305
+     - 0.548
+     - 0.99656
+     - 198
+   * - ss_3v0_85, 3e-4
+     - 1.2269
+     - -0.0330
+     - 1.817
+     - 0.99652
+     - 255
+   * - ss_3v0_85, 1e-3
+     - 1.2269
+     - -0.0312
+     - 1.659
+     - 0.99654
+     - 171
+   * - ff_3v6_85, 3e-4
+     - 1.3264
+     - 0.0358
+     - -4.597
+     - 0.99675
+     - 276
+   * - ff_3v6_85, 1e-3
+     - 1.3264
+     - 0.0355
+     - -4.665
+     - 0.99674
+     - 170
+
+At reltol 1e-3 every start-up time and each of its parts read the same
+to 0.01 ns, the tail error moved by at most 0.002 %, the common-mode
+error by at most 0.18 mV (ss_3v0_m40) and the held ratio by at most
+7e-5 (ss_3v0_m40), all within the bound, and the four corners took 710
+against 1,137 CPU-seconds, so 1e-3 is kept. The earlier runs of this
+section had found 1e-3 moving the final common mode by 0.30 mV at
+ss_3v0_85, past a bound of 0.1 mV set while the row asked only that it
+settle. The plain .op for the tail adds about a second a corner. A 2 ns
+step cap saved nothing on the earlier bench, because most of the steps
+sit around the clock edges. The run still reaches 6 us, so that any
+start-up time up to the 5 us limit can be read with 20 p1n edges after
+it.
 
 7.7 Clock rows measured before the summing nodes settle
 -------------------------------------------------------
