@@ -27,19 +27,21 @@ rinn     srcn    inn     50
 .control
 set num_threads=1
 
-* held values at the falling edges of p1n 3 to 10
+* held values at the falling edges of p1n 3 to 6
 * The first two hold phases are skipped, because their held values sit up
 * to 45 uV below the later ones while the common mode leaves the trim.
+* Four values read each sample's mean of edges 3 to 10 within 5.1 uV
+* (design notes, section 7.11).
 save p1n outp outn
 
 * Loosened for this transient alone. Against 1e-4 it moves each sample's
 * offset by less than 3 uV, where 1e-3 moves it by up to 10 uV.
 option reltol=3e-4
-tran 0.05n 490n 0 0.5n
+tran 0.05n 290n 0 0.5n
 let level = supply/2
 let total = 0
 let edge  = 3
-while edge < 11
+while edge < 7
 
   * A failed measure keeps its old value, and a failed let keeps the last
   * sample's, so each sample is preset outside its range and checked.
@@ -57,7 +59,7 @@ while edge < 11
   let total = total + held_v
   let edge = edge + 1
 end
-let vos_mv = 1000*total/8
+let vos_mv = 1000*total/4
 echo "vos_mv = $&vos_mv"
 .endc
 .end
