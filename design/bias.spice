@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------
 * Every nmos stack here takes its gates from iref alone, so no branch can
 * rest at zero current once iref flows and no start-up circuit is needed.
-* vbn comes from a 1:24 replica of one op-amp half (load, half tail,
+* vbn comes from a 1:28 replica of one op-amp half (load, half tail,
 * input device, sink and cascode), so the sinks balance the pmos currents
 * with cmfb at vbn.
 
@@ -28,11 +28,11 @@ xncc   vbnc   vbpc   ns     avdd   sg13_hv_pmos  w=10u    l=0.5u   ng=1   ; as x
 xncd   vbnc   vbnc   avss   avss   sg13_hv_nmos  w=2.7u   l=3u     ng=1   ; sets sink vds near vdss + 0.15 to 0.2 V
 
 * ---------------------------------------------------------------- sink replica
-xrls   rls    vbp    avdd   avdd   sg13_hv_pmos  w=10u    l=1u     ng=1   ; load, 1:24
-xrlc   vbn    vbpc   rls    avdd   sg13_hv_pmos  w=10u    l=0.5u   ng=1   ; load cascode, 1:24
-xrts   rtail  vbp    avdd   avdd   sg13_hv_pmos  w=9u     l=1u     ng=1   ; half tail, 1:24
+xrls   rls    vbp    avdd   avdd   sg13_hv_pmos  w=10u    l=1u     ng=1   ; load, 1:28
+xrlc   vbn    vbpc   rls    avdd   sg13_hv_pmos  w=10u    l=0.5u   ng=1   ; load cascode, 1:28
+xrts   rtail  vbp    avdd   avdd   sg13_hv_pmos  w=9u     l=1u     ng=1   ; half tail, 1:28
 xrin   rfold  vbnc   rtail  rtail  sg13_hv_pmos  w=30u    l=0.4u   ng=3   ; input copy, gate at vbnc near vcm so xrts sees the tail vsd
-xrsk   rfold  vbn    avss   avss   sg13_hv_nmos  w=6u     l=1u     ng=1   ; both sink halves of one side, 1:24
-xrnc   vbn    vbnc   rfold  avss   sg13_hv_nmos  w=30u    l=1.5u   ng=1   ; nmos cascode, 1:24, sets the sink vds as in the op-amp
+xrsk   rfold  vbn    avss   avss   sg13_hv_nmos  w=6u     l=1u     ng=1   ; both sink halves of one side, 1:28
+xrnc   vbn    vbnc   rfold  avss   sg13_hv_nmos  w=30u    l=1.5u   ng=1   ; nmos cascode, 1:28, sets the sink vds as in the op-amp
 
 .ends bias

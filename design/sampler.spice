@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------
 * sampler.spice  bottom-plate sampling network, Cs Cf S1 to S5
 * ---------------------------------------------------------------
-* Each capacitor is eight 375 fF cap_cmim units (w = l = 15.76 um) so that
+* Each capacitor is eight 500 fF cap_cmim units (w = 15.76 um, l = 21.0 um) so that
 * the four can be drawn as one common-centroid array. PLUS (top plate)
 * always faces the summing node, so the bottom-plate parasitic hangs on a
 * driven node.
@@ -12,7 +12,7 @@
 * PMOS:NMOS = 2.25 from benches/ron.sp, the flattest even part of R over
 * 1.0 to 2.0 V at both ss corners
 xs1np   inp   p2    csp   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; 59 ohm mid-swing at tt, 108 at ss_3v0_85
-xs1pp   inp   p2b   csp   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; ratio 2.25, dR x Cs 20 ohm pF
+xs1pp   inp   p2b   csp   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; ratio 2.25, dR x Cs 27 ohm pF
 xs1nn   inn   p2    csn   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; as xs1np
 xs1pn   inn   p2b   csn   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; as xs1pp
 
@@ -24,7 +24,7 @@ xs2nn   outn  p2e   sump  avss  sg13_hv_nmos  w=50u  l=0.45u  ng=10  ; as xs2np
 xs2pn   outn  p2eb  sump  avdd  sg13_hv_pmos  w=30u  l=0.40u  ng=6   ; as xs2pp
 
 * ---------------------------------------------------------------- S3 feedback plate reset
-xs3p    cfp   p2    vcm   avss  sg13_hv_nmos  w=20u  l=0.45u  ng=4   ; 1.5 V node, 23 ns to reset 3 pF
+xs3p    cfp   p2    vcm   avss  sg13_hv_nmos  w=20u  l=0.45u  ng=4   ; 1.5 V node, 150 ohm at tt, tau 0.6 ns with Cf
 xs3n    cfn   p2    vcm   avss  sg13_hv_nmos  w=20u  l=0.45u  ng=4   ; as xs3p
 
 * ---------------------------------------------------------------- S4 feedback close
@@ -39,43 +39,43 @@ xs5n    csp   p1    csn   avss  sg13_hv_nmos  w=30u  l=0.45u  ng=6   ; vx sits n
 xs5p    csp   p1b   csn   avdd  sg13_hv_pmos  w=60u  l=0.40u  ng=12  ; pole with Cs/2 above 1 GHz
 
 * ---------------------------------------------------------------- Cs, positive side
-xcsp1   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp2   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp3   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp4   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp5   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp6   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp7   sumn  csp   cap_cmim  w=15.76u  l=15.76u
-xcsp8   sumn  csp   cap_cmim  w=15.76u  l=15.76u
+xcsp1   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp2   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp3   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp4   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp5   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp6   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp7   sumn  csp   cap_cmim  w=15.76u  l=21.0u
+xcsp8   sumn  csp   cap_cmim  w=15.76u  l=21.0u
 
 * ---------------------------------------------------------------- Cs, negative side
-xcsn1   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn2   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn3   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn4   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn5   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn6   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn7   sump  csn   cap_cmim  w=15.76u  l=15.76u
-xcsn8   sump  csn   cap_cmim  w=15.76u  l=15.76u
+xcsn1   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn2   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn3   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn4   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn5   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn6   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn7   sump  csn   cap_cmim  w=15.76u  l=21.0u
+xcsn8   sump  csn   cap_cmim  w=15.76u  l=21.0u
 
 * ---------------------------------------------------------------- Cf, positive side
-xcfp1   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp2   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp3   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp4   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp5   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp6   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp7   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
-xcfp8   sumn  cfp   cap_cmim  w=15.76u  l=15.76u
+xcfp1   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp2   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp3   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp4   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp5   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp6   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp7   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
+xcfp8   sumn  cfp   cap_cmim  w=15.76u  l=21.0u
 
 * ---------------------------------------------------------------- Cf, negative side
-xcfn1   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn2   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn3   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn4   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn5   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn6   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn7   sump  cfn   cap_cmim  w=15.76u  l=15.76u
-xcfn8   sump  cfn   cap_cmim  w=15.76u  l=15.76u
+xcfn1   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn2   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn3   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn4   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn5   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn6   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn7   sump  cfn   cap_cmim  w=15.76u  l=21.0u
+xcfn8   sump  cfn   cap_cmim  w=15.76u  l=21.0u
 
 .ends sampler

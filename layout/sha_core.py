@@ -14,12 +14,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 # ---------------------------------------------------------------- device sizes
 # PCell, gate length, finger width and fingers of design/*.spice
-TAIL   = ("pmosHV", 1.0,  9.0, 48)
+TAIL   = ("pmosHV", 1.0,  9.0, 56)
 PAIR   = ("pmosHV", 0.4, 10.0, 78)
-PSRC   = ("pmosHV", 1.0, 10.0, 24)
-PCAS   = ("pmosHV", 0.5, 10.0, 24)
-NCAS   = ("nmosHV", 1.5, 30.0, 24)
-SINK   = ("nmosHV", 1.0,  6.0, 12)
+PSRC   = ("pmosHV", 1.0, 10.0, 28)
+PCAS   = ("pmosHV", 0.5, 10.0, 28)
+NCAS   = ("nmosHV", 1.5, 30.0, 28)
+SINK   = ("nmosHV", 1.0,  6.0, 14)
 S1N    = ("nmosHV", 0.45, 5.0,  8)
 S1P    = ("pmosHV", 0.4,  5.0, 18)
 S2N    = ("nmosHV", 0.45, 5.0, 10)
@@ -30,11 +30,19 @@ S4P    = ("pmosHV", 0.4,  5.0, 22)
 S5N    = ("nmosHV", 0.45, 5.0,  6)
 S5P    = ("pmosHV", 0.4,  5.0, 12)
 
-# cap_cmim sides
+# cap_cmim sides, the sampler units UNIT wide and UNIT_L long
 UNIT    = 15.76
+UNIT_L  = 21.0
 LOAD    = 25.0
 SENSE   = 16.28
 REFRESH = 11.5
+
+# The array keeps its top edge under S2 and grows downwards, so the rows
+# below it move down by LOWER.
+PX, PY    = UNIT + 4.9, UNIT_L + 1.9        # array pitch, a bottom-plate channel between columns
+TOP_ARRAY = 52.03                           # top edge of the dummy ring
+Y_ARRAY   = TOP_ARRAY - 2.5 * PY - UNIT_L / 2
+LOWER     = Y_ARRAY - 2.5 * PY - UNIT_L / 2 + TOP_ARRAY
 
 # Input pair units, two fingers each about a shared drain: A is xinp, B is
 # xinn, d a dummy tied to tail. Rows 0 and 2 mirror each other and row 1
@@ -52,9 +60,9 @@ ARRAY_ROWS  = ["sffs", "sffs", "fssf", "fssf", "fssf", "fssf", "sffs", "sffs"]
 
 # ---------------------------------------------------------------- floor plan
 # y of each row's active (x = 0 is the axis, p side on the left)
-Y_SWN   = -92.0                             # sampler switches, nmos
-Y_SWP   = -80.0                             # sampler switches, pmos
-Y_JOG   = -67.0                             # jogs from the bottom-plate buses
+Y_SWN   = -92.0 + LOWER                     # sampler switches, nmos
+Y_SWP   = -80.0 + LOWER                     # sampler switches, pmos
+Y_JOG   = -67.0 + LOWER                     # jogs from the bottom-plate buses
 Y_LANE  =  65.45                            # S2 clock lines, under the capacitors
 Y_S2N   =  70.0                             # S2, nmos
 Y_S2P   =  80.0                             # S2, pmos
@@ -64,7 +72,6 @@ Y_PAIR  = 115.0                             # input pair, three rows 16 um apart
 Y_CAS   = 130.0                             # nmos cascodes
 Y_SINK  = 133.0                             # folded sinks
 Y_TOP   = 170.0                             # pmos loads and tail
-PX, PY  = UNIT + 4.9, UNIT + 1.9            # array pitch, a bottom-plate channel between columns
 X_AVSS  = 4.5 * PX + UNIT / 2 + 1.45        # avss spines, under the array's outer tabs
 X_SPINE = 106.5                             # first edge spine, then 1.6 um apart outwards
 X_CMFB  = 96.0                              # outer end of the cmfb switch rows
@@ -281,7 +288,7 @@ rect("nwell", -end - 1.2, Y_TOP - 3.4, end + 1.2, Y_TOP + 15.8)
 # ---------------------------------------------------------------- nmos cascodes and sinks
 for s in (-1, 1):
     n = SIDE[s]
-    x_cas = placed(s, 52.0, NCAS)
+    x_cas = placed(s, 55.0, NCAS)
     x_sink = placed(s, 32.0, SINK)
     fingers(NCAS, x_cas, Y_CAS, alternate(NCAS[3], n["fold"], n["out"]), ["vbnc"] * NCAS[3],
             {n["fold"]: (7.5, 6.0), n["out"]: (22.5, 6.0)}, {"vbnc": 31.3})
@@ -320,7 +327,7 @@ for s in (-1, 1):
     wire("m3", n["fold"], s * 34.6, Y_SINK + 3.0, s * 33.4, Y_SINK + 15.0)
     wire("m4", n["fold"], s * 96.0, Y_CAS + 6.5, s * 20.3, Y_CAS + 8.0)
     wire("m3", "avss", s * 47.6, Y_SINK, s * 46.4, Y_SINK + 12.0)
-    wire("m3", n["out"], s * 55.6, 85.5, s * 54.4, Y_TOP + 9.0)
+    wire("m3", n["out"], s * 56.6, 85.5, s * 55.4, Y_TOP + 9.0)
     wire("m3", "vbn", s * 45.6, Y_SINK + 15.9, s * 44.4, BUSES["vbn"] + 0.8)
     wire("m3", "vbnc", s * 88.6, Y_CAS + 30.9, s * 87.4, BUSES["vbnc"] + 0.8)
     wire("m3", "avdd", s * 95.0, Y_TOP - 2.2, s * 94.0, BUSES["avdd"] + 1.5)
@@ -337,13 +344,13 @@ for net, y in BUSES.items():
 # Each unit reaches its bottom-plate line through a tab on one side, Cs to the
 # left of a p column and Cf to the right (mirrored on the n side), so that the
 # Cs and Cf lines pass the top plates at the same distance.
-cmim = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+cmim = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT_L}u")
 for column in range(-1, 9):
     x = (column - 3.5) * PX
     outward = -1 if column <= 3 else 1
     for level in range(-1, 5):
-        y = (level - 1.5) * PY
-        put(cmim, x - UNIT / 2, y - UNIT / 2)
+        y = Y_ARRAY + (level - 1.5) * PY
+        put(cmim, x - UNIT / 2, y - UNIT_L / 2)
         if column in (-1, 8) or level in (-1, 4):
             # dummy, top plate tied to the bottom plate over its tab
             edge = x + outward * (UNIT / 2 + 0.6)
@@ -360,26 +367,26 @@ for column in range(-1, 9):
 
 # ---------------------------------------------------------------- dummy ring on avss
 ring = 4.5 * PX + UNIT / 2 + 0.6
-Y_RING = -2.5 * PY
+Y_RING = Y_ARRAY - 2.5 * PY
 for level in (-1, 4):
-    rect("m5", -ring - 1.7, (level - 1.5) * PY - 1.5, ring + 1.7, (level - 1.5) * PY + 1.5)
+    rect("m5", -ring - 1.7, Y_ARRAY + (level - 1.5) * PY - 1.5, ring + 1.7, Y_ARRAY + (level - 1.5) * PY + 1.5)
 for column in (-1, 8):
     x = (column - 3.5) * PX
-    rect("m5", x - 1.5, Y_RING, x + 1.5, -Y_RING)
+    rect("m5", x - 1.5, Y_RING, x + 1.5, Y_ARRAY + 2.5 * PY)
 for s in (-1, 1):
     wire("m3", "avss", s * (X_AVSS + 0.6), Y_RING - 1.0, s * (X_AVSS - 0.6), Y_CAS + 33.4)
     for level in range(-1, 5):
-        via("m3", "m5", s * X_AVSS, (level - 1.5) * PY, 2, 2)
+        via("m3", "m5", s * X_AVSS, Y_ARRAY + (level - 1.5) * PY, 2, 2)
 
 # ---------------------------------------------------------------- top plates
 # A TopMetal2 strap joins each column. The n columns end on a TopMetal1 bus
 # (sump) under the p columns' TopMetal2 bus (sumn), so neither crosses the other.
-Y_SUMP = 2.5 * PY + UNIT / 2 + 2.8
+Y_SUMP = TOP_ARRAY + 2.8
 Y_SUMN = Y_SUMP + 5.7
 for column in range(8):
     x = (column - 3.5) * PX
     end = Y_SUMN + 3.0 if ARRAY_SIDES[column] == "p" else Y_SUMP + 3.0
-    rect("tm2", x - 3.0, -1.5 * PY - 3.0, x + 3.0, end)
+    rect("tm2", x - 3.0, Y_ARRAY - 1.5 * PY - 3.0, x + 3.0, end)
     if ARRAY_SIDES[column] == "n":
         via("tm1", "tm2", x, Y_SUMP + 1.5, 1, 1, 2, 2)
 first, last = ((ARRAY_SIDES.index(c), ARRAY_SIDES.rindex(c)) for c in "np")
@@ -393,7 +400,7 @@ for s in (-1, 1):
     wire("m3", SIDE[s]["sum"], s * 4.6, Y_PAIR - 6.0, s * 3.4, Y_PAIR + 45.0)
 
 # ---------------------------------------------------------------- bottom plates
-Y_PLATES = -2.5 * PY - UNIT / 2 - 3.5
+Y_PLATES = Y_ARRAY - 2.5 * PY - UNIT_L / 2 - 3.5
 PLATE_BUS = {"csp": 0, "csn": 1, "cfp": 2, "cfn": 3}
 plates = {net: Y_PLATES - 2.5 * index for net, index in PLATE_BUS.items()}
 for net, y in plates.items():
@@ -404,12 +411,12 @@ for column in range(8):
     n = SIDE[-1 if p_side else 1]
     for net, side in ((n["cs"], -1 if p_side else 1), (n["cf"], 1 if p_side else -1)):
         edge = x + side * (UNIT / 2 + 0.6)
-        wire("m4", net, edge + side * 0.6, plates[net] - 0.8, edge + side * 1.6, 1.5 * PY + 1.5)
+        wire("m4", net, edge + side * 0.6, plates[net] - 0.8, edge + side * 1.6, Y_ARRAY + 1.5 * PY + 1.5)
 
 # ================================================================ sampler switches
 for net in EDGE:
     for s in (-1, 1):
-        wire("m3", SIDE[s].get(net, net), s * edge_spine(net), -110.0, s * (edge_spine(net) + 0.8), 120.0)
+        wire("m3", SIDE[s].get(net, net), s * edge_spine(net), -110.0 + LOWER, s * (edge_spine(net) + 0.8), 120.0)
 
 # S5 is split in two mirrored halves, so that csp and csn see equal diffusion.
 for s in (-1, 1):
@@ -445,7 +452,7 @@ rect("nwell", -span - 1.0, Y_SWP - 1.5, span + 1.0, Y_SWP + 10.9)
 for s in (-1, 1):
     n = SIDE[s]
     wire("m3", n["cs"], s * 15.6, Y_SWN, s * 14.4, Y_JOG + 0.8)
-    wire("m3", n["inp"], s * 20.6, -112.0, s * 19.4, Y_SWP + 5.0)
+    wire("m3", n["inp"], s * 20.6, -112.0 + LOWER, s * 19.4, Y_SWP + 5.0)
     wire("m3", n["cf"], s * 31.5, Y_SWN, s * 30.7, Y_JOG - 2.5 + 0.8)
     wire("m3", "vcm", s * 29.3, Y_SWN + 2.5, s * 28.5, Y_SWN + 5.4)
     wire("m3", n["cf"], s * 50.6, Y_SWN, s * 49.4, Y_JOG - 2.5 + 0.8)
@@ -461,7 +468,7 @@ for s in (-1, 1):
 wire("m3", "csp", -3.6, Y_SWN, -2.4, Y_JOG + 0.8)
 wire("m3", "csn", 2.4, Y_SWN, 3.6, Y_JOG + 0.8)
 # bottom buses, avdd between p2eb and vcm
-for net, y in (("p2e", -108.0), ("p2eb", -106.0), ("avdd", -104.0), ("vcm", -102.0)):
+for net, y in (("p2e", -108.0 + LOWER), ("p2eb", -106.0 + LOWER), ("avdd", -104.0 + LOWER), ("vcm", -102.0 + LOWER)):
     wire("m4", net, -edge_spine(net) - 0.8, y - 0.8, edge_spine(net) + 0.8, y + 0.8)
 wire("m4", "avdd", -span, BUSES["avdd"] - 1.5, span, BUSES["avdd"] + 1.5)
 
@@ -507,8 +514,8 @@ for s in (-1, 1):
 
     # ------------------------------------------------ load capacitor, aoutp over avss
     put(pcell("cmim", w=f"{LOAD}u", l=f"{LOAD}u"), s * 38.5 - LOAD / 2, 66.6)
-    via("m3", "tm1", s * 55.0, 86.0, 2, 2, 2, 2)
-    rect("tm1", s * 56.0, 85.0, s * 48.0, 87.0)
+    via("m3", "tm1", s * 56.0, 86.0, 2, 2, 2, 2)
+    rect("tm1", s * 57.0, 85.0, s * 48.0, 87.0)
     rect("m5", s * 38.5 - 2.0, Y_S2N - 6.4, s * 38.5 + 2.0, 66.6)
     via("m2", "m5", s * 38.5, Y_S2N - 5.5, 3, 1)
 
@@ -563,16 +570,16 @@ for s in (-1, 1):
 
 # ================================================================ pins
 # Each label sits on metal over no device, since Magic left one over a gate unattached.
-PINS = [("m3", "inp", -20.0, -111.5), ("m3", "inn", 20.0, -111.5),
+PINS = [("m3", "inp", -20.0, -111.5 + LOWER), ("m3", "inn", 20.0, -111.5 + LOWER),
         ("m3", "outp", -edge_spine("o") - 0.4, 119.5), ("m3", "outn", edge_spine("o") + 0.4, 119.5),
-        ("m3", "aoutp", -55.0, 95.0), ("m3", "aoutn", 55.0, 95.0),
+        ("m3", "aoutp", -56.0, 95.0), ("m3", "aoutn", 56.0, 95.0),
         ("m3", "sump", 9.0, Y_PAIR - 15.0), ("m3", "sumn", -9.0, Y_PAIR - 15.0),
         ("m2", "cmfb", 0.0, 94.0),
         ("m3", "csp", -4.0 * PX - 1.5, plates["csp"]), ("m3", "csn", 4.0 * PX + 1.5, plates["csn"]),
-        ("m4", "vcm", 0.0, -102.0),
+        ("m4", "vcm", 0.0, -102.0 + LOWER),
         ("m3", "avss", -X_AVSS, -40.0)]
 PINS += [("m4", net, -101.5, y) for net, y in BUSES.items()]
-PINS += [("m3", net, -edge_spine(net) - 0.4, -109.5) for net in ("p1", "p1b", "p2", "p2b", "p2e", "p2eb")]
+PINS += [("m3", net, -edge_spine(net) - 0.4, -109.5 + LOWER) for net in ("p1", "p1b", "p2", "p2b", "p2e", "p2eb")]
 for layer, net, x, y in PINS:
     label(layer, net, x, y)
 
