@@ -12,7 +12,7 @@
 * PMOS:NMOS = 2.25 from benches/ron.sp, the flattest even part of R over
 * 1.0 to 2.0 V at both ss corners
 xs1np   inp   p2    csp   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; 59 ohm mid-swing at tt, 108 at ss_3v0_85
-xs1pp   inp   p2b   csp   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; ratio 2.25, dR x Cs 27 ohm pF
+xs1pp   inp   p2b   csp   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; ratio 2.25, dR x Cs 20 ohm pF
 xs1nn   inn   p2    csn   avss  sg13_hv_nmos  w=40u  l=0.45u  ng=8   ; as xs1np
 xs1pn   inn   p2b   csn   avdd  sg13_hv_pmos  w=90u  l=0.40u  ng=18  ; as xs1pp
 

@@ -518,6 +518,62 @@ table.
      - offset
      - extracted
 
+Both noise rows are estimates from .noise in one static phase. The
+specification's figure integrates the hold-phase .noise of the
+differential output from 10 kHz to 10 GHz and adds the computed plate
+kT/C, 2kT(Cs + Cf + Cp)/Cf^2, with Cs and Cf measured on the corner's
+netlist and Cs + Cf + Cp taken as Cf over the hold loop's feedback
+factor. The full total adds to the same hold .noise, in power, the
+differential charge that S2 freezes on the summing nodes, referred to
+the output by Cf. That charge is read in a sampling-phase .noise by a
+noiseless observer, Cp v(sum) plus each Cs and Cf unit's capacitance
+times the voltage across it, read on the unit's plate behind the 55 mOhm
+series resistance of the kit's cap_cmim. Its spectrum is integrated from
+10 kHz to 1 THz, and the decade above adds less than 0.2 % at every
+corner. The full total counts the switches' kT/C once, inside the
+frozen charge, in place of the computed plate term. The terms at each
+corner are listed in the following table (noise, each corner, extracted
+sha_core, commit "Cs and Cf of 4.0 pF").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - term
+     - tt
+     - ss_3v0_m40
+     - ss_3v0_85
+     - ff_3v6_85
+   * - hold .noise, 10 kHz to 10 GHz
+     - 120.0 uVrms
+     - 106.3 uVrms
+     - 133.0 uVrms
+     - 134.0 uVrms
+   * - plate kT/C
+     - 68.0 uVrms
+     - 56.9 uVrms
+     - 70.4 uVrms
+     - 78.7 uVrms
+   * - specification's figure
+     - 137.9 uVrms
+     - 120.5 uVrms
+     - 150.5 uVrms
+     - 155.4 uVrms
+   * - frozen charge over Cf, to 1 THz
+     - 118.3 uVrms
+     - 96.8 uVrms
+     - 115.4 uVrms
+     - 139.2 uVrms
+   * - full total
+     - 168.5 uVrms
+     - 143.8 uVrms
+     - 176.1 uVrms
+     - 193.2 uVrms
+
+The op-amp carries 85 % of the frozen charge's power at ff_3v6_85 (the
+input pair 39 %, the sinks 26 %, the PMOS loads 15 % and the NMOS
+cascodes 5 %), S2 6 %, S3 4 % and S1 2 % (same runs).
+
 The model's parameters at each corner, as the model bench characterised
 them, are listed in the following table (model, each corner, extracted
 sha_core).

@@ -135,15 +135,126 @@ gives about 296 uVrms in full (ss_3v0_85, schematic, feedback factor
 0.44 computed from the capacitors). It costs a third more load and
 settling time for 6 %, so it was not kept.
 
-The sampled term is the op-amp noise on the summing nodes in unity
-feedback, about nf kT/C with C near 8 pF, times the noise gain
-(Cs + Cf + Cp)/Cf of 2.4. For the full total to reach 200 uVrms with the
-specification's figure at 163 uVrms, that term must fall from 269 to
-116 uVrms, which needs about 5.4 times the summing-node capacitance at
-the same noise gain, and so about 5 times the op-amp current for the
-same settling. The full row is therefore out of reach in this
-architecture and current budget. Its best figure is the one in the
-README's table.
+Attempts 1 to 3 were judged on the sampled term read as the summing-node
+voltage times the noise gain. Section 2.12 replaced that reading by the
+differential charge that S2 freezes, which is what the next phase holds.
+On the charge reading the full total was 183.6, 155.3, 189.6 and
+211.9 uVrms (noise, tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85, extracted
+sha_core, estimate from .noise), so the own row failed at ff_3v6_85
+alone, with 163.0 uV of frozen charge and 135.5 uVrms of hold .noise.
+The op-amp held 85 % of the frozen power there: the input pair 40 %,
+the sinks 24 %, the PMOS loads 14 % and the NMOS cascodes 6 %. S2 held
+7 %, S3 4 % and S1 2 % (same run). In the sampling phase the op-amp is a
+unity-gain buffer onto the summing nodes, so its noise there is about
+nf kT/(Co + Csum) whatever its gm and S2's resistance, and the frozen
+charge carries it with the noise gain Csum/Cf. Larger Cs and Cf lower
+that and the switches' kT/C together, and they load the hold loop only
+through Cf(1 - beta). The attempts below take that route and buy the
+settling back with current. Schematic runs were compared with the
+frozen charge integrated to 10 GHz, because the schematic's integral
+does not converge (section 2.12).
+
+Attempt 4, on the charge reading: Cs = Cf = 4.0 pF (units of 18.2 um),
+nothing else. At ff_3v6_85 the hold .noise fell from 139.3 to
+133.8 uVrms and the frozen charge to 10 GHz from 162.0 to 134.5 uV
+(noise, schematic). Settling at ss_3v0_85 went from 0.0223 to
+0.0462 % FS against the own 0.025 % FS (settle, schematic), because the
+hold load grew by Cf(1 - beta) and the slew rate fell with it. Not kept
+and not drawn.
+
+Attempt 5, on the charge reading: Cs = Cf = 4.0 pF as units 15.76 um by
+21.0 um, and the op-amp's tail, PMOS loads, sinks and NMOS cascodes at
+56, 28, 14 and 28 fingers in place of 48, 24, 12 and 24. Every branch
+then carries 7/6 of its current at the same density, and the bias
+replica holds its role at 1:28 unchanged. The tail carries 1.59 mA and
+the pair has a gm/Id of 10.6 (tt, schematic, .op). On the schematic,
+with S3 also widened to 30 um, the frozen charge to 10 GHz read
+140.7 uV, the hold .noise 137.6 uVrms (noise, ff_3v6_85) and settling
+0.0154 % FS (settle, ss_3v0_85). S3 went back to 20 um after attempt 6,
+and every figure below is from the kept netlist. In the layout the
+array keeps its top edge under S2 and grows 31.4 um downwards, and the
+NMOS cascodes move 3 um outwards past the wider sinks, with the output
+lead moved onto them. sha_core measures 245.8 um by 348.4 um. LVS
+matches, the kit's DRC passes and layout/rule_check.py finds no
+violation. The rows that the change can move read as follows (extracted
+sha_core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - row
+     - corner
+     - before
+     - attempt 5
+   * - full noise (estimate)
+     - ff_3v6_85
+     - 211.9 uVrms
+     - 193.2 uVrms
+   * - full noise (estimate)
+     - tt, ss_3v0_m40, ss_3v0_85
+     - 183.6, 155.3, 189.6 uVrms
+     - 168.5, 143.8, 176.1 uVrms
+   * - specification's noise figure (estimate)
+     - ff_3v6_85
+     - 164.0 uVrms
+     - 155.4 uVrms
+   * - settling of the kept value
+     - ss_3v0_85
+     - 0.0213 % FS
+     - 0.01685 % FS
+   * - supply current
+     - tt
+     - 3.395 mA
+     - 3.872 mA
+   * - THD of the kept value
+     - tt, ff_3v6_85
+     - -96.53, -87.39 dBc
+     - -96.83, -88.16 dBc
+   * - gain at the fundamental
+     - tt
+     - -0.02976 dB
+     - -0.02368 dB
+   * - phase margin, hold, sampling, common mode
+     - ff_3v6_85
+     - 79, 75.73, 94.14 deg
+     - 78.85, 80.41, 94.59 deg
+   * - output offset, 3 sigma of 30 samples
+     - tt
+     - 0.2866 mV
+     - 0.3206 mV
+   * - start-up
+     - ff_3v6_85
+     - 1.326 us
+     - 1.326 us
+   * - common mode at the start of the sine record
+     - ff_3v6_85
+     - -4.77 mV
+     - -4.29 mV
+   * - S1 bump times C, worst of tt and both ss corners
+     - ss corners
+     - 20.82 ohm pF
+     - 26.73 ohm pF
+
+The "before" column is the README's last CI run, except the noise rows,
+which are the charge reading on the same design (noise, commit "Noise
+bench reads the charge that S2 freezes"). The hold-loop margin of the
+core alone reads 78.69 deg (core.toml loop, ff_3v6_85) and the frozen
+integral grows by 0.15 % to 0.18 % over the decade above 1 THz at every
+corner. Kept. It misses the plan's budget of 185 uVrms at ff_3v6_85 by
+8.2 uVrms and leaves 0.13 mA of the 4 mA at tt.
+
+Attempt 6, on the charge reading: attempt 5 with Cs = Cf = 4.5 pF
+(units 15.76 um by 23.66 um), for the 185 uVrms budget. With S3 also at
+30 um the .op that closes the cmfb trim failed at tt through gmin and
+source stepping (noise and sine, tt, schematic). With S3 back at 20 um
+the noise bench's decks converged (noise, tt, schematic, on attempt 5's
+netlist, whose DC circuit is the same). S3 has 150 ohm at tt, a time
+constant of 0.6 ns with 4 pF, so it stays at 20 um. Drawn and extracted, the full total read 161.3,
+138.1, 169.6 and 184.4 uVrms (noise, tt, ss_3v0_m40, ss_3v0_85,
+ff_3v6_85, extracted sha_core), but settling at ss_3v0_85 read
+0.0266 % FS against the own 0.025 % FS (settle, extracted; 0.02335 on
+the schematic). Not kept.
 
 1.8 Next stage sampled on its top plate
 ---------------------------------------
@@ -435,8 +546,8 @@ own block prints a figure. settle and offset print the trimmed error,
 and own rows hold it to 20 mV (every offset sample). The largest value
 in the last clean-clone CI run's 126 trims had been 0.18 mV.
 
-2.12 Noise terms counted twice
-------------------------------
+2.12 Noise terms counted twice, and the frozen charge
+-----------------------------------------------------
 
 The full noise total added the plate term 2kT(Cs+Cf+Cp)/Cf^2 to the
 sampling-phase .noise, which already holds S2's own noise frozen on the
@@ -448,18 +559,51 @@ plates with the switches in hold (3.0007 pF on the schematic at tt,
 3.0129 and 3.0209 pF extracted). The specification's figure keeps its
 definition. The full total read 251.9, 224.8, 284.5 and 280.0 uVrms
 against 264.3, 234.5, 296.2 and 295.0 before (noise, tt, ss_3v0_m40,
-ss_3v0_85, ff_3v6_85, extracted, estimate from .noise).
+ss_3v0_85, ff_3v6_85, extracted, estimate from .noise, sampled term
+read as a voltage).
 
-The sampled term is read as the summing-node voltage times the noise
-gain. A scratch deck that read instead the charge that S2 freezes
-(Csum Vsum - Cs Vcsp - Cf Vcfp) gave about half the noise, 132.6 uV
-against 218.8 uV at tt, and that charge stops growing above the corner
-of S1 and S3 with the plates, where the voltage-based figure still
-grows with the upper frequency limit. Read that way, the full total
-would be about 182, 155, 190 and 209 uVrms, still above 200 uVrms at
-ff_3v6_85. The bench keeps the voltage-based figure, which is the
-larger. The charge-based reading needs a measurement source in the
-noise deck and was not made part of the bench.
+That sampled term was the summing-node voltage times the noise gain. It
+left out the plate voltages that move with the summing nodes and
+weighed the switches' noise by the noise gain, so it read about 1.6
+times the frozen charge at tt. The bench now reads the charge itself. A
+chain of noiseless VCVS in the sampling-phase .noise forms for each side
+Cp v(sum) plus each Cs and Cf unit's capacitance times the voltage
+across it, takes the difference of the two sides and divides it by Cf.
+Csum is Cf over the hold loop's feedback factor, so the input pair's
+gate capacitance is counted in Cp, and Cs and Cf are the corner's
+measured values. On the design of that time the full total read 183.6,
+155.3, 189.6 and 211.9 uVrms (noise, tt, ss_3v0_m40, ss_3v0_85,
+ff_3v6_85, extracted sha_core, estimate from .noise). These replace the
+figures above and the 182, 155, 190 and 209 uVrms of an earlier scratch
+deck.
+
+Read in the three-term form Csum v(sum) - Cs v(csp) - Cf v(cfp), the
+frozen charge did not converge. It read 132.4, 136.8, 139.9, 155.8 and
+261.8 uV at upper limits of 10 GHz, 100 GHz, 1 THz, 10 THz and 100 THz
+(scratch deck, tt, extracted sha_core). The kit's cap_cmim has a
+55 mOhm resistor between its PLUS pin and the plate. The resistor lies
+inside the charge island and cannot change the island's charge, but
+read at PLUS its white noise reaches the observer up to several THz. It
+made 53 % of the power between 100 GHz and 1 THz and nearly all of it
+above. Read on each unit's plate (node 1 of the kit's subcircuit), the
+same deck gave 132.4, 136.6, 138.1, 138.4 and 139.0 uV. The bench
+therefore reads every unit behind its resistor, integrates from 10 kHz
+to 10 THz, keeps the integral at 1 THz and prints the growth over the
+decade above it, which was 0.13 % to 0.25 % at every corner of every
+extracted run since. Most of the 4 % that remains between 10 GHz and
+1 THz is the input pair's gate resistance, which also lies inside the
+island, so that part is probably an overestimate. The synthetic cases
+in tests/test_noise.py check the observer against the exact
+kT(Cs + Cf + Cp), also with the plates behind series resistors and with
+a capacitor between the summing nodes.
+
+On the schematic the integral does not converge. It read 137.4, 150.5,
+179.2 and 202.1 uV at 10 GHz, 100 GHz, 1 THz and 10 THz (noise, tt,
+schematic), because its nets carry no wiring capacitance and the
+summing nodes float between the kit's series resistances at those
+frequencies. The own row noise_frozen_converged holds the decade above
+1 THz to 0.5 %, so the schematic reading fails it, and schematic runs
+are compared at 10 GHz.
 
 3. Layout
 =========
