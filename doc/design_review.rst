@@ -309,6 +309,134 @@ says so plainly where nothing covers it yet.
        the sine deck. Every bench's tolerance, step and length was
        measured for cost (design notes, sections 7.1 to 7.6).
      - model at four corners; .ci/run's printed CPU total.
+   * - DR22
+     - the kept charge at every corner. It was read across the
+       next-stage capacitors halfway between the p1n and p1d edges, a
+       window of 0.37 to 0.68 ns in which the input plate moves, so
+       single kept samples moved by 33 to 59 uV when p1d's edges were
+       slowed.
+     - medium
+     - After p1d has opened, an ideal transfer phase in the bench moves
+       each sampling-node charge onto the feedback capacitor of an ideal
+       integrator, the next stage's own kit capacitor, and the benches
+       and the model's step deck read its output at one instant of that
+       phase (design notes, section 1.14).
+     - ``make handover`` (doc/handover.rst); sine, sine_se and settle at
+       four corners (rows ``thd``, ``gain``, ``settle``,
+       ``kept_load``, ``kept_load_settle``); the model's agreement.
+   * - DR23
+     - noise_full at every corner. The sampled term was the summing-node
+       voltage times the noise gain, about twice the frozen charge, so
+       the pending reason rested on a wrong figure.
+     - high
+     - The noise bench reads the differential charge that S2 freezes
+       through a noiseless observer with the corner's Cs, Cf and Cf/beta,
+       integrated until the next decade adds under 0.5 %, and prints
+       each device's share. The full total was then met by design with
+       Cs = Cf = 4.0 pF and the op-amp at 7/6 of its current (design
+       notes, sections 1.7 and 2.12).
+     - noise at four corners (rows ``noise_full``,
+       ``noise_frozen_converged``); the synthetic kT(Cs + Cf + Cp) cases
+       of tests/test_noise.py.
+   * - DR24
+     - startup at every corner. The inputs sat at vcm and the rows asked
+       only that things settled, so a start-up into a wrong state
+       passed.
+     - high
+     - A 0.5 V DC differential input drives the bench, and rows judge
+       the final tail against a plain .op, the final output common mode
+       against vcm and the signed held ratio (design notes, section
+       2.13).
+     - startup at four corners (rows ``startup_tail``, ``startup_cm``,
+       ``startup_ratio``); scratch runs with the tail cut, S1's inputs
+       swapped and iref 20 % low (notes, section 2.13).
+   * - DR25
+     - kept_instants under a clock fault. A p1d edge before p1n was
+       paired with the next period's, and a 49 ns window passed.
+     - low
+     - Every crossing more than a quarter period after its sampling
+       edge is refused, in the measurement package and in settle's own
+       measures.
+     - tests with skewed and reversed complements (tests/test_measure.py).
+   * - DR26
+     - the measurement and model tests could not see a sign flip of the
+       model, a broken hand-over, a swap of maximum and minimum in edge
+       selection or of the kept and output spectra, characterise.py's
+       fits had no tests, and a void record printed 999 dB.
+     - medium
+     - A case for each, the fits split into pure functions with
+       known-answer tests, and a void transistor record now fails the
+       model bench. The settle-in check refuses a record whose common
+       mode still moves, and a record settled at a wrong common mode is
+       judged by ``sine_settle_in`` (design notes, sections 2.15 and
+       2.16).
+     - tests/test_model.py, tests/test_characterise.py,
+       tests/test_settle_in.py, tests/test_measure.py; the clkgen fault's
+       catch on ``model_enob``.
+   * - DR27
+     - the model's hold-start share, read in a 0.5 ns window across the
+       p1d rise, 0.37 at ss_3v0_85 against about 0.5 elsewhere.
+     - medium
+     - Left to release 1.0.
+     - the model bench prints the share at four corners; nothing bounds
+       it yet.
+   * - DR28
+     - model_agreement. Much of its margin is the transistor run's
+       numerical spread (1 to 2 dB between tolerances).
+     - medium
+     - Left to release 1.0.
+     - nothing covers it yet.
+   * - DR29
+     - fault texts and small bench gaps: patch texts that left out what
+       the changes do, no operating-point check after settle's reset, no
+       reset of offset.sp's held values, a trim length test that could
+       never fire, and stale texts.
+     - low
+     - Each patch text says what the change does, settle's long hold
+       checks its .op, every offset sample and the trim's .op are preset
+       and checked, and the texts were corrected (design notes, sections
+       2.14 and 2.17).
+     - the faults' catches in ``signoff run``; settle and offset at
+       their corners.
+   * - DR30
+     - the transfer phase of DR22 at ss_3v0_85. Leaving both plates at
+       vcm would let the SHA output meet an empty capacitor at the hold
+       start, so the 0.74 V first step of DR9 would fall to about 0.5 V.
+     - high
+     - After the read the sampling-node plate is held at vcm while the
+       input plate is driven to the kept level, so every hold starts
+       with the previous sample on the plate.
+     - settle at four corners (row ``settle_first_step``).
+   * - DR31
+     - make handover with both p1d edges slowed, which changes the SHA's
+       own settling, against a floor that was never measured.
+     - medium
+     - Only the opening edges of the input switches are slowed, and the
+       deck's numerical floor is measured first by the same deck at two
+       tolerances.
+     - ``make handover`` at four corners (doc/handover.rst).
+   * - DR32
+     - noise_full on the extracted core. A Csum summed from netlist
+       capacitors leaves out the input pair's gate capacitance, and two
+       sides added in power lose the op-amp's anti-correlated share.
+     - medium
+     - Csum = Cf/beta from the hold loop, and the observer forms the
+       difference of the two sides itself.
+     - noise at four corners; tests/test_noise.py, whose cases put each
+       far plate on its own noisy resistor with a grounded Cp.
+   * - DR33
+     - S1's inputs swapped. Every row follows the inversion.
+     - low
+     - The start-up bench's signed held ratio, 0.99 to 1.01.
+     - row ``startup_ratio``; a scratch run with the inputs swapped fails
+       that row alone (notes, section 2.13).
+   * - DR34
+     - the tail-cut scratch run of DR24, whose trimmed reference shared
+       the fault and stopped the run.
+     - low
+     - The tail reference is a plain .op at the corner in hold.
+     - scratch runs with the tail cut and with iref 20 % low (notes,
+       section 2.13).
    * - SR10
      - clock skews in steady state. The clock bench started from an
        untrimmed operating point and measured while the summing nodes
