@@ -11,7 +11,8 @@ from .errors import (
     SpectrumError,
     WaveformError,
 )
-from .sampling import clock_edges, held_samples, kept_instants, sample_at, time_average
+from .sampling import (clock_edges, held_samples, kept_instants, sample_at, time_average,
+                       transfer_reads)
 from .spectrum import SpectrumFigures, analyse, folded_bin, validate_record
 from .sine import SineSetup, measure_sine
 from .waveform import pick_column, read_waveform
@@ -35,6 +36,7 @@ __all__ = [
     "read_waveform",
     "sample_at",
     "time_average",
+    "transfer_reads",
     "validate_record",
     "worst",
 ]

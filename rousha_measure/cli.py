@@ -42,10 +42,12 @@ def build_parser():
     add("--threshold",  type=float, metavar="V", help="clock threshold (default half its maximum)")
     add("--supply",     metavar="NAME", help="supply current column, gives idd_ma")
     add("--vcm",        type=float, metavar="V", help="output common mode, gives cm_error_mv")
-    add("--kept-plus",  metavar="NAME", help="positive next-stage capacitor voltage column")
-    add("--kept-minus", metavar="NAME", help="negative next-stage capacitor voltage column")
+    add("--kept-plus",  metavar="NAME", help="positive kept-charge reading column, against vcm")
+    add("--kept-minus", metavar="NAME", help="negative kept-charge reading column, against vcm")
     add("--window",     nargs=4, metavar=("P1N", "P1NB", "P1D", "P1DB"),
-        help="next-stage sampling and input-switch phase columns, between whose edges the kept charge is read")
+        help="next-stage sampling and input-switch phase columns")
+    add("--transfer",   nargs="+", metavar="CONTROL",
+        help="transfer-phase control columns, the one whose fall marks the read first")
 
     startup = commands.add_parser("startup", help="start-up time of bias and output common mode")
     add = startup.add_argument
@@ -64,9 +66,9 @@ def main(argv=None):
     if arguments.command == "startup":
         return _startup(arguments)
 
-    kept = (arguments.kept_plus, arguments.kept_minus, arguments.window)
+    kept = (arguments.kept_plus, arguments.kept_minus, arguments.window, arguments.transfer)
     if any(item is not None for item in kept) and None in kept:
-        parser.error("--kept-plus, --kept-minus and --window go together")
+        parser.error("--kept-plus, --kept-minus, --window and --transfer go together")
 
     setup = sine_setup(arguments)
     try:
@@ -99,6 +101,7 @@ def sine_setup(arguments):
         kept_plus=arguments.kept_plus,
         kept_minus=arguments.kept_minus,
         window=None if arguments.window is None else tuple(arguments.window),
+        transfer=None if arguments.transfer is None else tuple(arguments.transfer),
     )
 
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import SamplingError, SettleError
-from .sampling import clock_edges, kept_instants, sample_at, select_edges, time_average
+from .sampling import (clock_edges, kept_instants, sample_at, select_edges, time_average,
+                       transfer_reads)
 from .spectrum import analyse
 from .waveform import TIME_COLUMN, pick_column
 
@@ -33,6 +34,7 @@ class SineSetup:
     kept_plus: str | None = None
     kept_minus: str | None = None
     window: tuple[str, str, str, str] | None = None
+    transfer: tuple[str, ...] | None = None
 
 
 def measure_sine(columns, setup, source="waveform"):
@@ -70,16 +72,20 @@ def measure_sine(columns, setup, source="waveform"):
     # Spectrum of the kept charge, the SHA output beside it
     kept = None
     if setup.kept_plus is not None:
-        names = setup.window
+        phases = [pick_column(columns, name, source) for name in setup.window]
+        controls = [pick_column(columns, name, source) for name in setup.transfer]
         high = float(np.max(clock))
-        instants, window = kept_instants(
-            time, *(pick_column(columns, name, source) for name in names), high, edges)
-        kept = (sample_at(time, pick_column(columns, setup.kept_plus, source), instants)
-                - sample_at(time, pick_column(columns, setup.kept_minus, source), instants))
+        if edges.size < 2:
+            raise SamplingError("the kept charge needs at least two sampling edges")
+        period = float(np.median(np.diff(edges)))
+        _, window = kept_instants(time, *phases, high, edges, period)
+        reads = transfer_reads(time, *phases, controls, high, edges)
+        kept = (sample_at(time, pick_column(columns, setup.kept_plus, source), reads)
+                - sample_at(time, pick_column(columns, setup.kept_minus, source), reads))
         figures.update(_spectrum(kept, setup))
         figures.update(_spectrum(output, setup, "out_"))
         figures["kept_error_mv"] = 1e3 * float(np.max(np.abs(kept - output)))
-        figures["kept_read_ps"] = 1e12 * float(np.mean(instants - edges))
+        figures["kept_read_ps"] = 1e12 * float(np.mean(reads - edges))
         figures["kept_window_ps"] = 1e12 * float(np.min(window))
     else:
         figures.update(_spectrum(output, setup))

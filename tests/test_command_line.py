@@ -41,6 +41,7 @@ def test_full_sine_figures():
         "--supply", "i(vdd)", "--vcm", "1.65",
         "--kept-plus", "v(keptp)", "--kept-minus", "v(keptn)",
         "--window", "v(p1n)", "v(p1nb)", "v(p1d)", "v(p1db)",
+        "--transfer", "v(transfer)", "v(handback)",
     )
 
     assert result.returncode == 0, result.stderr
@@ -50,21 +51,22 @@ def test_full_sine_figures():
         "out_thd_dbc", "out_gain_db", "out_sfdr_dbc", "out_sinad_db", "out_enob_bits",
         "kept_error_mv", "kept_read_ps", "kept_window_ps", "cm_error_mv", "idd_ma",
     ]
-    thd = 10 * math.log10(1e-8 + 1e-7)
-    assert values["thd_dbc"] == pytest.approx(thd, abs=0.05)
-    assert values["gain_db"] == pytest.approx(20 * math.log10(0.995), abs=0.001)
-    assert values["sfdr_dbc"] == pytest.approx(70.0, abs=0.05)
-    assert values["sinad_db"] == pytest.approx(-thd, abs=0.05)
-    assert values["enob_bits"] == pytest.approx((-thd - 1.76) / 6.02, abs=0.01)
     assert abs(values["cm_error_mv"]) < 0.01
     assert values["idd_ma"] == pytest.approx(2.5, abs=1e-4)
 
-    # the kept charge is the held value less the droop, read before the
-    # square-law kick at the p1d edge
+    # the kept record (0.97 V, h3 -60 dBc) is read on the transfer phase,
+    # the SHA output (0.995 V, h2 -80, h3 -70 dBc) at the p1n edge
+    assert values["thd_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert values["gain_db"] == pytest.approx(20 * math.log10(0.97), abs=0.001)
+    assert values["sfdr_dbc"] == pytest.approx(60.0, abs=0.05)
+    assert values["sinad_db"] == pytest.approx(60.0, abs=0.05)
+    thd = 10 * math.log10(1e-8 + 1e-7)
     assert values["out_thd_dbc"] == pytest.approx(thd, abs=0.05)
-    assert values["out_gain_db"] == pytest.approx(values["gain_db"], abs=1e-5)
-    assert values["kept_error_mv"] == pytest.approx(0.25, abs=1e-3)
-    assert values["kept_read_ps"] == pytest.approx(1500.0, abs=1.0)
+    assert values["out_gain_db"] == pytest.approx(20 * math.log10(0.995), abs=0.001)
+    assert values["out_sfdr_dbc"] == pytest.approx(70.0, abs=0.05)
+    assert values["out_enob_bits"] == pytest.approx((-thd - 1.76) / 6.02, abs=0.01)
+    assert 20 < values["kept_error_mv"] < 30
+    assert values["kept_read_ps"] == pytest.approx(14550.0, abs=1.0)
     assert values["kept_window_ps"] == pytest.approx(2200.0, abs=1.0)
 
 
@@ -130,6 +132,8 @@ def test_bad_waveform_exits_1(wave, message):
     [
         (("--plus", "v(nothere)"), "no column 'v(nothere)'"),
         (("--kept-plus", "v(keptp)"), "go together"),
+        (("--kept-plus", "v(keptp)", "--kept-minus", "v(keptn)",
+          "--window", "v(p1n)", "v(p1nb)", "v(p1d)", "v(p1db)"), "go together"),
         (("--points", "x"), "invalid int value"),
         (("--cycles", "8"), "not coherent"),
     ],

@@ -20,6 +20,7 @@ from rousha_measure import (
     held_samples,
     kept_instants,
     read_waveform,
+    transfer_reads,
     validate_record,
     worst,
 )
@@ -48,9 +49,9 @@ def test_reader_returns_named_columns():
 
     assert list(columns) == [
         "time", "v(p1n)", "v(outp)", "v(outn)", "v(p1nb)", "v(p1d)", "v(p1db)",
-        "v(keptp)", "v(keptn)", "i(vdd)",
+        "v(keptp)", "v(keptn)", "v(transfer)", "v(handback)", "i(vdd)",
     ]
-    assert all(len(values) == 8 * 133 + 2 for values in columns.values())
+    assert all(len(values) == 18 * 133 + 2 for values in columns.values())
     assert np.all(np.diff(columns["time"]) > 0)
     assert columns["i(vdd)"][0] == pytest.approx(-2.0e-3)
 
@@ -145,32 +146,123 @@ def test_held_samples_refuse_delay_past_the_end():
                      delay=1e-6)
 
 
-def kept_clocks(gap):
-    """p1n/p1nb fall and rise over 0.2 ns at 10 ns, p1d/p1db gap later."""
-    time = np.linspace(0, 20e-9, 20001)
+# ---------------------------------------------------------------
+# Kept charge: sampling window and transfer read
+# ---------------------------------------------------------------
 
-    def edge(at, falling):
-        level = np.clip((time - at) / 0.2e-9, 0.0, 1.0)
-        return 3.0 * (1 - level) if falling else 3.0 * level
+PERIOD = 50e-9
+HIGH   = 3.0
 
-    return time, edge(10e-9, True), edge(10e-9, False), edge(10e-9 + gap, True), edge(10e-9 + gap, False)
+
+def phase(time, rises, falls, edge=0.2e-9):
+    """0 V to HIGH, high from each rise to each fall, linear edges."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge, 0.0, 1.0)
+        down = np.clip((time - fall) / edge, 0.0, 1.0)
+        level += up - down
+    return HIGH * level
+
+
+def next_stage(time, p1nb_lag=0.0, p1d_lag=0.5e-9, p1db_lag=None, periods=3):
+    """p1n falls at 10 ns in each of three periods, its complements lagging as given."""
+    p1db_lag = p1d_lag if p1db_lag is None else p1db_lag
+    starts = np.arange(periods) * PERIOD
+
+    def high_from(lag):
+        return phase(time, starts - 15e-9 + lag, starts + 10e-9 + lag)
+
+    return (high_from(0.0), HIGH - high_from(p1nb_lag), high_from(p1d_lag), HIGH - high_from(p1db_lag))
+
+
+TIME = np.linspace(0, 3 * PERIOD, 150001)
+SAMPLED_AT = np.array([10.1e-9, 60.1e-9])
 
 
 def test_kept_instants_halfway_between_edges():
-    time, p1n, p1nb, p1d, p1db = kept_clocks(0.5e-9)
-
-    instants, window = kept_instants(time, p1n, p1nb, p1d, p1db, 3.0, [10.1e-9])
+    instants, window = kept_instants(TIME, *next_stage(TIME), HIGH, SAMPLED_AT, PERIOD)
 
     # p1n below 10 % at 10.18 ns, p1d below 90 % at 10.52 ns
-    assert instants == pytest.approx([10.35e-9], abs=1e-13)
-    assert window == pytest.approx([0.34e-9], abs=1e-13)
+    assert instants == pytest.approx(SAMPLED_AT + 0.25e-9, abs=2e-13)
+    assert window == pytest.approx([0.34e-9, 0.34e-9], abs=2e-13)
+
+
+@pytest.mark.parametrize("p1nb_lag, sampled", [(0.1e-9, 10.28e-9), (-0.1e-9, 10.18e-9)])
+def test_kept_window_opens_at_the_later_sampling_edge(p1nb_lag, sampled):
+    _, window = kept_instants(TIME, *next_stage(TIME, p1nb_lag=p1nb_lag), HIGH, SAMPLED_AT, PERIOD)
+
+    assert window == pytest.approx(10.52e-9 - sampled, abs=2e-13)
+
+
+@pytest.mark.parametrize("p1d_lag, p1db_lag, released", [
+    (0.5e-9, 0.7e-9, 10.52e-9),
+    (0.7e-9, 0.5e-9, 10.52e-9),
+])
+def test_kept_window_closes_at_the_earlier_release_edge(p1d_lag, p1db_lag, released):
+    clocks = next_stage(TIME, p1d_lag=p1d_lag, p1db_lag=p1db_lag)
+
+    _, window = kept_instants(TIME, *clocks, HIGH, SAMPLED_AT, PERIOD)
+
+    assert window == pytest.approx(released - 10.18e-9, abs=2e-13)
 
 
 def test_kept_instants_refuse_overlapping_edges():
-    time, p1n, p1nb, p1d, p1db = kept_clocks(0.1e-9)
-
     with pytest.raises(SamplingError, match="no instant holds the kept charge alone"):
-        kept_instants(time, p1n, p1nb, p1d, p1db, 3.0, [10.1e-9])
+        kept_instants(TIME, *next_stage(TIME, p1d_lag=0.1e-9), HIGH, SAMPLED_AT, PERIOD)
+
+
+def test_kept_instants_refuse_a_complement_skewed_past_a_quarter_period():
+    clocks = next_stage(TIME, p1db_lag=14e-9)
+
+    with pytest.raises(SamplingError, match="input-switch complement .* more than a quarter period"):
+        kept_instants(TIME, *clocks, HIGH, SAMPLED_AT, PERIOD)
+
+
+@pytest.mark.parametrize("p1d_lag, p1db_lag, name", [
+    (-1e-9, -1e-9, "input-switch phase"),
+    (0.5e-9, -1e-9, "input-switch complement"),
+])
+def test_kept_instants_refuse_release_edges_ahead_of_the_sampling_edge(p1d_lag, p1db_lag, name):
+    # Searched forward, each early edge finds the next period's
+    clocks = next_stage(TIME, p1d_lag=p1d_lag, p1db_lag=p1db_lag)
+
+    with pytest.raises(SamplingError, match=f"{name} .* more than a quarter period"):
+        kept_instants(TIME, *clocks, HIGH, SAMPLED_AT, PERIOD)
+
+
+def test_kept_instants_refuse_a_sampling_complement_ahead_of_its_edge():
+    clocks = next_stage(TIME, p1nb_lag=-1e-9)
+
+    with pytest.raises(SamplingError, match="sampling complement .* more than a quarter period"):
+        kept_instants(TIME, *clocks, HIGH, SAMPLED_AT, PERIOD)
+
+
+def controls(time, transfer=(14e-9, 22e-9), handback=(23e-9, 29e-9), periods=3):
+    starts = np.arange(periods) * PERIOD
+    return [phase(time, starts + on, starts + off, 0.5e-9) / HIGH for on, off in (transfer, handback)]
+
+
+def test_transfer_read_where_its_control_starts_to_fall():
+    reads = transfer_reads(TIME, *next_stage(TIME), controls(TIME), HIGH, SAMPLED_AT)
+
+    assert reads == pytest.approx(SAMPLED_AT - 10.1e-9 + 22.05e-9, abs=2e-13)
+
+
+@pytest.mark.parametrize("transfer, handback", [
+    ((10.6e-9, 22e-9), (23e-9, 29e-9)),
+    ((14e-9, 22e-9), (23e-9, 35.2e-9)),
+])
+def test_transfer_refused_while_a_next_stage_switch_conducts(transfer, handback):
+    with pytest.raises(SamplingError, match="while a next-stage switch conducts"):
+        transfer_reads(TIME, *next_stage(TIME), controls(TIME, transfer, handback), HIGH, SAMPLED_AT)
+
+
+def test_transfer_refused_without_a_read_before_the_next_hold():
+    late = controls(TIME, periods=1)
+    shifted = [np.interp(TIME - PERIOD, TIME, control, left=0.0) for control in late]
+
+    with pytest.raises(SamplingError, match="no transfer read between the sampling edge at 10.100 ns"):
+        transfer_reads(TIME, *next_stage(TIME), shifted, HIGH, SAMPLED_AT)
 
 
 def test_held_samples_refuse_unknown_edge():

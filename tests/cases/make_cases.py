@@ -20,13 +20,15 @@ HOLD          = 25e-9
 RAMP          = 12e-9
 RETURN        = 5e-9
 RELEASE_GAP   = 2e-9
+TRANSFER_AT   = 32e-9
+TRANSFER_FOR  = 8e-9
+HANDBACK_FOR  = 5e-9
+CONTROL_EDGE  = 0.5e-9
 FIRST_RISE    = 10e-9
 VDD           = 3.3
 VCM           = 1.65
 CM_STEP       = 0.06
 CM_TAU        = 25e-9
-LOAD_DROOP    = 0.25e-3
-RELEASE_KICK  = 0.01
 IDD_LOW       = 2.0e-3
 IDD_SWING     = 1.0e-3
 SKIP          = 4
@@ -110,49 +112,59 @@ def write_records():
 # Hold/reset bench waveform
 # ---------------------------------------------------------------
 
-def hold_reset_rows(held):
-    """Rows of the clocks, differential output and differential load per period.
+def hold_reset_rows(held, kept):
+    """Rows of the clocks, differential output and kept-charge reading per period.
 
     p1n and p1d are high during hold, and p1d falls RELEASE_GAP after p1n
     has fallen. The output ramps from reset (0 V differential) to the held
     sample from the start of the clock rise, stays there through both falls
-    and returns to reset afterwards. The load tracks the output, keeps the
-    held sample less a fixed droop once p1n has fallen, and takes a
-    square-law kick when p1d falls, which a read of the kept charge must
-    leave out.
+    and returns to reset afterwards. The transfer control then closes, the
+    reading moves from zero to the kept value within its edge and holds it
+    through the handback, and returns to zero before the next hold. A read
+    between the p1n and p1d edges finds zero.
     """
     low, high = 0.0, VDD
-    rows = [(0.0, low, high, low, high, 0.0, 0.0)]
-    after = 0.0
-    for index, value in enumerate(held):
+    rows = [(0.0, low, high, low, high, 0.0, 0.0, 0.0, 0.0)]
+    for index, (value, reading) in enumerate(zip(held, kept)):
         start = FIRST_RISE + index * PERIOD
         early = value * CLOCK_EDGE / RAMP
         sampled = start + HOLD + CLOCK_EDGE
         released = sampled + RELEASE_GAP
-        kept = value - LOAD_DROOP
+        transfer = start + TRANSFER_AT
+        handback = transfer + TRANSFER_FOR + 2 * CONTROL_EDGE
+        reset = handback + HANDBACK_FOR + 2 * CONTROL_EDGE
         rows += [
-            (start,                     low,  high, low,  high, 0.0,   after),
-            (start + CLOCK_EDGE,        high, low,  high, low,  early, early),
-            (start + RAMP,              high, low,  high, low,  value, value),
-            (start + HOLD,              high, low,  high, low,  value, value),
-            (sampled,                   low,  high, high, low,  value, kept),
-            (released,                  low,  high, high, low,  value, kept),
-            (released + CLOCK_EDGE,     low,  high, low,  high, value, kept + RELEASE_KICK * value**2),
-            (start + HOLD + CLOCK_EDGE + RETURN,
-                                        low,  high, low,  high, 0.0,   kept + RELEASE_KICK * value**2),
+            # time                           p1n   p1nb  p1d   p1db  output transfer handback reading
+            (start,                          low,  high, low,  high, 0.0,   0.0, 0.0, 0.0),
+            (start + CLOCK_EDGE,             high, low,  high, low,  early, 0.0, 0.0, 0.0),
+            (start + RAMP,                   high, low,  high, low,  value, 0.0, 0.0, 0.0),
+            (start + HOLD,                   high, low,  high, low,  value, 0.0, 0.0, 0.0),
+            (sampled,                        low,  high, high, low,  value, 0.0, 0.0, 0.0),
+            (released,                       low,  high, high, low,  value, 0.0, 0.0, 0.0),
+            (released + CLOCK_EDGE,          low,  high, low,  high, value, 0.0, 0.0, 0.0),
+            (sampled + RETURN,               low,  high, low,  high, 0.0,   0.0, 0.0, 0.0),
+            (transfer,                       low,  high, low,  high, 0.0,   0.0, 0.0, 0.0),
+            (transfer + CONTROL_EDGE,        low,  high, low,  high, 0.0,   1.0, 0.0, reading),
+            (transfer + TRANSFER_FOR,        low,  high, low,  high, 0.0,   1.0, 0.0, reading),
+            (transfer + TRANSFER_FOR + CONTROL_EDGE,
+                                             low,  high, low,  high, 0.0,   0.0, 0.0, reading),
+            (handback,                       low,  high, low,  high, 0.0,   0.0, 0.0, reading),
+            (handback + CONTROL_EDGE,        low,  high, low,  high, 0.0,   0.0, 1.0, reading),
+            (handback + HANDBACK_FOR,        low,  high, low,  high, 0.0,   0.0, 1.0, reading),
+            (handback + HANDBACK_FOR + CONTROL_EDGE,
+                                             low,  high, low,  high, 0.0,   0.0, 0.0, reading),
+            (reset,                          low,  high, low,  high, 0.0,   0.0, 0.0, reading),
+            (reset + CONTROL_EDGE,           low,  high, low,  high, 0.0,   0.0, 0.0, 0.0),
         ]
-        after = kept + RELEASE_KICK * value**2
-    rows.append((FIRST_RISE + len(held) * PERIOD, low, high, low, high, 0.0, after))
+    rows.append((FIRST_RISE + len(held) * PERIOD, low, high, low, high, 0.0, 0.0, 0.0, 0.0))
     return np.array(rows)
 
 
 def write_waveform(name, description, periods, with_extras=True):
-    held = np.roll(
-        tone(128, 7, 0.995, [(2, -80, 0.6), (3, -70, 1.3)]), SKIP
-    )
-    held = np.resize(held, periods)
-    rows = hold_reset_rows(held)
-    time, clock, clock_b, release, release_b, output, load = rows.T
+    held = np.resize(np.roll(tone(128, 7, 0.995, [(2, -80, 0.6), (3, -70, 1.3)]), SKIP), periods)
+    kept = np.resize(np.roll(tone(128, 7, 0.97, [(3, -60, 0.2)]), SKIP), periods)
+    rows = hold_reset_rows(held, kept)
+    time, clock, clock_b, release, release_b, output, transfer, handback, reading = rows.T
 
     common = VCM + CM_STEP * np.exp(-time / CM_TAU)
     columns = {
@@ -165,8 +177,10 @@ def write_waveform(name, description, periods, with_extras=True):
         columns["v(p1nb)"] = (clock_b, "{:.4f}")
         columns["v(p1d)"] = (release, "{:.4f}")
         columns["v(p1db)"] = (release_b, "{:.4f}")
-        columns["v(keptp)"] = (load / 2, "{:.8f}")
-        columns["v(keptn)"] = (-load / 2, "{:.8f}")
+        columns["v(keptp)"] = (reading / 2, "{:.8f}")
+        columns["v(keptn)"] = (-reading / 2, "{:.8f}")
+        columns["v(transfer)"] = (transfer, "{:.4f}")
+        columns["v(handback)"] = (handback, "{:.4f}")
         columns["i(vdd)"] = (-(IDD_LOW + IDD_SWING * clock / VDD), "{:.6e}")
 
     lines = [f"{ORIGIN}: {description}", " ".join(columns)]
@@ -180,7 +194,7 @@ def write_hold_reset():
     write_waveform(
         "hold_reset.txt",
         "hold/reset outputs, 4 settle-in + 128 + 1 periods, "
-        "held 0.995 V, h2 -80, h3 -70 dBc",
+        "held 0.995 V, h2 -80, h3 -70 dBc, kept 0.97 V, h3 -60 dBc",
         SKIP + 128 + 1,
     )
     write_waveform(
