@@ -4,11 +4,11 @@
 * The next stage samples as a pipelined ADC's first stage does. Its
 * sampling-node plate (top) is released from vcm when p1n falls, which
 * freezes the charge, and its input plate (bottom) is released from the
-* output two gate delays later by p1d. The input plates are driven again
-* in the next stage's own next phase, so only the charge frozen at p1n
-* is kept. The benches read it as the differential voltage across the
-* two capacitors (keptp - keptn) between the p1n and p1d edges, before
-* the p1d switches add their own charge.
+* output two gate delays later by p1d. Only the charge frozen at p1n is
+* kept. The transfer phase of benches/fixture.spice reads it once p1d
+* has opened and drives each input plate back to the kept level before
+* the next hold. A deck that includes this file alone (the start-up
+* bench) leaves the plates floating from the p1d edge to the next hold.
 
 * ---------------------------------------------------------------- input switches, p1d
 * Their resistance, in series with the short's, sets how closely the

@@ -35,10 +35,10 @@ set wr_vecnames
 * this transient alone, because it halves the run and moves THD by
 * about 1 dB at -85 dBc (design notes, section 7.2).
 option reltol=1e-3
-save p1n p1nb p1d p1db outp outn topp botp topn botn i(vdd)
+save p1n p1nb p1d p1db outp outn readp readn vcmsrc transfer handback i(vdd)
 tran 0.1n 6.81u 0 0.5n
-let keptp = v(botp) - v(topp)
-let keptn = v(botn) - v(topn)
-wrdata sine_se.txt p1n p1nb p1d p1db outp outn keptp keptn i(vdd)
+let keptp = v(readp) - v(vcmsrc)
+let keptn = v(readn) - v(vcmsrc)
+wrdata sine_se.txt p1n p1nb p1d p1db outp outn keptp keptn transfer handback i(vdd)
 .endc
 .end
