@@ -18,8 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import acbench
 import loop
 import noise
-from rousha_measure import MeasurementError, clock_edges, sample_at
-from rousha_measure.sampling import kept_instants
+from rousha_measure import MeasurementError, clock_edges, kept_instants, sample_at, transfer_reads
 
 VCM        = 1.5
 SOURCE_OHM = 50.0
@@ -99,16 +98,12 @@ wrdata static.txt output input common
 # next-stage charge share), two zeros (reset level), then a ramp of
 # seventeen levels across the swing (the held transfer). The ramp starts
 # one step below its first level, so that every ramp level follows the
-# same step from the one before. Each level is
-# set early in a hold phase, while S1 is open. Every held value is the
-# charge the next stage keeps, read across its capacitors between the p1n
-# and p1d edges as the sine bench reads it. The read falls about 0.2 ns
-# after p1n opens, while the output still moves, so the step is capped at
-# 0.05 ns. A 0.1 ns cap moved the residual span by 6 % at ss_3v0_85 and a
-# 0.2 ns cap moved the model's THD by 0.21 dB at tt. Neither saved more
-# than 4 % of the bench's CPU time.
+# same step from the one before. Each level is set early in a hold phase,
+# while S1 is open. Every held value is the charge the next stage keeps,
+# read on the bench's transfer phase as the sine bench reads it.
 SETTLE_IN = 4
 SHARE_SPAN = 0.5e-9
+SLEW_LEAD = 3e-9
 RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
 LEAD_IN   = float(RAMP[0] - (RAMP[1] - RAMP[0]))
 LEVELS    = [-1.0, 1.0, 0.0, 0.0, LEAD_IN, *RAMP]
@@ -123,11 +118,11 @@ rinp     srcp    inp     50
 vinn     srcn    0       pwl({minus})
 rinn     srcn    inn     50
 
-""" + acbench.CONTROL + """save clk p1n p1nb p1d p1db outp outn topp botp topn botn xdut.p1 xdut.p2 xdut.p2e
+""" + acbench.CONTROL + """save clk p1n p1nb p1d p1db outp outn readp readn vcmsrc transfer handback xdut.p1 xdut.p2 xdut.p2e
 tran 0.02n {stop} 0 0.05n
-let keptp = v(botp) - v(topp)
-let keptn = v(botn) - v(topn)
-wrdata step.txt clk p1n p1nb p1d p1db outp outn keptp keptn xdut.p1 xdut.p2 xdut.p2e
+let keptp = v(readp) - v(vcmsrc)
+let keptn = v(readn) - v(vcmsrc)
+wrdata step.txt clk p1n p1nb p1d p1db outp outn keptp keptn transfer handback xdut.p1 xdut.p2 xdut.p2e
 .endc
 .end
 """
@@ -192,6 +187,38 @@ def first_after(edges, start, window=20e-9):
     return float(later[0])
 
 
+def hold_share(time, output, joined, previous, span=SHARE_SPAN):
+    """Share of the previous kept value that the output takes as p1d joins the next stage.
+
+    The output's jump across the p1d rise at joined, span either side, over
+    the distance from the output just before it to the previous kept value.
+    """
+    before, after = sample_at(time, output, [joined - span, joined + span])
+    return float((after - before) / (previous - before))
+
+
+def slew_rate(time, output, start, stop, final, lead=SLEW_LEAD):
+    """Slew through the middle half of the rise to final, in V/us.
+
+    The rise starts at the output's lowest point within lead after start
+    and is read up to stop.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    inside = (time >= start) & (time <= start + lead)
+    if not np.any(inside):
+        raise MeasurementError(f"no output point within {lead * 1e9:g} ns after {start * 1e9:.3f} ns")
+    lowest = float(np.min(output[inside]))
+    rising = (time >= time[inside][np.argmin(output[inside])]) & (time <= stop)
+    quarter = lowest + 0.25 * (final - lowest)
+    three = lowest + 0.75 * (final - lowest)
+    t_quarter = float(np.interp(quarter, output[rising], time[rising]))
+    t_three = float(np.interp(three, output[rising], time[rising]))
+    if not t_three > t_quarter:
+        raise MeasurementError("the step's output does not rise through its middle half")
+    return 1e-6 * (three - quarter) / (t_three - t_quarter)
+
+
 def steps():
     plus, minus, stop = step_sources()
     acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}"))
@@ -233,11 +260,14 @@ def steps():
         delays["delay_p2_ps"].append(first_after(p2_rise, fall) - fall)
     figures = {name: 1e12 * float(np.mean(values)) for name, values in delays.items()}
 
-    # kept value of every sample, read across the next stage's capacitors
+    # kept value of every sample, read on the transfer phase
+    phases = [columns[name] for name in ("p1n", "p1nb", "p1d", "p1db")]
+    high = float(np.max(columns["p1n"]))
+    edges = [kept_edge(index) for index in samples]
     try:
-        instants, _ = kept_instants(time, columns["p1n"], columns["p1nb"], columns["p1d"], columns["p1db"],
-                                    float(np.max(columns["p1n"])), [kept_edge(index) for index in samples])
-        kept = dict(zip(samples, sample_at(time, charge, instants)))
+        kept_instants(time, *phases, high, edges, PERIOD)
+        reads = transfer_reads(time, *phases, [columns["transfer"], columns["handback"]], high, edges)
+        kept = dict(zip(samples, sample_at(time, charge, reads)))
     except MeasurementError as error:
         fail(str(error))
 
@@ -250,29 +280,17 @@ def steps():
     ramp = range(first + 5, first + 5 + len(RAMP))
     figures["ramp"] = np.column_stack([RAMP, [kept[index] for index in ramp]])
 
-    # the -1 V to +1 V step: charge share at the hold start, from the
-    # previous kept value, then slew
-    # The share is the output's jump across the p1d rise, where the next
-    # stage's input plates join the output. At ss_3v0_85 the op-amp has
-    # moved the output up before then, so the lowest point of the hold
-    # start no longer shows the share.
+    # The -1 V to +1 V step gives the hold-start share, taken across the
+    # p1d rise because at ss_3v0_85 the op-amp has moved the output up
+    # before then, and the slew after it.
     start = first_after(p1_rise, frozen(first + 1))
     joined = first_after(p1d_rise, frozen(first + 1))
-    previous = kept[first]
-    stop = kept_edge(first + 1)
-    before, after = sample_at(time, output, [joined - SHARE_SPAN, joined + SHARE_SPAN])
-    figures["share"] = float((after - before) / (previous - before))
-    inside = (time >= start) & (time <= start + 3e-9)
-    lowest = float(np.min(output[inside]))
     final = kept[first + 1]
-    after = (time >= time[inside][np.argmin(output[inside])]) & (time <= stop)
-    quarter = lowest + 0.25 * (final - lowest)
-    three = lowest + 0.75 * (final - lowest)
-    t_quarter = float(np.interp(quarter, output[after], time[after]))
-    t_three = float(np.interp(three, output[after], time[after]))
-    if not t_three > t_quarter:
-        fail("the step's output does not rise through its middle half")
-    figures["slew_v_per_us"] = 1e-6 * (three - quarter) / (t_three - t_quarter)
+    try:
+        figures["share"] = hold_share(time, output, joined, kept[first])
+        figures["slew_v_per_us"] = slew_rate(time, output, start, kept_edge(first + 1), final)
+    except MeasurementError as error:
+        fail(str(error))
     figures["step_final_v"] = final
     return figures
 
