@@ -37,7 +37,7 @@ duty: setup
 
 # Outside CI: the kept charge with p1d's edges slowed to 1 ns
 handover: setup
-	$(PYTHON) sweeps/handover.py --jobs 4
+	$(PYTHON) sweeps/handover.py --jobs 2
 
 # ---------------------------------------------------------------- model and datasheet
 # Both read the folders of the last `make signoff` (or CI) run. The sweep
