@@ -31,29 +31,25 @@ rtie     cmfb    tie     1g  noisy=0
 .include benches/next_stage.spice
 
 * ---------------------------------------------------------------- transfer phase, ideal
-* After p1d has opened, ideal switches move each side's frozen
-* sampling-node charge onto an ideal integrator, whose feedback capacitor
-* is the next stage's own kit capacitor, so its gain is one at every
-* corner. These are the only ideal parts of the bench load. They are
-* allowed because they act while the next stage is disconnected from the
-* SHA, and they are open whenever p1n or p1d is high. The integrators and
-* switches take vcm from the source side of rvcm, so that the charge they
-* move never reaches the vcm pin.
+* Ideal switches and an ideal integrator on each side read the kept
+* charge. They are the only ideal parts of the bench load, allowed
+* because they act while p1d holds the next stage off the SHA, and they
+* are open whenever p1n or p1d is high. The feedback capacitor is the next
+* stage's own kit capacitor, so the reading has a gain of one at every
+* corner. vcm is taken from the source side of rvcm, so that none of the
+* charge moved here reaches the vcm pin.
 *
-* Each control edge takes 0.5 ns. The first edges start at these times
-* (ns) after the start of the clock's fall, clock_high + 0.5n into every
-* period, and the last ones at the next clock rise, so that the phase
-* follows the duty cycle:
-*   reset     falls 4.0, rises at the clock rise, closed through every hold
-*   transfer  4.5 to 12.0, top plate to the virtual ground, bottom to vcm
-*   handback  12.5 to 0.5 before the clock rise, top plate to vcm, bottom
-*             to the kept level
+* Control edges take 0.5 ns and start at these times, in ns after the
+* start of the clock's fall (clock_high + 0.5n into every period):
+*   reset      opens at 4.0, closes at the next clock rise
+*   transfer   4.5 to 12.0, top plate to the virtual ground, bottom to vcm
+*   handback   12.5 to 0.5 before the next clock rise, top plate to vcm,
+*              bottom to the kept level
 * The kept level is read where transfer starts to fall. The top plate is
 * held on vcm while the bottom is driven, because a floating top plate
-* would follow the bottom and the capacitor would come back empty. At DC
-* every switch but the reset is open. The reset and the last handback
-* edge share the clock's own edges, where the time steps are short
-* anyway, because every switch event costs steps.
+* follows the bottom and the capacitor comes back empty. The last edges
+* lie on the clock's own edges, where the time steps are short anyway.
+* At DC every switch but the reset is open.
 vreset    reset     0  pulse(1 0 {clock_high + 4.5n}  0.5n 0.5n {clock_period - clock_high - 5.0n}  {clock_period})
 vtransfer transfer  0  pulse(0 1 {clock_high + 5.0n}  0.5n 0.5n 7.0n                                {clock_period})
 vhandback handback  0  pulse(0 1 {clock_high + 13.0n} 0.5n 0.5n {clock_period - clock_high - 14.0n} {clock_period})

@@ -100,7 +100,9 @@ wrdata static.txt output input common
 # one step below its first level, so that every ramp level follows the
 # same step from the one before. Each level is set early in a hold phase,
 # while S1 is open. Every held value is the charge the next stage keeps,
-# read on the bench's transfer phase as the sine bench reads it.
+# read on the bench's transfer phase as the sine bench reads it. The step
+# stays capped at 0.05 ns, because a 0.1 ns cap still moved the model's
+# noiseless THD by 0.14 dB at tt.
 SETTLE_IN = 4
 SHARE_SPAN = 0.5e-9
 SLEW_LEAD = 3e-9
