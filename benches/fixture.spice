@@ -45,7 +45,10 @@ rtie     cmfb    tie     1g  noisy=0
 *   transfer   4.5 to 12.0, top plate to the virtual ground, bottom to vcm
 *   handback   12.5 to 0.5 before the next clock rise, top plate to vcm,
 *              bottom to the kept level
-* The kept level is read where transfer starts to fall. The top plate is
+* The feedback capacitor is the kit's cap_cmim written out, its lead and
+* core, because the subcircuit draws a mismatch value, and a draw here,
+* ahead of xdut, would move every mismatch sample of the benches. The
+* kept level is read where transfer starts to fall. The top plate is
 * held on vcm while the bottom is driven, because a floating top plate
 * follows the bottom and the capacitor comes back empty. The last edges
 * lie on the clock's own edges, where the time steps are short anyway.
@@ -55,7 +58,8 @@ vtransfer transfer  0  pulse(0 1 {clock_high + 5.0n}  0.5n 0.5n 7.0n            
 vhandback handback  0  pulse(0 1 {clock_high + 13.0n} 0.5n 0.5n {clock_period - clock_high - 14.0n} {clock_period})
 .model transfer_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
-xcfp      virtualp  readp     cap_cmim  w=36.46u  l=36.46u
+rcfp      virtualp  feedbackp 55m        noisy=0
+ccfp      feedbackp readp     cmim_core  l=36.46  w=36.46  scale=1
 eintp     readp     vcmsrc    vcmsrc    virtualp  1e6
 sresetp   virtualp  readp     reset     0  transfer_switch
 stopp     topp      virtualp  transfer  0  transfer_switch
@@ -63,7 +67,8 @@ sbotp     botp      vcmsrc    transfer  0  transfer_switch
 sbacktp   topp      vcmsrc    handback  0  transfer_switch
 sbackbp   botp      readp     handback  0  transfer_switch
 
-xcfn      virtualn  readn     cap_cmim  w=36.46u  l=36.46u
+rcfn      virtualn  feedbackn 55m        noisy=0
+ccfn      feedbackn readn     cmim_core  l=36.46  w=36.46  scale=1
 eintn     readn     vcmsrc    vcmsrc    virtualn  1e6
 sresetn   virtualn  readn     reset     0  transfer_switch
 stopn     topn      virtualn  transfer  0  transfer_switch
