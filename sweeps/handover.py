@@ -1,9 +1,8 @@
 # ---------------------------------------------------------------
 # handover.py  kept charge with p1d's falling edge slowed
 # ---------------------------------------------------------------
-# Outside CI. The slowed deck, its fixture and its next stage are typed
-# out from the project's own files into build/handover and are not
-# committed.
+# Outside CI. The decks, the slowed copy of clkgen and their
+# configurations are typed out into build/handover and are not committed.
 
 import argparse
 import re
@@ -12,7 +11,6 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -40,76 +38,86 @@ MARGIN_UV = 5.0
 BENCHES = [("sine_fine", False, RELTOL), ("sine_finer", False, FINER), ("sine_slow", True, RELTOL)]
 
 # ---------------------------------------------------------------- slowed edges
-# Each gate line reaches its input switches through a resistor, which
-# with the gates' own capacitance slows the edge past 1 ns 10-90 %, and
-# through a kit transmission gate beside it. In the slowed deck a bench
-# clock opens the transmission gates 10 ns before the clock falls, long
-# before p1n, so that their own charge has settled when p1n opens, and
-# closes them at the clock rise, before p1d rises. Only p1d's fall and
-# p1db's rise then take the resistors. The unslowed deck carries the same
-# network with the transmission gates always closed, so that both decks
-# close the input switches through the same devices at the hold start.
-SLOW = {"p1d": ("p1d_slow", 7000), "p1db": ("p1db_slow", 3500)}
-BYPASS_HELD = """vbypass   bypass   0  {vdd}
-vbypassb  bypassb  0  0
-"""
-BYPASS_CLOCKED = """vbypass   bypass_source   0  pulse(0 {vdd} 0 0.5n 0.5n {clock_high - 10n} {clock_period})
-rbypass   bypass_source   bypass   50
-vbypassb  bypassb_source  0  pulse({vdd} 0 0 0.5n 0.5n {clock_high - 10n} {clock_period})
-rbypassb  bypassb_source  bypassb  50
-"""
-GATE = """rslow_{node}  {node}  {slow}  {ohm}
-xbypn_{node}  {node}  bypass   {slow}  0     sg13_hv_nmos  w=16u  l=0.45u ng=4
-xbypp_{node}  {node}  bypassb  {slow}  avdd  sg13_hv_pmos  w=16u  l=0.40u ng=4
-"""
+# The slowed deck runs on a copy of clkgen whose p1d and p1db drivers
+# reach their opening edges through a source resistor: the NMOS that
+# pulls p1d low and the PMOS that pulls p1db high. Those resistors and the
+# line load slow p1d's fall and p1db's rise past 1 ns 10-90 % at the input
+# switches' gates, while the devices that close the switches and hold
+# them closed through p1n's fall are the bench's own. A network on the
+# gate lines themselves, bypassed while p1n is high, moved the kept
+# charge by tens of ppm, because it changed the gates' impedance as p1n
+# opened.
+SOURCE_OHM = {"p1d": 3000, "p1db": 1800}
+DRIVERS = {
+    "p1d": ("xp1d3     p1d_2 p1d avdd avss        clkgen_inv   wn=7.6u   wp=16.2u  ng=2",
+            """xp1d3n    p1d p1d_2 p1d_source avss  sg13_hv_nmos  w=7.6u  l=0.45u ng=2
+rp1d3     p1d_source avss {ohm}
+xp1d3p    p1d p1d_2 avdd avdd        sg13_hv_pmos  w=16.2u l=0.40u ng=2"""),
+    "p1db": ("xp1db3    p1db_2 p1db avdd avss      clkgen_inv   wn=10.7u  wp=26.9u  ng=2",
+             """xp1db3n   p1db p1db_2 avss avss      sg13_hv_nmos  w=10.7u l=0.45u ng=2
+xp1db3p   p1db p1db_2 p1db_source avdd sg13_hv_pmos  w=26.9u l=0.40u ng=2
+rp1db3    p1db_source avdd {ohm}"""),
+}
 
 
 # ---------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------
 
-def next_stage_text(slowed):
-    """The bench next stage with its input switches' gates behind the network."""
-    lines = []
-    for line in Path("benches/next_stage.spice").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("xin") and fields[2] in SLOW:
-            line = line.replace(f" {fields[2]} ", f" {SLOW[fields[2]][0]} ", 1)
-        lines.append(line)
-    title = "p1d's fall and p1db's rise slowed" if slowed else "the same network, held closed"
-    lines += ["", f"* {title} at the input switches' gates"]
-    text = "\n".join(lines) + "\n" + (BYPASS_CLOCKED if slowed else BYPASS_HELD)
-    return text + "".join(GATE.format(node=node, slow=slow, ohm=ohm) for node, (slow, ohm) in SLOW.items())
+def slowed_clkgen():
+    """design/clkgen.spice with the opening edges of p1d and p1db slowed."""
+    text = Path("design/clkgen.spice").read_text()
+    for node, (line, replacement) in DRIVERS.items():
+        if text.count(line) != 1:
+            sys.exit(f"handover: the {node} driver line was not found once in design/clkgen.spice")
+        text = text.replace(line, replacement.format(ohm=SOURCE_OHM[node]))
+    return ("* Deliberate test variant of design/clkgen.spice for make handover, never committed.\n"
+            + text)
+
+
+def slowed_config():
+    """A configuration like signoff/rousha.toml whose clkgen is the slowed copy."""
+    config = tomllib.loads(CONFIG.read_text())
+    library, cells, spice = config["library"], config["cell"], config["spice"]
+    design = OUT / "design"
+    design.mkdir(parents=True, exist_ok=True)
+    for cell in library["cells"]:
+        if cell not in (entry["name"] for entry in cells):
+            text = slowed_clkgen() if cell == "clkgen" else Path(f"design/{cell}.spice").read_text()
+            (design / f"{cell}.spice").write_text(text)
+    lines = [
+        'include = "signoff/rousha.corners.toml"',
+        'kind = "models"',
+        'name = "handover_slow"',
+        "",
+        "[models]",
+        'no_liberty = "a test variant of the sample-and-hold, judged by nothing"',
+        "",
+        "[library]",
+        "cells = [" + ", ".join(f'"{cell}"' for cell in library["cells"]) + "]",
+        f'schematic = "{design}/{{cell}}.spice"',
+    ]
+    for entry in cells:
+        lines += ["", "[[cell]]"]
+        for key, value in entry.items():
+            value = "[" + ", ".join(f'"{item}"' for item in value) + "]" if isinstance(value, list) else f'"{value}"'
+            lines.append(f"{key} = {value}")
+    lines += ["", "[spice]", f'options = "{spice["options"]}"']
+    return "\n".join(lines) + "\n"
 
 
 def write_decks():
     OUT.mkdir(parents=True, exist_ok=True)
-    fixture = Path("benches/fixture.spice").read_text()
-    if ".include benches/next_stage.spice" not in fixture:
-        sys.exit("handover: benches/fixture.spice no longer includes benches/next_stage.spice")
     deck = Path("benches/sine.sp").read_text()
     if "option reltol=1e-3" not in deck:
         sys.exit("handover: the sine deck's own reltol line was not found")
-    names = " ".join(slow for slow, _ in SLOW.values())
-    deck, count = re.subn(r"(?m)^(save|wrdata sine\.txt) (.*)$", rf"\1 \2 {names}", deck)
-    if count != 2:
-        sys.exit("handover: the sine deck's save and wrdata lines were not found")
     post = sine_post()
-    slowed_post = post.replace("--window p1n p1nb p1d p1db", f"--window p1n p1nb {names}")
-    if slowed_post == post:
-        sys.exit("handover: the sine post's --window was not found")
-
-    text = f'include = "{CONFIG}"\nname = "handover"\n'
+    configs = {False: f'include = "{CONFIG}"\nname = "handover"\n', True: slowed_config()}
     for name, slowed, reltol in BENCHES:
-        kind = "slowed" if slowed else "held"
-        (OUT / f"next_stage_{kind}.spice").write_text(next_stage_text(slowed))
-        (OUT / f"fixture_{kind}.spice").write_text(
-            fixture.replace(".include benches/next_stage.spice", f".include {OUT}/next_stage_{kind}.spice"))
-        (OUT / f"{name}.sp").write_text(
-            deck.replace("option reltol=1e-3", f"option reltol={reltol}")
-                .replace(".include benches/fixture.spice", f".include {OUT}/fixture_{kind}.spice"))
-        text += f'\n[[bench]]\nname = "{name}"\ndeck = "{OUT}/{name}.sp"\npost = """{slowed_post}"""\nminutes = 60\n'
-    (OUT / "handover.toml").write_text(text)
+        (OUT / f"{name}.sp").write_text(deck.replace("option reltol=1e-3", f"option reltol={reltol}"))
+        configs[slowed] += f'\n[[bench]]\nname = "{name}"\ndeck = "{OUT}/{name}.sp"\npost = """{post}"""\nminutes = 60\n'
+    (OUT / "handover.toml").write_text(configs[False])
+    (OUT / "handover_slow.toml").write_text(configs[True])
 
 
 def sine_post():
@@ -123,7 +131,9 @@ def sine_post():
 
 def run(bench, corner):
     out = OUT / f"{bench}.{corner}"
-    command = ["signoff", "sim", str(OUT / "handover.toml"), bench, "--corner", corner, "--samples", "0",
+    slowed = dict((name, slowed) for name, slowed, _ in BENCHES)[bench]
+    config = OUT / ("handover_slow.toml" if slowed else "handover.toml")
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True)
     (OUT / f"{bench}.{corner}.log").write_text(" ".join(command) + "\n\n" + result.stdout + result.stderr)
@@ -154,18 +164,16 @@ def edge_ns(columns, node, high, edge):
     return 1e9 * float(np.mean(end[-count:] - start[-count:]))
 
 
-def rise_shift_ps(held, slow, high):
+def rise_shift_ps(normal, slow, high):
     """Mean shift of the 50 % point of p1d's rise at the input switches' gates."""
-    gate = SLOW["p1d"][0]
-    held_rise = clock_edges(held["time"], held[gate], 0.5 * high, "rising")
-    slow_rise = clock_edges(slow["time"], slow[gate], 0.5 * high, "rising")
-    count = min(held_rise.size, slow_rise.size)
-    return 1e12 * float(np.mean(slow_rise[:count] - held_rise[:count]))
+    normal_rise = clock_edges(normal["time"], normal["p1d"], 0.5 * high, "rising")
+    slow_rise = clock_edges(slow["time"], slow["p1d"], 0.5 * high, "rising")
+    count = min(normal_rise.size, slow_rise.size)
+    return 1e12 * float(np.mean(slow_rise[:count] - normal_rise[:count]))
 
 
 def compare(corner, fine_folder, finer_folder, slow_folder):
     setup = sine_setup(build_parser().parse_args(shlex.split(sine_post())[3:]))
-    setup = replace(setup, window=("p1n", "p1nb", *(name for name, _ in SLOW.values())))
     try:
         runs = [read_waveform(folder / "sine.txt") for folder in (fine_folder, finer_folder, slow_folder)]
         figures = [measure_sine(columns, setup) for columns in runs]
@@ -173,16 +181,15 @@ def compare(corner, fine_folder, finer_folder, slow_folder):
     except (MeasurementError, OSError) as error:
         return {"corner": corner, "error": str(error)}
 
-    held, slowed = runs[0], runs[2]
-    gate, gate_b = (name for name, _ in SLOW.values())
-    high = float(np.max(held["p1n"]))
+    normal, slowed = runs[0], runs[2]
+    high = float(np.max(normal["p1n"]))
     floor = 1e6 * float(np.max(np.abs(finer - fine)))
     return {
         "corner": corner,
-        "fall_ns": (edge_ns(held, gate, high, "falling"), edge_ns(slowed, gate, high, "falling")),
-        "rise_ns": (edge_ns(held, gate_b, high, "rising"), edge_ns(slowed, gate_b, high, "rising")),
-        "closing_ns": (edge_ns(held, gate, high, "rising"), edge_ns(slowed, gate, high, "rising")),
-        "shift_ps": rise_shift_ps(held, slowed, high),
+        "fall_ns": (edge_ns(normal, "p1d", high, "falling"), edge_ns(slowed, "p1d", high, "falling")),
+        "rise_ns": (edge_ns(normal, "p1db", high, "rising"), edge_ns(slowed, "p1db", high, "rising")),
+        "closing_ns": (edge_ns(normal, "p1d", high, "rising"), edge_ns(slowed, "p1d", high, "rising")),
+        "shift_ps": rise_shift_ps(normal, slowed, high),
         "window_ps": window,
         "thd": [entry["thd_dbc"] for entry in figures],
         "gain": [entry["gain_db"] for entry in figures],
@@ -226,14 +233,13 @@ def write_doc(results, commit):
         "",
         "``sweeps/handover.py`` (``make handover``, outside CI) slows p1d's",
         "falling edge and p1db's rising edge, which open the input switches,",
-        "at the switches' gates and leaves their closing edges as they are.",
-        f"Each gate line passes a resistor ({SLOW['p1d'][1]} ohm on p1d, {SLOW['p1db'][1]} ohm on p1db)",
-        "with a kit transmission gate beside it. In the slowed deck a bench",
-        "clock opens the transmission gates 10 ns before the clock falls and",
-        "closes them at the clock rise, so the opening edges take the",
-        "resistors. The unslowed deck holds the same transmission gates",
-        "closed, so that both decks close the input switches through the same",
-        "devices. Its numerical floor at a corner is the largest difference of",
+        "and leaves their closing edges as they are. The slowed deck runs on a",
+        "copy of clkgen whose p1d driver pulls low through a source resistor",
+        f"of {SOURCE_OHM['p1d']} ohm and whose p1db driver pulls high through {SOURCE_OHM['p1db']} ohm, so",
+        "that the devices which close the switches and hold them closed",
+        "while p1n opens are the bench's own. The unslowed deck is the sine",
+        "deck as it is. Its numerical floor at a corner is the largest",
+        "difference of",
         f"any of the 128 kept samples between reltol {RELTOL} and {FINER}. The reading",
         "holds when no kept sample of the slowed deck moves from the unslowed",
         f"deck, both at reltol {RELTOL}, by more than that floor plus {MARGIN_UV:g} uV.",
@@ -241,8 +247,8 @@ def write_doc(results, commit):
         f"clkgen as schematics, made on commit {commit}.",
         "",
         "The edges at the input switches' gates are listed in the following",
-        "table. Each pair gives the unslowed deck, then the slowed one. The",
-        "shift is that of the 50 % point of p1d's rise.",
+        "table. Each pair gives the unslowed deck, then the slowed one, and",
+        "the shift is that of the 50 % point of p1d's rise.",
         "",
     ]
     edges, kept = [], []
