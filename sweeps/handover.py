@@ -5,7 +5,6 @@
 # configurations are typed out into build/handover and are not committed.
 
 import argparse
-import re
 import shlex
 import subprocess
 import sys
