@@ -2,64 +2,118 @@
 rousha next-stage hand-over
 ============================
 
-The next stage keeps the charge on its sampling-node plates, frozen
-when p1n opens them, and the sine, sine_se and settle benches read it
-across its capacitors halfway between the end of the p1n edge and the
-start of the p1d edge. ``sweeps/handover.py`` (``make handover``,
-outside CI) ran the sine deck and once more with an RC of
-455 ohm and 1 pF on the next stage's p1d and p1db gate
-lines, which slows their edges to the 10-90 % times in the table, at the
-four corners (sha_core extracted, bias and clkgen as schematics). Both
-runs use reltol 3e-4 in place of the bench's 1e-3, because at 1e-3
-single kept samples move by up to 88 uV between tolerances. A reading that
-holds the frozen charge alone does not move, because the slowed
-input switches open later and only their own charge changes.
-The runs were made on commit 2a30b74 (make handover names the commit it ran on).
+1. Reading the kept charge
+==========================
 
-The results are listed in the following table. The largest move is
-that of any of the 128 kept samples between the two runs.
+The next stage keeps the charge on its sampling-node plates, frozen
+when p1n opens them. After p1d has opened its input switches, the
+transfer phase of the bench (benches/fixture.spice) closes each
+sampling-node plate onto the virtual ground of an ideal integrator at
+vcm and the input plate onto vcm, so that the whole frozen charge,
+parasitics included, lands on the integrator's feedback capacitor.
+That capacitor is the next stage's own kit capacitor, so the reading
+has a gain of one at every corner. The sine, sine_se and settle
+benches and the model's step deck read the integrator where the
+transfer control starts to open, about 10.6 ns after the p1n edge
+at 50 % clock duty. The charge that the p1d switches inject after p1n
+has opened stays on the input plates and never reaches the
+integrator. The input plate is then driven to vcm plus the kept
+value while the sampling-node plate is held on vcm, so that the next
+hold meets the previous sample as a pipelined stage leaves it.
+
+2. Slowed p1d
+=============
+
+``sweeps/handover.py`` (``make handover``, outside CI) slows p1d's
+falling edge and p1db's rising edge, which open the input switches,
+and leaves their closing edges as they are. The slowed deck runs on a
+copy of clkgen whose p1d driver pulls low through a source resistor
+of 3000 ohm and whose p1db driver pulls high through 1800 ohm, so
+that the devices which close the switches and hold them closed
+while p1n opens are the bench's own. The unslowed deck is the sine
+deck as it is. Its numerical floor at a corner is the largest
+difference of any of the 128 kept samples between reltol 3e-4 and
+1e-4. The reading holds when no kept sample of the slowed deck moves
+from the unslowed deck, both at reltol 3e-4, by more than that floor
+plus 5 uV. Every run is the sine deck with sha_core extracted and
+bias and clkgen as schematics, made on commit
+e99cf47 (make handover slows the opening edges at clkgen's p1d and p1db drivers, which leaves the gates' impedance as p1n opens as it is).
+
+The edges at the input switches' gates are listed in the following
+table. Each pair gives the unslowed deck, then the slowed one, and
+the shift is that of the 50 % point of p1d's rise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 12 16 16 10 10
+   :widths: 12 16 16 16 12
 
    * - corner
      - p1d fall 10-90 %, ns
-     - window, ps
+     - p1db rise 10-90 %, ns
+     - p1d rise 10-90 %, ns
+     - p1d rise shift, ps
+   * - tt
+     - 0.15 / 1.23
+     - 0.16 / 1.28
+     - 0.198 / 0.194
+     - 1.7
+   * - ss_3v0_m40
+     - 0.15 / 1.18
+     - 0.18 / 1.33
+     - 0.210 / 0.206
+     - 3.1
+   * - ss_3v0_85
+     - 0.19 / 1.25
+     - 0.23 / 1.37
+     - 0.266 / 0.261
+     - 3.0
+   * - ff_3v6_85
+     - 0.15 / 1.29
+     - 0.14 / 1.27
+     - 0.191 / 0.188
+     - 0.5
+
+The kept records are compared in the following table. THD and gain
+of the kept charge are given for the unslowed deck at reltol 3e-4 and
+1e-4 and for the slowed deck, and the moves are the largest of any
+kept sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 24 10 10 10 10
+
+   * - corner
      - thd, dBc
      - gain, dB
+     - floor, uV
      - largest move, uV
+     - limit, uV
      - reading
    * - tt
-     - 0.15 / 1.61
-     - 374 / 514
-     - -97.56 / -97.16
-     - -0.0293 / -0.0291
-     - 32.6
-     - moved
+     - -97.99 / -97.50 / -98.02
+     - -0.0291 / -0.0291 / -0.0291
+     - 12.7
+     - 7.3
+     - 17.7
+     - holds
    * - ss_3v0_m40
-     - 0.15 / 1.57
-     - 366 / 516
-     - -88.60 / -88.37
-     - -0.0252 / -0.0254
-     - 46.3
-     - moved
+     - -88.90 / -88.92 / -88.86
+     - -0.0250 / -0.0249 / -0.0250
+     - 27.3
+     - 17.0
+     - 32.3
+     - holds
    * - ss_3v0_85
-     - 0.19 / 1.86
-     - 506 / 683
-     - -89.67 / -88.55
-     - -0.0263 / -0.0265
-     - 38.6
-     - moved
+     - -89.84 / -89.68 / -89.83
+     - -0.0261 / -0.0259 / -0.0261
+     - 35.8
+     - 19.4
+     - 40.8
+     - holds
    * - ff_3v6_85
-     - 0.15 / 1.64
-     - 373 / 509
-     - -87.31 / -87.60
-     - -0.0324 / -0.0319
-     - 59.0
-     - moved
-
-Each pair gives the run with the bench's p1d, then the run with p1d
-slowed. A reading counts as unchanged when no kept sample moves by
-20 uV or more, a twentieth of an LSB at 12 bits and about the
-spread between reltol 3e-4 and 1e-4 (13 uV at tt).
+     - -87.28 / -87.38 / -87.32
+     - -0.0322 / -0.0322 / -0.0322
+     - 9.2
+     - 5.3
+     - 14.2
+     - holds
