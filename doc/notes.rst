@@ -270,6 +270,284 @@ ff_3v6_85, extracted), and sine -96.20, -87.53, -89.36 and -90.63 dBc
 with gain -0.0296 to -0.0330 dB (sine, same corners, extracted, clock
 lines of section 2.8).
 
+1.14 Kept charge read at one instant
+------------------------------------
+
+The sine, sine_se and settle benches and the model's step deck read the
+kept charge across the next stage's capacitors halfway between the end
+of the p1n edge and the start of the p1d edge, in a window of 0.37 ns
+to 0.68 ns. With p1d's edges slowed, single kept samples moved by 33 uV
+to 59 uV (section 1.12), because the input plate moves inside the
+window and the frozen charge then divides between the capacitor and the
+sampling node's parasitics (design review, DR22).
+
+Fix: the bench next stage has a transfer phase after p1d
+(benches/fixture.spice). Ideal switches (ngspice sw) put each
+sampling-node plate on the virtual ground of an ideal integrator at vcm
+(a VCVS with a gain of 1e6) and its input plate on vcm, so that the
+whole frozen charge, parasitics included, lands on a feedback capacitor
+of the next stage's own kit model and size. The integrator is read where
+its transfer control starts to open, 10.2 ns to 10.6 ns after the p1n
+edge. The switches act only while p1d holds the next stage off the SHA,
+and the readers refuse a record in which a transfer control is closed
+while p1n, p1nb, p1d or p1db conducts. The p1n-to-p1d window is still
+measured and must be positive. Note that an ngspice switch that is
+closed at the operating point reads open in .ac and .noise (two-element
+scratch deck), so the integrator's reset is open in the small-signal
+decks, where nothing depends on it. The loop bench at tt read the same
+figures as before to the printed digits, except the sampling-phase .op
+common mode (-0.0154 against -0.0142 mV), and the noise bench read the
+same figures (loop, noise, tt, extracted sha_core).
+
+The kept records before and after are listed in the following table
+(sine, extracted sha_core, THD in dBc, gain in dB, kept-value error
+against the SHA output at the p1n edge in mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - THD, window / transfer
+     - gain, window / transfer
+     - kept error, window / transfer
+   * - tt
+     - -96.53 / -97.68
+     - -0.02976 / -0.02960
+     - 0.125 / 0.106
+   * - ss_3v0_m40
+     - -87.74 / -88.28
+     - -0.02610 / -0.02593
+     - 0.484 / 0.510
+   * - ss_3v0_85
+     - -89.36 / -89.98
+     - -0.02688 / -0.02672
+     - 0.630 / 0.659
+   * - ff_3v6_85
+     - -87.39 / -87.73
+     - -0.03251 / -0.03239
+     - 0.504 / 0.489
+
+The THD moves lie within the spread of reltol 1e-3 (section 7.2).
+sine_se read -70.32 and -70.31 dBc at tt (sine_se, tt, extracted). The
+settling error read 0.00155, 0.00325, 0.0213 and 0.0009 % FS before and
+0.00147, 0.00291, 0.02115 and 0.00095 % FS after, with the kept error
+at 0.141, 0.617, 0.653 and 0.459 mV before and 0.160, 0.658, 0.693 and
+0.451 mV after (settle, tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85,
+extracted). With the clock high for 22.5 ns and 27.5 ns the transfer
+phase stayed clear of the next-stage switches (sine and settle,
+ss_3v0_85, extracted).
+
+1.15 Next-stage capacitor back empty
+------------------------------------
+
+A transfer phase that leaves both plates at vcm hands the SHA an empty
+capacitor at the hold start, because p1n puts the sampling-node plate on
+vcm three gate delays before p1d closes (DR30). A copy of the fixture
+without the handback showed it. The smaller side's first step of the
+settle bench (each output's largest distance from its held value
+between the p1d rise and the p1n fall) read 0.654, 0.637 and 0.631 V
+against 0.812, 0.784 and 0.793 V on the deck before the transfer phase,
+and the settling error fell to 0.0101 % FS at ss_3v0_85 against
+0.0213 % FS (settle, tt, ss_3v0_85, ff_3v6_85, extracted). A second copy
+drove the input plate to the kept level with the sampling-node plate
+left floating, and read 0.643 V and 0.0107 % FS at ss_3v0_85. A
+floating plate follows the driven one, so the capacitor's voltage does
+not change, and p1n then takes the sampling-node plate to vcm with the
+input plate following it.
+
+Fix: after the read the handback switches hold the sampling-node plate
+on vcm and drive the input plate from the integrator's output, which
+holds vcm plus the kept value, and open 0.5 ns before the next clock
+rise. The first step then read 0.823 / 0.807, 0.844 / 0.786,
+0.839 / 0.780 and 0.793 / 0.819 V (plus / minus side) against
+0.824 / 0.812, 0.845 / 0.790, 0.840 / 0.784 and 0.793 / 0.819 V before
+(settle, tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85, extracted). The plate
+now holds the kept value without the p1d switches' charge, which moves
+the minus side by up to 4.8 mV. The model's hold-start share read 0.549,
+0.497, 0.363 and 0.549 (model, same corners, extracted) against 0.56,
+0.50, 0.36 and 0.56 in section 5.4. The own row ``settle_first_step``
+fails below 0.72 V.
+
+1.16 Long-hold operating point set to six digits
+------------------------------------------------
+
+The settle bench set the trimmed tie again after its ``reset`` from the
+string ``$tie``, which holds six significant digits, while the output
+common mode moves by about 2.8 mV for each uV of tie, and nothing checked
+the long hold's operating point (DR29). An .op added there read 0.459 mV
+at ss_3v0_85 against -0.049 mV for the trimmed one (settle copy of
+section 1.15, extracted), and a rounding of up to 5 uV can move it by
+up to 14 mV. Fix: the tie is kept as a vector across the reset, and the
+long hold's .op stops the deck with an error when it fails or leaves the
+common mode more than 1 mV from vcm, as the trim does. It now reads the
+trimmed value at every corner (``op_cm_error_long_mv``, settle, four
+corners, extracted).
+
+1.17 Mismatch samples moved by the integrator's capacitor
+----------------------------------------------------------
+
+The first cut used cap_cmim instances for the feedback capacitors. The
+kit's mismatch subcircuit draws a value for each instance, and the
+fixture's instances come ahead of xdut, so every device of the SHA took
+another draw. Sample 1 of the offset bench trimmed its tie at 1.064871 V
+against 1.061504 V and read 0.019 against 0.004 mV (offset, tt, two
+samples, extracted). Fix: the feedback capacitor is written out as
+cap_cmim's lead and core (the kit's cmim_core model at the same size),
+which draws nothing. Both samples then trimmed to the same tie and read
+0.00425 and -0.0415 mV against 0.004 and -0.0416 mV, and the sine deck
+gave the same figures and time points as with cap_cmim (sine, tt,
+extracted). The clock bench's skews and advances moved by 0.1 ps and
+0.0005 gate delays or less, and single edges by up to 1.0 ps (clock, tt,
+extracted).
+
+1.18 Cost of the transfer phase
+-------------------------------
+
+The first schedule of the transfer phase put its switch events in the
+quiet part of the sampling phase and added 27 % to the sine run's time
+points (58,057 against 45,689) and 13 % to its CPU time (259.9 against
+229.8 CPU-seconds, sine, tt, extracted). An ngspice switch changes its
+resistance abruptly, and every closing onto a plate costs about 25 to 30
+time points, however it is placed. Runs of a 0.51 us copy of the sine
+deck at tt read, per period, 338 time points without the transfer phase
+and 404 with the schedule now in the fixture. About the same count came
+out with 1.5 ns control edges in place of 0.5 ns (411), with ron of 160
+ohm in place of 100 ohm (401), with a wider hysteresis (405) and with
+the handback moved onto the clock's rising edge (406), and 392 with the
+transfer moved into the busy part after the clock's fall, where it
+leaves a slowed p1d (section 1.20) no room. Control edges of 0.1 ns read
+434. A switch written as a behavioural current whose conductance follows
+its control read 376, and 369 with the earlier transfer, but it is not
+the ideal part that the bench allows, so it was not kept.
+
+With the schedule kept, the transfer phase adds 19 % to the sine run's
+time points (54,310 against 45,689 at tt, 50,417 against 43,012 at
+ss_3v0_85). Run side by side on the shared machine, the sine bench took
+226.3 against 191.5 CPU-seconds at tt (sine, tt, extracted), 18 % more.
+Single runs of the same deck differed by up to 9 % on that machine, so
+only the paired figure is quoted. The settle bench added 7 % and 9 % to
+the time points of its two runs (8,371 against 7,805 and 10,531 against
+9,666 at tt) and read 333.9 against 337.8 CPU-seconds over the four
+corners, and the step deck 3 % (40,916 against 39,601 at tt). This
+cost is not recovered elsewhere and stands against the CI budget
+(section 7.10).
+
+1.19 Looser step caps with the transfer read
+--------------------------------------------
+
+The step deck's 0.05 ns cap and the 0.1 ns cap of settle's first run
+were set for the window read, which fell while the output still moved.
+With the read on the integrator both were tried again against a bound
+stated before the runs: 0.1 dB of the model's noiseless THD and 0.002
+bit of its ENOB at every corner, and for settle 0.001 % FS of the
+settling error, 0.05 mV of the kept error and 5 mV of the first step.
+The model figures are listed in the following table (model parameters
+from the step deck at each cap with the other characterisation runs
+shared, noiseless THD in dBc, extracted sha_core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step cap
+     - tt
+     - ss_3v0_m40
+     - ss_3v0_85
+     - ff_3v6_85
+     - step deck CPU s, four corners
+   * - 0.05 ns
+     - -97.125
+     - -89.515
+     - -87.882
+     - -87.442
+     - 617.6
+   * - 0.1 ns
+     - -97.264
+     - -89.465
+     - -87.894
+     - -87.403
+     - 504.3
+   * - 0.2 ns
+     - -97.273
+     - -89.591
+     - -87.876
+     - -87.438
+     - 465.4
+   * - 0.5 ns
+     - -97.413
+     - -89.606
+     - -87.913
+     - -87.430
+     - 423.3
+
+ENOB moved by 0.0005 bit or less with every cap. Every looser cap moved
+the noiseless THD at tt by 0.14 dB or more, past the bound, so the step
+deck keeps 0.05 ns. The old read's step deck took 129.0 CPU-seconds at
+tt against 158.1 with the transfer read, on the same shared machine.
+For settle a 0.2 ns cap met the bound at every corner (the settling
+error moved by 0.0001 % FS and the kept error by 0.010 mV at most) and
+cut the first run's time points by 15 %, but a paired run took 79.7
+against 79.5 CPU-seconds at tt and 73.8 against 72.6 at ss_3v0_85, so
+it saved nothing and was not kept. A 0.5 ns cap moved the settling
+error by 0.00215 % FS at ss_3v0_85 (settle, four corners, extracted).
+
+1.20 Slowed p1d that slowed the closing edge
+--------------------------------------------
+
+``make handover`` slowed p1d and p1db with an RC on the gate lines, which
+slows the closing edges at the hold start as well as the opening ones,
+so the next stage joined the output later and the SHA's own settling,
+and with it the next frozen charge, changed (DR31). Two networks on the
+gate lines were tried in its place, each a resistor with a kit
+transmission gate beside it that passes the closing edges. The first
+was closed by a bench clock from the clock rise to 10 ns before the
+clock falls, and the unslowed deck held the same gates closed. It moved
+the kept charge by a gain of 16.7 ppm at tt and 64.8 ppm at ss_3v0_85
+(sine, extracted sha_core, reltol 3e-4), because the input switches'
+gates sat on their resistors alone as p1n opened. The second was driven
+by p1n and p1nb, with the same transmission gates as dummies in the
+unslowed deck, and still moved single kept values by up to 19 uV and
+the SHA output at the p1n edge by up to 0.48 mV (0.51 us copies of the
+sine deck, ss_3v0_85, extracted). Fix: the slowed deck runs on a copy of
+clkgen whose p1d driver pulls low through a 3.0 kOhm source resistor and
+whose p1db driver pulls high through 1.8 kOhm, so that the devices that
+close the input switches and hold them closed as p1n opens are the
+bench's own. ``make handover`` then slowed p1d's fall to 1.18 ns to
+1.29 ns and p1db's rise to 1.27 ns to 1.37 ns (10-90 %), moved the 50 %
+point of p1d's rise by 0.5 ps to 3.1 ps, and moved no kept sample by
+more than 7.3, 17.0, 19.4 and 5.3 uV, against floors of 12.7, 27.3, 35.8
+and 9.2 uV between reltol 3e-4 and 1e-4 (sine, tt, ss_3v0_m40,
+ss_3v0_85, ff_3v6_85, extracted, doc/handover.rst). The twelve runs took
+4,327 CPU-seconds. The floor is larger than the 5 uV margin at every
+corner, so the limit is set by the deck's own numerics.
+
+1.21 Release edges paired across periods
+----------------------------------------
+
+``kept_instants`` searched each input-switch edge forward from the
+sampling edge, so a p1d edge that came before p1n paired with the next
+period's and passed as a 49 ns window (DR25). It also searched each
+complement on its own and took the earlier release, so a p1db that rose
+before p1n fell found the next period's edge and was lost behind p1d.
+Fix: every one of the four crossings must lie within a quarter period
+of its sampling edge, and settle.sp checks the same in its .meas steps.
+The tests cover a complement skewed past a quarter period, release edges
+ahead of the sampling edge, the later sampling and the earlier release
+edge with unlike complements in both orders, and a kept record unlike
+the SHA output, each of which fails when its rule is broken on a copy
+of the code.
+
+1.22 Settling at 45 % high time at ss_3v0_85
+---------------------------------------------
+
+With the clock high for 22.5 ns, settle read 0.053 % FS at ss_3v0_85,
+against the specification's 0.05 % FS, both before and after the
+transfer phase (0.0530 and 0.0529 % FS, settle, ss_3v0_85, clock_high
+22.5 ns, extracted). doc/duty.rst still gives 0.0394 % FS, from a run
+made before the kept charge was read in place of the SHA output and
+before the next stage of section 1.13. At 55 % it read 0.0133 % FS.
+Section 6.1's statement that the specification's rows hold at 45 % no
+longer holds. The circuit was not changed here.
+
 2. Benches and simulator
 ========================
 
