@@ -297,7 +297,12 @@ scratch deck), so the integrator's reset is open in the small-signal
 decks, where nothing depends on it. The loop bench at tt read the same
 figures as before to the printed digits, except the sampling-phase .op
 common mode (-0.0154 against -0.0142 mV), and the noise bench read the
-same figures (loop, noise, tt, extracted sha_core).
+same figures (loop, noise, tt, extracted sha_core). The model bench's S1
+table, static curve, hold loop and noise estimate also read as before,
+while its ENOB read 11.1092 against 11.1098 bit and the agreement gap
+0.56 against 0.86 dB (model, tt, extracted). At the other corners the
+model read 11.2536, 10.9333 and 10.9529 bit with gaps of 1.23, 2.10 and
+0.28 dB (model, ss_3v0_m40, ss_3v0_85, ff_3v6_85, extracted).
 
 The kept records before and after are listed in the following table
 (sine, extracted sha_core, THD in dBc, gain in dB, kept-value error
