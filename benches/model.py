@@ -34,8 +34,9 @@ RECORDS = {
 }
 
 # The sine bench's deck is run as it is, with the command bench's own
-# includes in place of its first lines.
-SHARED = re.compile(r"(?im)^\.(include\s|param\s+(vcm|clock_\w+)\s*=|csparam\s).*$\n?")
+# includes in place of its first lines. Its transfer phase, included
+# after xdut, is kept.
+SHARED = re.compile(r"(?im)^\.(include\s+(?!benches/transfer\.spice)|param\s+(vcm|clock_\w+)\s*=|csparam\s).*$\n?")
 
 
 def build(folder):
@@ -74,7 +75,10 @@ def sine_deck():
     text = (ROOT / "benches" / "sine.sp").read_text()
     title, body = text.split("\n", 1)
     preamble = acbench.fill("{preamble}")
-    return f"{title} (model agreement)\n{preamble}{SHARED.sub('', body)}"
+    body = SHARED.sub("", body).replace(".include benches/", f".include {ROOT}/benches/")
+    if f".include {ROOT}/benches/transfer.spice" not in body:
+        sys.exit("model: the sine deck no longer includes the transfer phase")
+    return f"{title} (model agreement)\n{preamble}{body}"
 
 
 def sine_post():

@@ -5,10 +5,11 @@
 * sampling-node plate (top) is released from vcm when p1n falls, which
 * freezes the charge, and its input plate (bottom) is released from the
 * output two gate delays later by p1d. Only the charge frozen at p1n is
-* kept. The transfer phase of benches/fixture.spice reads it once p1d
+* kept. The transfer phase of benches/transfer.spice reads it once p1d
 * has opened and drives each input plate back to the kept level before
-* the next hold. A deck that includes this file alone (the start-up
-* bench) leaves the plates floating from the p1d edge to the next hold.
+* the next hold. The decks that do not read the kept charge (offset,
+* clock, start-up and the small-signal decks) leave out the transfer
+* phase, so their plates float from the p1d edge to the next hold.
 
 * ---------------------------------------------------------------- input switches, p1d
 * Their resistance, in series with the short's, sets how closely the

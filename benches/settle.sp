@@ -21,6 +21,9 @@
 xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
+* ---------------------------------------------------------------- kept charge, read after p1d
+.include benches/transfer.spice
+
 * ---------------------------------------------------------------- inputs, 50 ohm sources
 * The step starts the sampling phase of the measured sample.
 vinp     srcp    0       pwl(0 {vcm - side} {step_at} {vcm - side} {step_at + 0.5n} {vcm + side})

@@ -18,6 +18,9 @@
 xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
 
+* ---------------------------------------------------------------- kept charge, read after p1d
+.include benches/transfer.spice
+
 * ---------------------------------------------------------------- inputs, 50 ohm sources
 vinp     srcp    0       sin({vcm} {side} {fin})
 rinp     srcp    inp     50

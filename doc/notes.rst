@@ -393,7 +393,7 @@ window and the frozen charge then divides between the capacitor and the
 sampling node's parasitics (design review, DR22).
 
 Fix: the bench next stage has a transfer phase after p1d
-(benches/fixture.spice). Ideal switches (ngspice sw) put each
+(benches/transfer.spice). Ideal switches (ngspice sw) put each
 sampling-node plate on the virtual ground of an ideal integrator at vcm
 (a VCVS with a gain of 1e6) and its input plate on vcm, so that the
 whole frozen charge, parasitics included, lands on a feedback capacitor
@@ -516,6 +516,17 @@ extracted). The clock bench's skews and advances moved by 0.1 ps and
 0.0005 gate delays or less, and single edges by up to 1.0 ps (clock, tt,
 extracted).
 
+That cut copied the kit's capacitor macro into the bench, and it kept
+the transfer phase in every deck that includes the fixture, offset and
+clock included, which never read it. The transfer phase now stands in
+a file of its own, benches/transfer.spice, which sine, sine_se, settle
+and the model's step deck include after xdut. Its feedback capacitors
+are cap_cmim instances again, and their draws come after every device
+of the SHA, so the SHA's mismatch samples stay as they are. Offset,
+clock, start-up and the small-signal decks leave the transfer phase out,
+and the next stage's plates float there from the p1d edge to the next
+hold, as they did before the transfer phase.
+
 1.18 Cost of the transfer phase
 -------------------------------
 
@@ -546,7 +557,24 @@ the time points of its two runs (8,371 against 7,805 and 10,531 against
 9,666 at tt) and read 333.9 against 337.8 CPU-seconds over the four
 corners, and the step deck 3 % (40,916 against 39,601 at tt). This
 cost is not recovered elsewhere and stands against the CI budget
-(section 7.10).
+(section 7.11).
+
+A behavioural switch was then tried, a current source whose conductance
+follows a smooth step of its control, with the reset, transfer and
+handback windows taken from two controls so that each edge of the
+sampling phase carries two of them. Over 0.76 us of the sine deck it
+read 5,566 time points against 6,128 with the ngspice switches and
+5,181 without a transfer phase (sine copy, tt, extracted). Its
+integrator first stopped with a singular matrix at the virtual ground,
+which hangs on the feedback capacitor alone while every switch is open,
+and then, with a 1 TOhm leak and 10 fF on that node, with a time step
+too small at 0.729 us and at 5.679 us, as the transfer closed while p2
+was rising (sine, tt, extracted). A gain of 1e5 in place of 1e6 stopped
+at 0.779 us and a pole in the integrator at 2.529 us. Written with the
+conductances inline it ran to 5.8 us with 42,133 time points against
+46,353 for the ngspice switches, 9 % fewer, at 161.6 against 167.4
+CPU-seconds. A variant that passes one corner by a margin this thin
+was not taken into CI, so the ngspice switches stay.
 
 1.19 Looser step caps with the transfer read
 --------------------------------------------

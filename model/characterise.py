@@ -114,6 +114,7 @@ STEP = """* rousha held steps
 {preamble}
 xdut     inp inn outp outn p1n p1nb p1d p1db vcm iref clk avdd 0
 +        outp outn sump sumn cmfb csp csn                  rousha_open
+.include {root}/benches/transfer.spice
 
 vinp     srcp    0       pwl({plus})
 rinp     srcp    inp     50
@@ -227,7 +228,7 @@ def slew_rate(time, output, start, stop, final, lead=SLEW_LEAD):
 
 def steps():
     plus, minus, stop = step_sources()
-    acbench.run("step", acbench.fill(STEP, clock=None, plus=plus, minus=minus, stop=f"{stop:.4g}"))
+    acbench.run("step", acbench.fill(STEP, clock=None, root=acbench.ROOT, plus=plus, minus=minus, stop=f"{stop:.4g}"))
     columns = acbench.table("step.txt")
     time = columns["time"]
     supply = float(os.environ["SIGNOFF_VDD"])

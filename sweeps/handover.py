@@ -213,7 +213,7 @@ def write_doc(results, commit):
         "",
         "The next stage keeps the charge on its sampling-node plates, frozen",
         "when p1n opens them. After p1d has opened its input switches, the",
-        "transfer phase of the bench (benches/fixture.spice) closes each",
+        "transfer phase of the bench (benches/transfer.spice) closes each",
         "sampling-node plate onto the virtual ground of an ideal integrator at",
         "vcm and the input plate onto vcm, so that the whole frozen charge,",
         "parasitics included, lands on the integrator's feedback capacitor.",
