@@ -57,6 +57,8 @@ def build_parser():
     add("--minus", required=True, metavar="NAME", help="negative output column")
     add("--tail",  required=True, metavar="NAME", help="tail current column")
     add("--vcm",   required=True, type=float, metavar="V", help="output common-mode target")
+    add("--input", nargs=2, metavar=("PLUS", "MINUS"), help="input columns, give held_ratio")
+    add("--reference-tail", type=float, metavar="A", help="operating-point tail current, gives tail_error_pct")
     return parser
 
 
@@ -108,8 +110,14 @@ def sine_setup(arguments):
 def _startup(arguments):
     try:
         columns = read_waveform(arguments.wave)
+        inputs = arguments.input or (None, None)
         figures = measure_startup(columns, arguments.clock, arguments.plus, arguments.minus,
-                                  arguments.tail, arguments.vcm, source=arguments.wave)
+                                  arguments.tail, arguments.vcm, source=arguments.wave,
+                                  input_plus=inputs[0], input_minus=inputs[1],
+                                  reference_tail=arguments.reference_tail)
+    except SettleError as error:
+        _print_figures(error.figures)
+        return _fail(error)
     except MeasurementError as error:
         return _fail(error)
     _print_figures(figures)

@@ -118,3 +118,24 @@ def test_reference_and_input_faults_are_refused():
         measure_startup(columns, "p1n", "outp", "outn", "itail", 1.5, input_plus="inp")
     with pytest.raises(MeasurementError, match="no column"):
         measure_startup(columns, "p1n", "outp", "outn", "itail", 1.5, input_plus="inp", input_minus="vin")
+
+
+def test_command_line_gives_the_final_values(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    columns = startup_columns(0.2e-6, 0.2e-6, stop=2e-6)
+    names = ["p1n", "outp", "outn", "itail", "inp", "inn"]
+    table = np.column_stack([columns["time"]] + [columns[name] for name in names])[::10]
+    wave = tmp_path / "startup.txt"
+    np.savetxt(wave, table, header=" ".join(["time"] + names), comments="")
+    command = [sys.executable, "-m", "rousha_measure", "startup", "--wave", str(wave), "--clock", "p1n",
+               "--plus", "outp", "--minus", "outn", "--tail", "itail", "--vcm", "1.5",
+               "--input", "inp", "inn", "--reference-tail", "0.9e-3"]
+    done = subprocess.run(command, cwd=Path(__file__).resolve().parent.parent, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["held_ratio"]) == pytest.approx(0.2e-3 / 0.5, rel=1e-3)
+    assert float(figures["tail_error_pct"]) == pytest.approx(100 / 9, rel=1e-3)
