@@ -38,7 +38,7 @@ sha_core, bias and clkgen.
 | ota | design/ota.spice | folded-cascode op-amp, PMOS input pair on NMOS cascodes, 0.94 pF cap_cmim on each output |
 | cmfb | design/cmfb.spice | switched-capacitor common-mode feedback |
 | bias | design/bias.spice | wide-swing cascode bias from the 20 uA reference |
-| sampler | design/sampler.spice | Cs, Cf (3.0 pF each) and switches S1 to S5 |
+| sampler | design/sampler.spice | Cs, Cf (4.0 pF each) and switches S1 to S5 |
 | clkgen | design/clkgen.spice | non-overlapping phases, early p2e and p1n, next-stage p1d |
 | sha_core | design/sha_core.spice | drawn cell: ota, cmfb and sampler |
 | rousha | design/rousha.spice | top level with estimated wire loads between blocks |
@@ -62,14 +62,20 @@ ADC's first stage, sampled on its bottom plate (benches/next_stage.spice):
 2 pF cap_cmim per side, a short between its sampling nodes and switches to
 vcm on p1n and p1nb, and input switches on p1d and p1db. It keeps the
 charge frozen on its sampling-node plates when p1n falls. THD, gain and
-settling are taken from that charge, read across its capacitors between
-the p1n and p1d edges, and the SHA output at the p1n edge is printed
-beside them. `make handover` repeats the sine bench with p1d's edges
-slowed past 1 ns and writes doc/handover.rst.
+settling are taken from that charge. After p1d has opened, an ideal
+transfer phase in the bench (benches/transfer.spice) moves each
+sampling-node charge onto the feedback capacitor of an ideal integrator,
+the next stage's own kit capacitor, and the benches read its output. The
+input plate is then driven back to the kept level, so that every hold
+starts with the previous sample on the next stage. The SHA output at the
+p1n edge is printed beside the kept figures. `make handover` repeats the
+sine bench with the opening edges of p1d and p1db slowed past 1 ns and
+shows every kept sample within the deck's own numerical floor plus 5 uV
+(doc/handover.rst).
 
 ## 1.1 Layout
 
-sha_core measures 245.8 um by 317.0 um. The input pair is three rows of
+sha_core measures 245.8 um by 348.4 um. The input pair is three rows of
 two-finger units of both halves about one centre, with dummies at the row
 ends. The 32 unit capacitors of Cs and Cf form one 8 by 4 common-centroid
 array with a ring of 28 dummy units, and the switch rows are mirrored
