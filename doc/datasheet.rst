@@ -49,7 +49,7 @@ and 30.0 mW. The port to SG13G2 changed the following.
        -63.9 dBc)
    * - capacitors
      - poly capacitors
-     - cap_cmim, 1.5 fF/um2. Cs and Cf are 3.0 pF each, eight 375 fF units,
+     - cap_cmim, 1.5 fF/um2. Cs and Cf are 4.0 pF each, eight 500 fF units,
        all 32 units in one common-centroid array with a dummy ring. Cs and
        Cf have the same plate orientation, so by analysis a voltage
        coefficient of the MIM cancels in the charge transfer when Cs = Cf
@@ -233,9 +233,20 @@ are listed in the following table.
 The next stage keeps the charge on its sampling-node plates, frozen when
 p1n falls. Its input plates are driven again in its own next phase, so
 the charge that the p1d switches leave on them never reaches its
-residue. The benches read the kept charge across the capacitors halfway
-between the end of the p1n edge and the start of the p1d edge, and the
-p1d advance keeps that window open. The input switches' resistance, in
+residue. The benches read the kept charge as a pipelined stage moves it.
+After p1d has opened, an ideal transfer phase (benches/transfer.spice)
+puts each sampling-node plate on the virtual ground of an ideal
+integrator at vcm and each input plate on vcm, so that the whole frozen
+charge, parasitics included, lands on the integrator's feedback
+capacitor, a 2 pF cap_cmim like the next stage's own. The integrator is
+read once it has settled, and the input plate is then driven to vcm plus
+the kept value while the sampling-node plate is held on vcm, so that the
+next hold meets the previous sample (the 0.74 V first step of the design
+review's DR9). The transfer phase is the one ideal part of the load, and
+it acts only while p1d holds the next stage off the SHA. With the
+opening edges of p1d and p1db slowed past 1 ns, no kept sample moves by
+more than the deck's own numerical floor plus 5 uV at any corner
+(doc/handover.rst). The input switches' resistance, in
 series with the short's, sets how closely the kept charge follows the
 settling output. A next stage with input switches half as wide misses
 the own settling margin at ss_3v0_85 (0.0276 % FS against 0.025 %, design
@@ -676,7 +687,7 @@ are not run in CI.
 5. Layout
 =========
 
-sha_core measures 245.8 um by 317.0 um (77,919 um2) and is drawn by one
+sha_core measures 245.8 um by 348.4 um (85,637 um2) and is drawn by one
 klayout.db script, layout/sha_core.py, from the kit's PCells.
 
 - The input pair is three rows of two-finger units of both halves about
@@ -721,7 +732,8 @@ in the following table. Each is a patch that CI applies to a copy.
      - LVS (core.toml)
    * - tests/faults/clkgen_p2b_tap.patch
      - clkgen's p2b driver takes its input one stage too early, so p2b
-       follows p2 and S1 samples through its NMOS alone
+       follows p2. S1 samples through its NMOS alone, and every PMOS on
+       p2b (S1's and the CMFB's) conducts through the hold phase
      - model_enob (model)
 
 The crossings of the specification's ranges (ss devices at 3.6 V and
@@ -731,8 +743,9 @@ Mismatch runs 30 fixed-seed samples at tt for the offset, its trimmed
 operating point and the skews of the p2, p1, p1n and p1d pairs. The
 clock bench starts from the trimmed operating point and measures the
 second period, by which every skew has settled to 0.2 ps (design notes,
-section 6.2). doc/handover.rst (``make handover``) shows the kept charge
-unchanged with p1d's edges slowed past 1 ns. doc/design_review.rst lists
+section 6.2). doc/handover.rst (``make handover``) shows every kept
+sample within the deck's numerical floor plus 5 uV with the opening
+edges of p1d and p1db slowed past 1 ns. doc/design_review.rst lists
 each fault found in review with its severity, fix and covering row.
 
 The specification asks for no synthesised logic. clkgen is the only

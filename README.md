@@ -213,8 +213,8 @@ the same extraction with each transistor's parallel fingers merged
 netlist. The planted faults are an S1 with its PMOS on the wrong phase
 (tests/faults/s1_nmos_only.patch, caught by the S1 sweep), a p2b
 driver in clkgen fed one stage too early, so that S1 samples through its
-NMOS alone (tests/faults/clkgen_p2b_tap.patch, caught by the model's
-ENOB), and
+NMOS alone and every PMOS on p2b conducts through the hold phase
+(tests/faults/clkgen_p2b_tap.patch, caught by the model's ENOB), and
 one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
