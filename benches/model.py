@@ -102,14 +102,14 @@ def transistor_sine():
 
 def main():
     folder = acbench.folder()
-    scalars, s1, static, transfer, figures = characterise.parameters(SEED)
+    scalars, s1, static, transfer, memory, figures = characterise.parameters(SEED)
     params = folder / "params.txt"
-    characterise.write(params, scalars, s1, static, transfer)
+    characterise.write(params, scalars, s1, static, transfer, memory)
 
     # ngspice's transient is noiseless, so the agreement record leaves out
     # the model's noise draw
     quiet = folder / "params_noiseless.txt"
-    characterise.write(quiet, {**scalars, "noise_vrms": 0.0}, s1, static, transfer)
+    characterise.write(quiet, {**scalars, "noise_vrms": 0.0}, s1, static, transfer, memory)
     binary = build(folder)
 
     results = {}

@@ -199,9 +199,11 @@ doc/duty.rst (``make duty``).
      - 20 MHz
      - every bench
    * - high time (hold)
-     - 50 % to 55 % of the period for every row; the specification's
-       rows also hold at 45 %
-     - sine, settle and clock at 45 % and 55 % (doc/duty.rst)
+     - 45 % to 55 % of the period for the specification's rows; 49 %
+       (24.5 ns) for the own settling margin of half the limit, which
+       misses at ss_3v0_85 at 45 % (0.0324 % FS) and 55 % (0.0478 % FS)
+     - sine, settle and clock at 45 % and 55 % (doc/duty.rst); every
+       other bench at 49 %
 
 2.4 Next stage
 --------------

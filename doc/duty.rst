@@ -7,7 +7,7 @@ by ``sweeps/duty.py`` (``make duty``, outside CI) with the clock high
 for 22.5 ns and 27.5 ns of its 50 ns period (45 % and 55 %), at
 ss_3v0_85 and ff_3v6_85, with sha_core extracted and bias and clkgen
 as schematics. Rows judged over mismatch samples were not run.
-67 of 68 figures met their rows.
+74 of 76 figures met their rows.
 
 The results are listed in the following table.
 
@@ -23,409 +23,457 @@ The results are listed in the following table.
      - status
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02868763 dB
+     - -0.02577158 dB
      - ff_3v6_85, 45 %
      - sine
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02865724 dB
+     - -0.02574821 dB
      - ff_3v6_85, 55 %
      - sine
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03401317 dB
+     - -0.0219505 dB
      - ss_3v0_85, 45 %
      - sine
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03253741 dB
+     - -0.0187178 dB
      - ss_3v0_85, 55 %
      - sine
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02868763 dB
+     - -0.02577158 dB
      - ff_3v6_85, 45 %
      - sine
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02865724 dB
+     - -0.02574821 dB
      - ff_3v6_85, 55 %
      - sine
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03401317 dB
+     - -0.0219505 dB
      - ss_3v0_85, 45 %
      - sine
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03253741 dB
+     - -0.0187178 dB
      - ss_3v0_85, 55 %
      - sine
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.368341 mA
+     - 3.990694 mA
      - ff_3v6_85, 45 %
      - sine
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.368346 mA
+     - 3.990696 mA
      - ff_3v6_85, 55 %
      - sine
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.218942 mA
+     - 3.786292 mA
      - ss_3v0_85, 45 %
      - sine
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.218944 mA
+     - 3.786295 mA
      - ss_3v0_85, 55 %
      - sine
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 9.155145 mV
+     - at most 3 mV
+     - 0.4622219 mV
      - ff_3v6_85, 45 %
      - sine
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 9.154737 mV
+     - at most 3 mV
+     - 0.4617983 mV
      - ff_3v6_85, 55 %
      - sine
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 7.693225 mV
+     - at most 3 mV
+     - 0.6031679 mV
      - ss_3v0_85, 45 %
      - sine
      - met
    * - kept_load (sine.kept_error_mv)
-     - at most 20 mV
-     - 7.801781 mV
+     - at most 3 mV
+     - 0.6513569 mV
      - ss_3v0_85, 55 %
      - sine
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -3.462743 mV
+     - -4.348003 mV
      - ff_3v6_85, 45 %
      - sine
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -3.4382 mV
+     - -4.194513 mV
      - ff_3v6_85, 55 %
      - sine
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - 1.742701 mV
+     - 1.723716 mV
      - ss_3v0_85, 45 %
      - sine
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - 2.011484 mV
+     - 2.106084 mV
      - ss_3v0_85, 55 %
      - sine
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -83.50475 dBc
+     - -88.19559 dBc
      - ff_3v6_85, 45 %
      - sine
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -83.52232 dBc
+     - -88.21868 dBc
      - ff_3v6_85, 55 %
      - sine
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -84.93783 dBc
+     - -89.08719 dBc
      - ss_3v0_85, 45 %
      - sine
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -86.33038 dBc
+     - -89.29899 dBc
      - ss_3v0_85, 55 %
      - sine
      - met
    * - kept_load_settle (settle.kept_error_mv)
-     - at most 20 mV
-     - 9.0912 mV
+     - at most 3 mV
+     - 0.427 mV
      - ff_3v6_85, 45 %
      - settle
      - met
    * - kept_load_settle (settle.kept_error_mv)
-     - at most 20 mV
-     - 9.106 mV
+     - at most 3 mV
+     - 0.426 mV
      - ff_3v6_85, 55 %
      - settle
      - met
    * - kept_load_settle (settle.kept_error_mv)
-     - at most 20 mV
-     - 7.2098 mV
+     - at most 3 mV
+     - 0.539 mV
      - ss_3v0_85, 45 %
      - settle
      - met
    * - kept_load_settle (settle.kept_error_mv)
-     - at most 20 mV
-     - 7.6959 mV
+     - at most 3 mV
+     - 0.752 mV
      - ss_3v0_85, 55 %
      - settle
      - met
    * - settle (settle.error_pct_fs)
      - at most 0.05 % FS
-     - 0.00158 % FS
+     - 0.00115 % FS
      - ff_3v6_85, 45 %
      - settle
      - met
    * - settle (settle.error_pct_fs)
      - at most 0.05 % FS
-     - 0.00088 % FS
+     - 0.00075 % FS
      - ff_3v6_85, 55 %
      - settle
      - met
    * - settle (settle.error_pct_fs)
      - at most 0.05 % FS
-     - 0.0394 % FS
+     - 0.03242 % FS
      - ss_3v0_85, 45 %
      - settle
      - met
    * - settle (settle.error_pct_fs)
      - at most 0.05 % FS
-     - 0.0098 % FS
+     - 0.04782 % FS
+     - ss_3v0_85, 55 %
+     - settle
+     - met
+   * - settle_first_step (settle.first_step_v)
+     - at least 0.72 V
+     - 0.804512 V
+     - ff_3v6_85, 45 %
+     - settle
+     - met
+   * - settle_first_step (settle.first_step_v)
+     - at least 0.72 V
+     - 0.804562 V
+     - ff_3v6_85, 55 %
+     - settle
+     - met
+   * - settle_first_step (settle.first_step_v)
+     - at least 0.72 V
+     - 0.784909 V
+     - ss_3v0_85, 45 %
+     - settle
+     - met
+   * - settle_first_step (settle.first_step_v)
+     - at least 0.72 V
+     - 0.785549 V
      - ss_3v0_85, 55 %
      - settle
      - met
    * - settle_margin (settle.error_pct_fs)
      - at most 0.025 % FS
-     - 0.00158 % FS
+     - 0.00115 % FS
      - ff_3v6_85, 45 %
      - settle
      - met
    * - settle_margin (settle.error_pct_fs)
      - at most 0.025 % FS
-     - 0.00088 % FS
+     - 0.00075 % FS
      - ff_3v6_85, 55 %
      - settle
      - met
    * - settle_margin (settle.error_pct_fs)
      - at most 0.025 % FS
-     - 0.0394 % FS
+     - 0.03242 % FS
      - ss_3v0_85, 45 %
      - settle
      - missed
    * - settle_margin (settle.error_pct_fs)
      - at most 0.025 % FS
-     - 0.0098 % FS
+     - 0.04782 % FS
+     - ss_3v0_85, 55 %
+     - settle
+     - missed
+   * - settle_op_cm (settle.op_cm_error_mv)
+     - -20 to 20 mV
+     - 0.101214 mV
+     - ff_3v6_85, 45 %
+     - settle
+     - met
+   * - settle_op_cm (settle.op_cm_error_mv)
+     - -20 to 20 mV
+     - 0.101214 mV
+     - ff_3v6_85, 55 %
+     - settle
+     - met
+   * - settle_op_cm (settle.op_cm_error_mv)
+     - -20 to 20 mV
+     - -0.0144862 mV
+     - ss_3v0_85, 45 %
+     - settle
+     - met
+   * - settle_op_cm (settle.op_cm_error_mv)
+     - -20 to 20 mV
+     - -0.0144862 mV
      - ss_3v0_85, 55 %
      - settle
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.6769 ns
+     - 0.9364 ns
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.6768 ns
+     - 0.9364 ns
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.9845 ns
+     - 1.3875 ns
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.9844 ns
+     - 1.3875 ns
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.65479 gate delays
+     - 4.07553 gate delays
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.65974 gate delays
+     - 4.07542 gate delays
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.61164 gate delays
+     - 4.00005 gate delays
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.61525 gate delays
+     - 4.0009 gate delays
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.82188 gate delays
+     - 5.13941 gate delays
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.82732 gate delays
+     - 5.13897 gate delays
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.80252 gate delays
+     - 5.08797 gate delays
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 4.80732 gate delays
+     - 5.08905 gate delays
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.52587 gate delays
+     - 3.6449 gate delays
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.52567 gate delays
+     - 3.64324 gate delays
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.76471 gate delays
+     - 3.7495 gate delays
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.76291 gate delays
+     - 3.7503 gate delays
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 8.3 ps
+     - 7.05 ps
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 9.3 ps
+     - 7.04 ps
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 9.3 ps
+     - 12.27 ps
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 7.8 ps
+     - 12.28 ps
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 9.7 ps
+     - 6.57 ps
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 10.6 ps
+     - 6.56 ps
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 5.5 ps
+     - 14.54 ps
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 5.5 ps
+     - 14.55 ps
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 12.3 ps
+     - 5.9 ps
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 12.3 ps
+     - 5.9 ps
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 8.7 ps
+     - 3.17 ps
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 8.7 ps
+     - 3.17 ps
      - ss_3v0_85, 55 %
      - clock
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 9.1 ps
+     - 11.15 ps
      - ff_3v6_85, 45 %
      - clock
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 9.0 ps
+     - 11.18 ps
      - ff_3v6_85, 55 %
      - clock
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 14.8 ps
+     - 14.2 ps
      - ss_3v0_85, 45 %
      - clock
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 14.8 ps
+     - 14.2 ps
      - ss_3v0_85, 55 %
      - clock
      - met

@@ -37,7 +37,7 @@ difference of any of the 128 kept samples between reltol 3e-4 and
 from the unslowed deck, both at reltol 3e-4, by more than that floor
 plus 5 uV. Every run is the sine deck with sha_core extracted and
 bias and clkgen as schematics, made on commit
-e99cf47 (make handover slows the opening edges at clkgen's p1d and p1db drivers, which leaves the gates' impedance as p1n opens as it is).
+5230ac1 (Datasheet and README: the transfer reading, the clkgen fault's full effect, 4.0 pF units, the core's size).
 
 The edges at the input switches' gates are listed in the following
 table. Each pair gives the unslowed deck, then the slowed one, and
@@ -68,9 +68,9 @@ the shift is that of the 50 % point of p1d's rise.
      - 0.266 / 0.261
      - 3.0
    * - ff_3v6_85
-     - 0.15 / 1.29
+     - 0.15 / 1.28
      - 0.14 / 1.27
-     - 0.191 / 0.188
+     - 0.191 / 0.187
      - 0.5
 
 The kept records are compared in the following table. THD and gain
@@ -90,30 +90,30 @@ kept sample.
      - limit, uV
      - reading
    * - tt
-     - -97.99 / -97.50 / -98.02
-     - -0.0291 / -0.0291 / -0.0291
-     - 12.7
-     - 7.3
-     - 17.7
+     - -98.95 / -98.11 / -98.67
+     - -0.0231 / -0.0230 / -0.0231
+     - 13.9
+     - 10.2
+     - 18.9
      - holds
    * - ss_3v0_m40
-     - -88.90 / -88.92 / -88.86
-     - -0.0250 / -0.0249 / -0.0250
-     - 27.3
-     - 17.0
-     - 32.3
+     - -85.65 / -85.57 / -85.70
+     - -0.0195 / -0.0194 / -0.0195
+     - 25.4
+     - 21.3
+     - 30.4
      - holds
    * - ss_3v0_85
-     - -89.84 / -89.68 / -89.83
-     - -0.0261 / -0.0259 / -0.0261
-     - 35.8
-     - 19.4
-     - 40.8
+     - -89.06 / -88.64 / -89.10
+     - -0.0201 / -0.0199 / -0.0201
+     - 31.7
+     - 14.5
+     - 36.7
      - holds
    * - ff_3v6_85
-     - -87.28 / -87.38 / -87.32
-     - -0.0322 / -0.0322 / -0.0322
-     - 9.2
-     - 5.3
-     - 14.2
+     - -87.89 / -88.04 / -87.91
+     - -0.0256 / -0.0255 / -0.0256
+     - 8.0
+     - 3.5
+     - 13.0
      - holds

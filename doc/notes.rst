@@ -660,9 +660,13 @@ bench's own. ``make handover`` then slowed p1d's fall to 1.18 ns to
 point of p1d's rise by 0.5 ps to 3.1 ps, and moved no kept sample by
 more than 7.3, 17.0, 19.4 and 5.3 uV, against floors of 12.7, 27.3, 35.8
 and 9.2 uV between reltol 3e-4 and 1e-4 (sine, tt, ss_3v0_m40,
-ss_3v0_85, ff_3v6_85, extracted, doc/handover.rst). The twelve runs took
+ss_3v0_85, ff_3v6_85, extracted). The twelve runs took
 4,327 CPU-seconds. The floor is larger than the 5 uV margin at every
-corner, so the limit is set by the deck's own numerics.
+corner, so the limit is set by the deck's own numerics. Run again on
+the design with 4.0 pF capacitors (commit 5230ac1, doc/handover.rst),
+no kept sample moved by more than 10.2, 21.3, 14.5 and 3.5 uV, against
+floors of 13.9, 25.4, 31.7 and 8.0 uV, and the reading holds at every
+corner.
 
 1.21 Release edges paired across periods
 ----------------------------------------
@@ -690,7 +694,9 @@ transfer phase (0.0530 and 0.0529 % FS, settle, ss_3v0_85, clock_high
 made before the kept charge was read in place of the SHA output and
 before the next stage of section 1.13. At 55 % it read 0.0133 % FS.
 Section 6.1's statement that the specification's rows hold at 45 % no
-longer holds. The circuit was not changed here.
+longer held. The circuit was not changed here. The 4.0 pF capacitors
+and the op-amp's larger current of section 1.7 came after, and section
+6.1 gives the duty sweep on them.
 
 2. Benches and simulator
 ========================
@@ -1385,6 +1391,73 @@ let all 50 converge under the fault, and left the clean S1 table at tt
 unchanged to a part in 1e8 (the trimmed cmfb node moves by about
 1 uV). The next clean-clone run caught both faults.
 
+5.6 Agreement missed at ss_3v0_85 after the 4.0 pF capacitors
+-------------------------------------------------------------
+
+With the 4.0 pF capacitors and the op-amp at 7/6 of its current
+(section 1.7) the clean-clone CI run missed model_agreement at
+ss_3v0_85 alone: the model read -85.64 dBc against -89.14 dBc from the
+transistors, a gap of 3.50 dB, with 1.18, 1.18 and 0.08 dB at tt,
+ss_3v0_m40 and ff_3v6_85 (model, each corner, extracted sha_core).
+
+Attempt 1. S1's plate capacitance was taken from the plate's lag behind
+the source in place of the current into the input, on the idea that
+S1's channel charge was counted at full weight. The capacitance moved by
+0.01 % and the model's THD by less than 0.001 dB (model, ss_3v0_85), so
+the S1 table was not the cause, and the change was dropped.
+
+Runs that located the cause (ss_3v0_85, extracted sha_core, the model's
+own deck folders):
+
+- A transient with the sampling phase held by a DC clock and a
+  1.09375 MHz differential sine tracked through S1 read the plates at
+  HD3 -87.8 and HD5 -93.3 dBc, as the model's tracking with the S1
+  table gives (-87.7 and -93.3 dBc, worked out from the same table). The
+  model's tracking is therefore right for a switch that stays closed.
+- The clocked sine deck at reltol 1e-4 with a 0.1 ns cap read the
+  charge on Cs (plate minus summing node) 0.2 ns before p2e opens at
+  HD3 -89.1 dBc, and the kept value at HD3 -91.3 dBc and THD
+  -88.83 dBc. The third harmonic lies mostly in quadrature with the
+  fundamental (34 ppm on Cs, 24 ppm in the kept value), as a lag whose
+  size follows the level gives. The same deck at reltol 1e-3 with the
+  0.1 ns cap read -89.98 dBc.
+- The model's HD2 read -93.2 dBc, against -107.5 dBc in the kept value
+  of that transistor run. The step deck had read the transfer on a
+  single rising ramp, each level after a step up from the one below,
+  and the kept value still carries a part of the previous kept value:
+  the op-amp settles with a tail slower than the hold loop's 2.27 ns
+  time constant (read on the SHA output, the part falls from 143 ppm
+  2 ns before the p1n edge to 90 ppm at it mid-swing, about 4.3 ns).
+  That part grows towards the swing's ends, and on one ramp direction
+  it read as an even-order term of the transfer.
+
+Fix: the step deck runs the ramp upwards and then downwards, each from
+a lead-in one step beyond its first level. With k = s + m (p - s) for a
+kept value k after a previous kept value p, the two ramps give each
+level's own transfer s and its memory m apart
+(``characterise.memory_fit``). The model's own memory, the hold-start
+share left after settling with tau, is taken off m, and the model adds
+m (previous kept - output) to its output as the next stage keeps it.
+With seventeen levels a ramp the gaps read 0.48, 0.39, 2.33 and 0.05 dB
+(model, tt, ss_3v0_m40, ss_3v0_85, ff_3v6_85, extracted), the model's
+HD2 at ss_3v0_85 fell to -103.6 dBc, and the memory read 77 ppm
+mid-swing and up to 428 ppm at the ends there, against 68 ppm or less
+at the other three corners. Those runs ran the step deck for 45 periods
+against 27, which the CI budget does not hold with the model fault's
+four runs, so each ramp now has nine levels in 0.25 V steps (29
+periods). Every second level of the seventeen-level tables moved the
+model by 0.2 dB or less at each corner (model binary on those runs'
+parameters), and the nine-level run at ss_3v0_85 read a gap of 1.69 dB
+(model -90.84 dBc, memory 80 ppm mid-swing, 435 ppm at the ends).
+
+What is left: at ss_3v0_85 the model's quadrature HD3 is now about half
+the transistors' (12.5 against 24 ppm, seventeen-level run), so the
+model reads better than the circuit there. The charge on Cs in the
+clocked circuit already differs from that of a switch that stays closed
+(34 against 41 ppm in quadrature), because the op-amp is still
+recovering from the plates' jump when p2e opens, and the model does not
+carry that recovery.
+
 6. Clock
 ========
 
@@ -1402,6 +1475,20 @@ time constants of the hold loop at that corner (tau 2.27 ns, model bench).
 Fix: none in the circuit. The datasheet specifies a clock high time of
 50 % to 55 % of the period, over which every row holds, and states that
 the specification's rows still hold at 45 %.
+
+That statement did not survive the kept-charge reading (section 1.22).
+On the design with 4.0 pF capacitors and the op-amp at 7/6 of its
+current (commit 5230ac1), ``make duty`` met 74 of 76 figures
+(doc/duty.rst, sha_core extracted). Every specification row holds at
+45 % and 55 % at both corners; settle reads 0.0324 % FS at 45 % and
+0.0478 % FS at 55 % at ss_3v0_85 (0.00115 and 0.00075 % FS at
+ff_3v6_85), so the own margin row of half the limit (0.025 % FS) is
+missed at ss_3v0_85 at both ends. At 55 % the sampling phase is 2.5 ns
+shorter, and the op-amp has less time to recover from the plates' jump
+before p2e opens, so the held value carries more of the previous one
+(section 5.6). The datasheet now gives 45 % to 55 % for the
+specification's rows and the benches' 49 % (24.5 ns) as the point at
+which the own margin holds.
 
 6.2 Clock lines without wire loads
 ----------------------------------

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from characterise import PERIOD, SETTLE_IN
 from model import sine_post
 from rousha_measure import read_waveform
-from rousha_measure.sampling import clock_edges, kept_instants, sample_at, select_edges
+from rousha_measure.sampling import clock_edges, sample_at, select_edges, transfer_reads
 from rousha_measure.spectrum import bin_powers
 
 COMMAND = "make datasheet (doc/plots.py)"
@@ -47,9 +47,11 @@ def spectrum(runs, out):
     edges = clock_edges(time, columns["p1n"], 0.5 * float(np.max(columns["p1n"])), "falling")
     setup = sine_post()
     edges = select_edges(edges, setup.skip, setup.points)
-    instants, _ = kept_instants(time, *(columns[name] for name in setup.window),
-                                float(np.max(columns["p1n"])), edges)
-    kept = sample_at(time, columns[setup.kept_plus], instants) - sample_at(time, columns[setup.kept_minus], instants)
+    # The kept charge is read where the bench's transfer phase reads it.
+    reads = transfer_reads(time, *(columns[name] for name in setup.window),
+                           [columns[name] for name in setup.transfer],
+                           float(np.max(columns["p1n"])), edges)
+    kept = sample_at(time, columns[setup.kept_plus], reads) - sample_at(time, columns[setup.kept_minus], reads)
     powers = bin_powers(kept)
     carrier = powers[setup.cycles]
     level = 10 * np.log10(np.maximum(powers / carrier, 1e-16))
@@ -62,7 +64,7 @@ def spectrum(runs, out):
     axes.set_ylabel("power (dBc)")
     axes.set_title("Kept value, 1.09375 MHz, 2 Vpp, tt")
     axes.grid(alpha=0.3)
-    save(figure, out / "spectrum_tt.png", "sine bench, tt, extracted sha_core, 128 kept samples")
+    save(figure, out / "spectrum_tt.png", "sine bench, tt, extracted sha_core, 128 kept samples read on the transfer phase")
 
 
 # ---------------------------------------------------------------- S1 on-resistance

@@ -95,20 +95,31 @@ wrdata static.txt output input common
 
 # ---------------------------------------------------------------- steps, clock running
 # Held steps after a settle-in at zero: -1 V then +1 V (slew and the
-# next-stage charge share), two zeros (reset level), then a ramp of
-# seventeen levels across the swing (the held transfer). The ramp starts
-# one step below its first level, so that every ramp level follows the
-# same step from the one before. Each level is set early in a hold phase,
-# while S1 is open. Every held value is the charge the next stage keeps,
-# read on the bench's transfer phase as the sine bench reads it. The step
-# stays capped at 0.05 ns, because a 0.1 ns cap still moved the model's
+# next-stage charge share), two zeros (reset level), then a ramp of nine
+# levels across the swing upwards and the same ramp downwards (the held
+# transfer and its memory). Each ramp starts one 0.25 V step beyond its
+# first level (0.25 V past full scale), so that every level of the rising
+# ramp follows a step up from the level before and every level of the
+# falling ramp a step down. The kept value still carries a part of the
+# previous kept value (the op-amp's slow settling tail), and the two
+# ramps give that part at each level apart from the transfer itself.
+# Both ramps sit about the same mean time, so a drift that is linear in
+# time cancels from the transfer. Nine levels a ramp cost two periods
+# more than the single ramp of seventeen before them; the model read on
+# every second level of seventeen-level tables moved by 0.2 dB or less
+# (design notes, section 5.6). Each level is set early in a hold phase,
+# while S1 is open.
+# Every held value is the charge the next stage keeps, read on the
+# bench's transfer phase as the sine bench reads it. The step stays
+# capped at 0.05 ns, because a 0.1 ns cap still moved the model's
 # noiseless THD by 0.14 dB at tt.
 SETTLE_IN = 4
 SHARE_SPAN = 0.5e-9
 SLEW_LEAD = 3e-9
-RAMP      = np.round(np.linspace(-1.0, 1.0, 17), 4)
+RAMP      = np.round(np.linspace(-1.0, 1.0, 9), 4)
 LEAD_IN   = float(RAMP[0] - (RAMP[1] - RAMP[0]))
-LEVELS    = [-1.0, 1.0, 0.0, 0.0, LEAD_IN, *RAMP]
+LEAD_OUT  = float(RAMP[-1] + (RAMP[-1] - RAMP[-2]))
+LEVELS    = [-1.0, 1.0, 0.0, 0.0, LEAD_IN, *RAMP, LEAD_OUT, *RAMP[::-1]]
 
 STEP = """* rousha held steps
 {preamble}
@@ -284,8 +295,15 @@ def steps():
     window = (time > end - 5e-9) & (time < end)
     figures["reset_v"] = float(np.mean(output[window]))
 
-    ramp = range(first + 5, first + 5 + len(RAMP))
-    figures["ramp"] = np.column_stack([RAMP, [kept[index] for index in ramp]])
+    # each ramp level with the kept value before it, rising and falling
+    rising = range(first + 5, first + 5 + len(RAMP))
+    falling = range(first + 6 + 2 * len(RAMP) - 1, first + 5 + len(RAMP), -1)
+    figures["ramp"] = np.column_stack([RAMP, [kept[index] for index in rising],
+                                       [kept[index - 1] for index in rising],
+                                       [kept[index] for index in falling],
+                                       [kept[index - 1] for index in falling]])
+    figures["hold_ps"] = 1e12 * float(np.mean([kept_edge(index) - first_after(p1_rise, frozen(index))
+                                               for index in samples]))
 
     # The -1 V to +1 V step gives the hold-start share, taken across the
     # p1d rise because at ss_3v0_85 the op-amp has moved the output up
@@ -308,6 +326,27 @@ def static_solution(goal, static, beta):
     for _ in range(8):
         value = goal - np.interp(value, static[:, 0], static[:, 1]) / beta
     return value
+
+
+def memory_fit(ramp, model_memory):
+    """Transfer and memory of each level from its rising and falling ramps.
+
+    ramp holds the level, then the kept value and the kept value before
+    it on the rising ramp, then the same on the falling ramp. The kept
+    value k of a level after a previous kept value p is s + m (p - s),
+    with s its own transfer and m the part of the previous value that it
+    keeps. The two ramps give m = (k_fall - k_rise)/(p_fall - p_rise) and
+    s = (k_rise - m p_rise)/(1 - m). The model's own settling keeps
+    model_memory of the previous value already, so its table holds
+    m - model_memory.
+    """
+    levels, k_rise, p_rise, k_fall, p_fall = np.asarray(ramp, dtype=float).T
+    spread = p_fall - p_rise
+    if np.any(spread <= 0):
+        fail("a falling-ramp level does not follow a higher kept value than its rising twin")
+    memory = (k_fall - k_rise) / spread
+    transfer = (k_rise - memory * p_rise) / (1 - memory)
+    return np.column_stack([levels, transfer]), np.column_stack([levels, memory - model_memory])
 
 
 def ramp_fit(ramp, static, beta, opamp_gain_db):
@@ -335,7 +374,11 @@ def parameters(seed):
     step = steps()
 
     beta = hold["beta_hold"]
-    ramp = step["ramp"]
+    tau_ps = 1e12 / (2 * math.pi * hold["crossover_hold_mhz"] * 1e6)
+    # the model's own memory: the share of the previous kept value at
+    # hold start, left after settling through the hold with tau
+    model_memory = step["share"] * math.exp(-step["hold_ps"] / tau_ps)
+    ramp, memory = memory_fit(step["ramp"], model_memory)
     held_gain, gain, residual = ramp_fit(ramp, static["table"], beta, static["opamp_gain_db"])
     transfer = np.column_stack([ramp[:, 0], residual])
     scalars = {
@@ -347,7 +390,7 @@ def parameters(seed):
         "delay_p2_ps": step["delay_p2_ps"],
         "gain": gain,
         "beta": beta,
-        "tau_ps": 1e12 / (2 * math.pi * hold["crossover_hold_mhz"] * 1e6),
+        "tau_ps": tau_ps,
         "slew_v_per_us": step["slew_v_per_us"],
         "reset_v": step["reset_v"],
         "share": step["share"],
@@ -368,13 +411,16 @@ def parameters(seed):
         "injection_mv": 1e3 * float(np.interp(0.0, ramp[:, 0], residual)),
         "residual_span_mv": 1e3 * float(np.ptp(residual)),
         "step_final_v": step["step_final_v"],
+        "memory_mid_ppm": 1e6 * float(np.interp(0.0, memory[:, 0], memory[:, 1])),
+        "memory_edge_ppm": 1e6 * float(np.max(memory[[0, -1], 1])),
     }
-    return scalars, s1, static["table"], transfer, figures
+    return scalars, s1, static["table"], transfer, memory, figures
 
 
-def write(path, scalars, s1, static, transfer):
+def write(path, scalars, s1, static, transfer, memory):
     lines = [f"{name} {value:.9g}" for name, value in scalars.items()]
     lines += ["s1 " + " ".join(f"{value:.9g}" for value in row) for row in s1]
     lines += ["static " + " ".join(f"{value:.9g}" for value in row) for row in static]
     lines += ["transfer " + " ".join(f"{value:.9g}" for value in row) for row in transfer]
+    lines += ["memory " + " ".join(f"{value:.9g}" for value in row) for row in memory]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -47,6 +47,12 @@ module rousha #(
     int  transfer_points;
     real transfer_level[TABLE], transfer_residual[TABLE];
 
+    // memory: the part of the previous kept value that the output still
+    // carries as the next stage keeps it (the op-amp's slow settling tail
+    // beyond tau), against the output level
+    int  memory_points;
+    real memory_level[TABLE], memory_part[TABLE];
+
     // ---------------------------------------------------------------- state
     typedef enum {TRACK, FROZEN, HOLD, RESET} phase_t;
     phase_t phase;
@@ -76,6 +82,7 @@ module rousha #(
         s1_points = 0;
         static_points = 0;
         transfer_points = 0;
+        memory_points = 0;
         while (!$feof(file)) begin
             count = $fscanf(file, "%s", key);
             if (count != 1) break;
@@ -100,6 +107,12 @@ module rousha #(
                 transfer_level[transfer_points] = a;
                 transfer_residual[transfer_points] = b;
                 transfer_points++;
+            end else if (key == "memory") begin
+                if ($fscanf(file, "%g %g\n", a, b) != 2) $fatal(1, "rousha: short memory line");
+                if (memory_points == TABLE) $fatal(1, "rousha: memory table longer than %0d", TABLE);
+                memory_level[memory_points] = a;
+                memory_part[memory_points] = b;
+                memory_points++;
             end else begin
                 if ($fscanf(file, "%g\n", value) != 1) $fatal(1, "rousha: no value for %s", key);
                 case (key)
@@ -122,7 +135,8 @@ module rousha #(
             end
         end
         $fclose(file);
-        if (s1_points < 2 || static_points < 2 || transfer_points < 2) $fatal(1, "rousha: %s lacks a table", path);
+        if (s1_points < 2 || static_points < 2 || transfer_points < 2 || memory_points < 2)
+            $fatal(1, "rousha: %s lacks a table", path);
     endtask
 
     // ---------------------------------------------------------------- equations
@@ -206,10 +220,12 @@ module rousha #(
                     end
                 end
 
-                // the next stage keeps the settled output as p1n opens
+                // the next stage keeps the settled output as p1n opens,
+                // with the memory's part of the previous kept value
                 HOLD: begin
                     out = settle(out, settled);
                     if (fall_at > rise_at && $realtime >= fall_at + delay_p1n) begin
+                        out = out + interpolate(out, memory_points, memory_level, memory_part) * (kept - out);
                         kept = out;
                         p1n = 1'b0;
                         phase = RESET;

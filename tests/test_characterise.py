@@ -99,3 +99,35 @@ def test_ramp_fit_follows_a_sign_flip():
     _, fitted_gain, fitted_residual = characterise.ramp_fit(ramp, linear_table(), BETA, 20 * math.log10(OPEN))
     assert fitted_gain == pytest.approx(-1.0, rel=1e-9)
     assert np.max(np.abs(fitted_residual)) < 1e-12
+
+
+def memory_ramps(transfer, memory, step=0.125):
+    """Rising and falling ramps of kept = s + m (previous - s), each level
+    after the kept value of the level one step below or above it."""
+    levels = np.round(np.linspace(-1, 1, 17), 4)
+
+    def kept(level, previous):
+        return transfer(level) + memory(level) * (previous - transfer(level))
+
+    rows = []
+    for level in levels:
+        below = kept(level - step, transfer(level - step))
+        above = kept(level + step, transfer(level + step))
+        rows.append([level, kept(level, below), below, kept(level, above), above])
+    return np.array(rows)
+
+
+def test_memory_fit_parts_transfer_from_memory():
+    transfer = lambda v: 0.998 * v + 0.1e-3 * v**3 + 30e-6
+    memory = lambda v: 166e-6 - 11e-6 * v + 108e-6 * v**2
+    fitted, parts = characterise.memory_fit(memory_ramps(transfer, memory), 20e-6)
+    levels = fitted[:, 0]
+    assert np.allclose(fitted[:, 1], transfer(levels), atol=1e-12, rtol=0)
+    assert np.allclose(parts[:, 1], memory(levels) - 20e-6, atol=1e-12, rtol=0)
+
+
+def test_memory_fit_refuses_ramps_in_the_wrong_order():
+    ramp = memory_ramps(lambda v: v, lambda v: 1e-4)
+    swapped = ramp[:, [0, 3, 4, 1, 2]]
+    with pytest.raises(SystemExit, match="falling-ramp level"):
+        characterise.memory_fit(swapped, 0.0)

@@ -30,7 +30,8 @@ IDEAL = {
 }
 
 
-def lines(scalars, static=lambda v: v * 1e-9, residual=lambda v: 0.0, tables=("s1", "static", "transfer")):
+def lines(scalars, static=lambda v: v * 1e-9, residual=lambda v: 0.0, memory=lambda v: 0.0,
+          tables=("s1", "static", "transfer", "memory")):
     text = [f"{name} {value}" for name, value in scalars.items()]
     if "s1" in tables:
         text += [f"s1 {level:.3f} 1 3.3e-12 1 3.3e-12" for level in np.linspace(0.9, 2.1, 25)]
@@ -38,6 +39,8 @@ def lines(scalars, static=lambda v: v * 1e-9, residual=lambda v: 0.0, tables=("s
         text += [f"static {out:.4f} {static(out):.9e}" for out in np.linspace(-1.3, 1.3, 131)]
     if "transfer" in tables:
         text += [f"transfer {level:.4f} {residual(level):.9e}" for level in np.linspace(-1, 1, 41)]
+    if "memory" in tables:
+        text += [f"memory {level:.4f} {memory(level):.9e}" for level in np.linspace(-1, 1, 41)]
     return "\n".join(text) + "\n"
 
 
@@ -120,6 +123,22 @@ def test_kept_residual_gives_its_third_harmonic(binary, tmp_path):
     assert figures.harmonic_dbc[3] == pytest.approx(20 * math.log10(1e-3), abs=0.5)
 
 
+def test_memory_keeps_its_part_of_the_previous_value(binary, tmp_path):
+    # kept = s + m (previous kept - s) with m = 0.01 at every level
+    kept_at, held = held_record(binary, tmp_path, lines(IDEAL, memory=lambda v: 0.01))
+    settled = sampled_input(kept_at, IDEAL)[1:]
+    assert np.max(np.abs(held[1:] - (settled + 0.01 * (held[:-1] - settled)))) < 10e-6
+
+
+def test_even_memory_gives_its_third_harmonic(binary, tmp_path):
+    # m = c v^2 keeps c x^2 (x_prev - x) of a sine x = sin(wn), a lag whose
+    # third harmonic is c 2 sin(w/2) / 4 at 1 V, w = 2 pi 7/128
+    c = 1e-3
+    figures = spectrum(binary, tmp_path, lines(IDEAL, memory=lambda v: c * v**2))
+    third = c * 2 * math.sin(math.pi * CYCLES / POINTS) / 4
+    assert figures.harmonic_dbc[3] == pytest.approx(20 * math.log10(third), abs=0.3)
+
+
 def test_noise_draw_sets_sinad(binary, tmp_path):
     figures = spectrum(binary, tmp_path, lines({**IDEAL, "noise_vrms": 1e-3}))
     assert figures.sinad_db == pytest.approx(20 * math.log10(math.sqrt(0.5) / 1e-3), abs=1.5)
@@ -131,7 +150,7 @@ def test_slew_limit_distorts(binary, tmp_path):
 
 
 def test_missing_table_fails(binary, tmp_path):
-    done, _ = record(binary, tmp_path, lines(IDEAL, tables=("s1", "static")))
+    done, _ = record(binary, tmp_path, lines(IDEAL, tables=("s1", "static", "transfer")))
     assert done.returncode != 0
     assert "lacks a table" in done.stdout + done.stderr
 
@@ -143,7 +162,7 @@ def test_unknown_parameter_fails(binary, tmp_path):
 
 
 def test_transfer_with_a_kick_column_fails(binary, tmp_path):
-    text = lines(IDEAL, tables=("s1", "static"))
+    text = lines(IDEAL, tables=("s1", "static", "memory"))
     text += "".join(f"transfer {level:.4f} 0 0\n" for level in np.linspace(-1, 1, 17))
     done, _ = record(binary, tmp_path, text)
     assert done.returncode != 0
