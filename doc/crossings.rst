@@ -73,91 +73,91 @@ The results are listed in the following table.
      - status
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 4.12539 gate delays
+     - 4.13387 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.59407 gate delays
+     - 3.59942 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.90114 gate delays
+     - 3.90892 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p2e_advance (clock.p2e_advance_gates)
      - at least 2 gate delays
-     - 3.71266 gate delays
+     - 3.71614 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.5499 gate delays
+     - 5.57092 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.03234 gate delays
+     - 5.04463 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.26293 gate delays
+     - 5.28239 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1n_advance (clock.p1n_advance_gates)
      - at least 2 gate delays
-     - 5.21219 gate delays
+     - 5.22474 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 15.2 ps
+     - 15.4 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 15.8 ps
+     - 16.1 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 8.48 ps
+     - 9.11 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p2 (clock.skew_p2_ps)
      - at most 20 ps
-     - 9.81 ps
+     - 10.11 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 14.07 ps
+     - 14.33 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
@@ -171,21 +171,21 @@ The results are listed in the following table.
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 4.38 ps
+     - 4.44 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1 (clock.skew_p1_ps)
      - at most 20 ps
-     - 2.4 ps
+     - 2.6 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 4.83 ps
+     - 4.85 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
@@ -199,63 +199,63 @@ The results are listed in the following table.
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 3.04 ps
+     - 2.98 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1n (clock.skew_p1n_ps)
      - at most 20 ps
-     - 5.3 ps
+     - 5.2 ps
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.31841 gate delays
+     - 4.32206 gate delays
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 3.98957 gate delays
+     - 3.99027 gate delays
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.12455 gate delays
+     - 4.12907 gate delays
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_p1d_advance (clock.p1d_advance_gates)
      - at least 2 gate delays
-     - 4.10992 gate delays
+     - 4.10933 gate delays
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 15.11 ps
+     - 15.09 ps
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 14.35 ps
+     - 14.36 ps
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_skew_p1d (clock.skew_p1d_ps)
      - at most 20 ps
-     - 3.4 ps
+     - 3.5 ps
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
@@ -269,226 +269,310 @@ The results are listed in the following table.
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.9375 ns
+     - 0.938 ns
      - ss_3v6_m40
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 1.1025 ns
+     - 1.103 ns
      - ff_3v0_85
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 1.1377 ns
+     - 1.1381 ns
      - ss_bcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - clock_nonoverlap (clock.nonoverlap_ns)
      - at least 0.5 ns
-     - 0.8901 ns
+     - 0.8905 ns
      - ff_wcs_3v3_27
      - clock
      - schematic, sha_core extracted
      - met
    * - s1_bump (ron.s1_dr_cs_ohm_pf)
      - at most 70 ohm pF
-     - 4.36298 ohm pF
+     - 5.79651 ohm pF
      - ss_3v6_m40
      - ron
      - schematic, included by the deck
      - met
    * - s1_bump (ron.s1_dr_cs_ohm_pf)
      - at most 70 ohm pF
-     - 5.30824 ohm pF
+     - 6.52039 ohm pF
      - ff_3v0_85
      - ron
      - schematic, included by the deck
      - met
    * - s1_bump (ron.s1_dr_cs_ohm_pf)
      - at most 70 ohm pF
-     - 4.80658 ohm pF
+     - 6.22832 ohm pF
      - ss_bcs_3v3_27
      - ron
      - schematic, included by the deck
      - met
    * - s1_bump (ron.s1_dr_cs_ohm_pf)
      - at most 70 ohm pF
-     - 3.39809 ohm pF
+     - 3.99631 ohm pF
      - ff_wcs_3v3_27
      - ron
      - schematic, included by the deck
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - 0.00651196 mV
+     - -0.00500604 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.0212387 mV
+     - 0.0500996 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.116785 mV
+     - -0.0121099 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm (loop.op_cm_error_mv)
      - -20 to 20 mV
-     - -0.0923639 mV
+     - -0.155988 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.115796 mV
+     - 0.102341 mV
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - 0.00832266 mV
+     - -0.0321344 mV
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.148146 mV
+     - -0.0423421 mV
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_op_cm_sample (loop.op_cm_error_sample_mv)
      - -20 to 20 mV
-     - -0.175379 mV
+     - -0.233814 mV
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0110207 %
+     - -0.0100774 %
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0198898 %
+     - -0.0195786 %
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0147379 %
+     - -0.0132665 %
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - loop_tail (loop.tail_error_pct)
      - -5 to 5 %
-     - -0.0109823 %
+     - -0.01067 %
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 80.1501 deg
+     - 80.221 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 79.6747 deg
+     - 79.6639 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 79.6425 deg
+     - 79.6917 deg
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_hold (loop.pm_hold_deg)
      - at least 55 deg
-     - 80.5584 deg
+     - 80.6211 deg
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 78.7219 deg
+     - 83.3748 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 76.8756 deg
+     - 82.2042 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 76.9062 deg
+     - 82.1513 deg
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_sample (loop.pm_sample_deg)
      - at least 55 deg
-     - 79.433 deg
+     - 84.3229 deg
      - ff_wcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 96.6549 deg
+     - 96.7662 deg
      - ss_3v6_m40
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 95.0153 deg
+     - 95.3186 deg
      - ff_3v0_85
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 95.367 deg
+     - 95.5471 deg
      - ss_bcs_3v3_27
      - loop
      - schematic, sha_core extracted
      - met
    * - pm_cm (loop.pm_cm_deg)
      - at least 55 deg
-     - 96.4071 deg
+     - 96.6262 deg
      - ff_wcs_3v3_27
      - loop
+     - schematic, sha_core extracted
+     - met
+   * - startup_tail (startup.tail_error_pct)
+     - -5 to 5 %
+     - 0.0633142 %
+     - ss_3v6_m40
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_tail (startup.tail_error_pct)
+     - -5 to 5 %
+     - -0.0585728 %
+     - ff_3v0_85
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_tail (startup.tail_error_pct)
+     - -5 to 5 %
+     - 0.00534461 %
+     - ss_bcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_tail (startup.tail_error_pct)
+     - -5 to 5 %
+     - -0.0161838 %
+     - ff_wcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_cm (startup.cm_error_mv)
+     - -20 to 20 mV
+     - -6.51121 mV
+     - ss_3v6_m40
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_cm (startup.cm_error_mv)
+     - -20 to 20 mV
+     - 4.21545 mV
+     - ff_3v0_85
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_cm (startup.cm_error_mv)
+     - -20 to 20 mV
+     - -2.42769 mV
+     - ss_bcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_cm (startup.cm_error_mv)
+     - -20 to 20 mV
+     - -1.23832 mV
+     - ff_wcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_ratio (startup.held_ratio)
+     - 0.99 to 1.01 V/V
+     - 0.998606 V/V
+     - ss_3v6_m40
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_ratio (startup.held_ratio)
+     - 0.99 to 1.01 V/V
+     - 0.996913 V/V
+     - ff_3v0_85
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_ratio (startup.held_ratio)
+     - 0.99 to 1.01 V/V
+     - 0.997485 V/V
+     - ss_bcs_3v3_27
+     - startup
+     - schematic, sha_core extracted
+     - met
+   * - startup_ratio (startup.held_ratio)
+     - 0.99 to 1.01 V/V
+     - 0.997531 V/V
+     - ff_wcs_3v3_27
+     - startup
      - schematic, sha_core extracted
      - met
    * - startup (startup.time_us)
@@ -521,168 +605,168 @@ The results are listed in the following table.
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 1.387882 mV
+     - 1.331581 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 0.7440764 mV
+     - 0.7129169 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 0.2265441 mV
+     - 0.1968219 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - kept_load (sine.kept_error_mv)
      - at most 3 mV
-     - 0.06035048 mV
+     - 0.07578724 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -7.290379 mV
+     - -6.687159 mV
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - 4.131646 mV
+     - 4.178331 mV
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -2.884806 mV
+     - -2.488924 mV
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - sine_settle_in (sine.cm_error_mv)
      - -10 to 10 mV
-     - -1.621242 mV
+     - -1.328747 mV
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -77.6135 dBc
+     - -77.68951 dBc
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -85.44057 dBc
+     - -87.67978 dBc
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -90.42301 dBc
+     - -90.66928 dBc
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - thd (sine.thd_dbc)
      - at most -66 dBc
-     - -94.67909 dBc
+     - -97.72313 dBc
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03266713 dB
+     - -0.02728189 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03229374 dB
+     - -0.02535722 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03313072 dB
+     - -0.02616232 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain_tt (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02752951 dB
+     - -0.02199749 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03266713 dB
+     - -0.02728189 dB
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03229374 dB
+     - -0.02535722 dB
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.03313072 dB
+     - -0.02616232 dB
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - gain (sine.gain_db)
      - -0.1 to 0.1 dB
-     - -0.02752951 dB
+     - -0.02199749 dB
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.423136 mA
+     - 3.899701 mA
      - ss_3v6_m40
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.364679 mA
+     - 3.84102 mA
      - ff_3v0_85
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.370341 mA
+     - 3.846396 mA
      - ss_bcs_3v3_27
      - sine
      - schematic, sha_core extracted
      - met
    * - idd (sine.idd_ma)
      - at most 4 mA
-     - 3.423434 mA
+     - 3.90187 mA
      - ff_wcs_3v3_27
      - sine
      - schematic, sha_core extracted

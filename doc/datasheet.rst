@@ -7,8 +7,8 @@ amplifier (SHA) for the input of a 20 MS/s video ADC on IHP SG13G2. It
 takes a 2 Vpp differential input around a 1.5 V common mode and holds it
 at unity gain for a pipelined ADC's first stage, which samples it on its
 bottom plate at the falling edge of p1n. The op-amp offset is cancelled
-and the op-amp input common mode stays fixed. It draws 3.4 mA from one
-3.0 V to 3.6 V supply.
+and the op-amp input common mode stays fixed. It draws 3.9 mA from one
+3.0 V to 3.6 V supply (3.872 mA, sine, tt, extracted sha_core).
 
 Every figure below names the run that made it (bench, corner and netlist
 kind). Transistor figures come from the whole circuit with sha_core
@@ -46,7 +46,7 @@ and 30.0 mW. The port to SG13G2 changed the following.
        that size leaves no room for the op-amp's cascodes. The differential
        form halves the swing at each output and cancels even-order terms.
        A 2 Vpp single-ended drive is still accepted (stretch row,
-       -63.9 dBc)
+       -61.61 dBc, sine_se, ss_3v0_m40, extracted sha_core)
    * - capacitors
      - poly capacitors
      - cap_cmim, 1.5 fF/um2. Cs and Cf are 4.0 pF each, eight 500 fF units,
@@ -64,9 +64,9 @@ and 30.0 mW. The port to SG13G2 changed the following.
      - 2.5:1, from that process's on-resistance sweep (its Fig. 3)
      - 2.25:1 (90 um / 0.40 um against 40 um / 0.45 um), re-derived from
        the SG13G2 sweep of the ron bench: the flattest even part of the
-       on-resistance over 1.0 V to 2.0 V at both slow corners, 20.8 ohm pF
-       at most against the 70 ohm pF budget (ron, ss_3v0_m40, sampler
-       schematic). Figure 2 shows the resistance across the swing.
+       on-resistance over 1.0 V to 2.0 V at both slow corners, 26.7 ohm pF
+       at most with the 4.0 pF Cs against the 70 ohm pF budget (ron,
+       ss_3v0_85, sampler schematic). Figure 2 shows the resistance across the swing.
    * - clock
      - Q1, Q2 with early edges
      - clkgen derives p1, p2, the early p2e (S2) and p1n (next stage) and
@@ -161,21 +161,21 @@ measured from the clock's 50 % point are listed in the following table
      - delay
      - after
    * - p2e falls (S2 opens, sampling instant)
-     - 1.23 ns
+     - 1.40 ns
      - clk rises
    * - p1 rises (S4, S5 close, hold starts)
-     - 2.92 ns
+     - 3.54 ns
      - clk rises
    * - p1n falls (next stage keeps its sample)
-     - 0.93 ns
+     - 1.21 ns
      - clk falls
    * - p2 rises (S1, S3 close, tracking starts)
-     - 2.87 ns
+     - 3.48 ns
      - clk falls
 
-p2e falls at least 3.5 of clkgen's own gate delays before p2 and p2b, p1n
-at least 4.8 before p1 and p1b, and p1d at least 3.6 after p1n; no two
-phases overlap by less than 0.68 ns (clock, all four corners, extracted
+p2e falls at least 3.6 of clkgen's own gate delays before p2 and p2b, p1n
+at least 5.0 before p1 and p1b, and p1d at least 4.0 after p1n; no two
+phases overlap by less than 0.93 ns (clock, all four corners, extracted
 sha_core).
 
 The clock input's requirements are listed in the following table. Levels
@@ -278,55 +278,55 @@ transient is noiseless.
      - kind
    * - THD of the kept value, 1.09375 MHz, 2 Vpp differential
      - -66 dBc
-     - -87.39 dBc (tt -96.53)
-     - ff_3v6_85
+     - -85.45 dBc (tt -98.69)
+     - ss_3v0_m40
      - sine
      - extracted
    * - gain at the fundamental, typical
      - +/-0.1 dB
-     - -0.02976 dB
+     - -0.02355 dB
      - tt
      - sine
      - extracted
    * - gain at the fundamental
      - +/-0.1 dB
-     - -0.03251 dB
+     - -0.02576 dB
      - ff_3v6_85
      - sine
      - extracted
    * - supply current
      - 4 mA
-     - 3.395 mA
+     - 3.872 mA
      - tt
      - sine
      - extracted
    * - THD of the kept value, single-ended drive (stretch)
      - -60 dBc
-     - -63.9 dBc
+     - -61.61 dBc
      - ss_3v0_m40
      - sine_se
      - extracted
    * - settling of the kept value, full-scale step
      - 0.05 % FS
-     - 0.0213 % FS
+     - 0.01692 % FS
      - ss_3v0_85
      - settle
      - extracted
    * - phase margin, hold
      - 55 deg
-     - 79 deg
+     - 78.85 deg
      - ff_3v6_85
      - loop
      - extracted
    * - phase margin, sampling
      - 55 deg
-     - 75.73 deg
+     - 80.41 deg
      - ff_3v6_85
      - loop
      - extracted
    * - phase margin, common mode
      - 55 deg
-     - 94.14 deg
+     - 94.59 deg
      - ff_3v6_85
      - loop
      - extracted
@@ -338,31 +338,31 @@ transient is noiseless.
      - extracted
    * - output noise, hold .noise plus plate kT/C (estimate)
      - 200 uVrms
-     - 164 uVrms (tt 144.8)
+     - 155.4 uVrms (tt 137.9)
      - ff_3v6_85
      - noise
-     - extracted, estimate
+     - extracted
    * - output offset, 3 sigma of 30 samples
      - +/-4 mV
-     - 0.2866 mV
+     - 0.3183 mV
      - tt
      - offset
      - extracted
    * - model ENOB, 1.015625 MHz, 256 points
      - 10.3 bit
-     - 10.93 bit (tt 11.11)
-     - ss_3v0_85
+     - 11.48 bit (tt 11.68)
+     - ff_3v6_85
      - model
      - model
    * - model THD against transistor THD of the kept value
      - 3 dB
-     - 1.661 dB (tt 0.8643)
-     - ss_3v0_m40
+     - 1.693 dB (tt 0.4213)
+     - ss_3v0_85
      - model
      - model and extracted
    * - model ENOB, 4.921875 MHz (stretch)
      - 11 bit
-     - 10.8 bit, missed (stretch)
+     - 11.33 bit
      - ss_3v0_85
      - model
      - model
@@ -382,37 +382,37 @@ table.
      - kind
    * - S1 even-part bump times C
      - 70 ohm pF
-     - 20.82 ohm pF
-     - ss_3v0_m40
+     - 26.73 ohm pF
+     - ss_3v0_85
      - ron
-     - sampler schematic
+     - schematic
    * - p2e advance
      - 2 gate delays
-     - 3.64 gate delays
+     - 3.648 gate delays
      - ff_3v6_85
      - clock
      - extracted
    * - p1n advance
      - 2 gate delays
-     - 5.079 gate delays
+     - 5.089 gate delays
      - ss_3v0_85
      - clock
      - extracted
    * - p1d after p1n
      - 2 gate delays
-     - 4.002 gate delays
+     - 4.001 gate delays
      - ss_3v0_85
      - clock
      - extracted
    * - skew p2/p2b
      - 20 ps
-     - 13.8 ps
+     - 14.2 ps
      - ss_3v0_85
      - clock
      - extracted
    * - skew p1/p1b
      - 20 ps
-     - 12.14 ps
+     - 12.27 ps
      - ss_3v0_85
      - clock
      - extracted
@@ -424,111 +424,141 @@ table.
      - extracted
    * - skew p1d/p1db
      - 20 ps
-     - 14.53 ps
+     - 14.55 ps
      - ss_3v0_85
      - clock
      - extracted
    * - skew p2/p2b, 3 sigma of 30 samples
      - +/-20 ps
-     - 8.238 ps
+     - 8.240 ps
      - tt
      - clock
      - extracted
    * - skew p1/p1b, 3 sigma of 30 samples
      - +/-20 ps
-     - 11.53 ps
+     - 11.82 ps
      - tt
      - clock
      - extracted
    * - skew p1n/p1nb, 3 sigma of 30 samples
      - +/-20 ps
-     - 8.574 ps
+     - 8.560 ps
      - tt
      - clock
      - extracted
    * - skew p1d/p1db, 3 sigma of 30 samples
      - +/-20 ps
-     - 7.84 ps
+     - 7.862 ps
      - tt
      - clock
      - extracted
    * - non-overlap
      - 0.5 ns
-     - 0.9359 ns
+     - 0.9364 ns
      - ff_3v6_85
      - clock
      - extracted
    * - settling, half the specification's limit
      - 0.025 % FS
-     - 0.0213 % FS
+     - 0.01692 % FS
+     - ss_3v0_85
+     - settle
+     - extracted
+   * - first step at the hold start, from the previous sample
+     - at least 0.72 V
+     - 0.7852 V
      - ss_3v0_85
      - settle
      - extracted
    * - kept value against the SHA output at the p1n edge
      - 3 mV
-     - 0.63 mV
+     - 0.6385 mV
      - ss_3v0_85
      - sine
      - extracted
    * - kept value against the SHA output at the p1n edge, after a step
      - 3 mV
-     - 0.653 mV
+     - 0.681 mV
      - ss_3v0_85
      - settle
      - extracted
    * - common mode at the start of the sine record
      - +/-10 mV
-     - -4.77 mV
+     - -4.260 mV
      - ff_3v6_85
      - sine
      - extracted
-   * - full noise with the sampled noise, each term once (estimate)
+   * - full noise with the frozen charge, each term once (estimate)
      - 200 uVrms
-     - 281.8 uVrms (tt 249.7), unmet (pending)
-     - ss_3v0_85
+     - 193.2 uVrms (tt 168.5)
+     - ff_3v6_85
      - noise
-     - extracted, estimate
+     - extracted
+   * - frozen charge's next decade of .noise
+     - 0.5 %
+     - 0.1758 %
+     - ff_3v6_85
+     - noise
+     - extracted
    * - trimmed .op common mode, hold
      - +/-20 mV
-     - -0.1759 mV
-     - ff_3v6_85
+     - -0.1549 mV
+     - ss_3v0_85
      - loop
      - extracted
    * - trimmed .op common mode, sampling
      - +/-20 mV
-     - -0.04879 mV
-     - ss_3v0_85
+     - 0.09918 mV
+     - ff_3v6_85
      - loop
      - extracted
    * - .op tail current against the transient
      - +/-5 %
-     - -0.02671 %
+     - -0.02672 %
      - ss_3v0_85
      - loop
      - extracted
    * - trimmed .op common mode, noise bench
      - +/-20 mV
-     - -0.1759 mV
-     - ff_3v6_85
+     - -0.1549 mV
+     - ss_3v0_85
      - noise
      - extracted
    * - .op tail current against the transient, noise bench
      - +/-5 %
-     - -0.02671 %
+     - -0.02672 %
      - ss_3v0_85
      - noise
      - extracted
    * - trimmed .op common mode, settle bench
      - +/-20 mV
-     - -0.0484 mV
-     - ss_3v0_85
+     - 0.1012 mV
+     - ff_3v6_85
      - settle
      - extracted
    * - trimmed .op common mode, every offset sample
      - +/-20 mV
-     - -0.182 mV
+     - -0.3156 mV
      - tt sample 29
      - offset
+     - extracted
+   * - tail current after start-up against a plain .op
+     - +/-5 %
+     - -0.03458 %
+     - ss_3v0_m40
+     - startup
+     - extracted
+   * - output common mode after start-up
+     - +/-20 mV
+     - -4.185 mV
+     - ff_3v6_85
+     - startup
+     - extracted
+   * - held ratio after start-up, 0.5 V DC input
+     - 0.99 to 1.01
+     - 0.9972
+     - ss_3v0_m40
+     - startup
      - extracted
 
 Both noise rows are estimates from .noise in one static phase. The
@@ -589,7 +619,10 @@ cascodes 5 %), S2 6 %, S3 4 % and S1 2 % (same runs).
 
 The model's parameters at each corner, as the model bench characterised
 them, are listed in the following table (model, each corner, extracted
-sha_core).
+sha_core, the CI run named in the README's results section). The
+memory is the part of the previous kept value that a kept value still
+carries, read from a rising and a falling ramp (design notes,
+section 5.6).
 
 .. list-table::
    :header-rows: 1
@@ -601,56 +634,62 @@ sha_core).
      - ss_3v0_85
      - ff_3v6_85
    * - Cs/Cf with wiring
-     - 0.9973
-     - 0.9978
+     - 0.9980
+     - 0.9984
+     - 0.9985
      - 0.9977
-     - 0.9970
    * - hold feedback factor
-     - 0.432
-     - 0.438
-     - 0.440
-     - 0.426
+     - 0.446
+     - 0.451
+     - 0.452
+     - 0.441
    * - op-amp DC gain, mid-swing and swing edge
-     - 71.4, 69.9 dB
-     - 71.5, 69.8 dB
-     - 70.6, 66.9 dB
-     - 71.3, 69.6 dB
+     - 70.9, 69.5 dB
+     - 71.0, 69.4 dB
+     - 70.2, 66.5 dB
+     - 70.9, 69.2 dB
    * - closed-loop time constant
-     - 1.99 ns
-     - 1.96 ns
-     - 2.36 ns
-     - 2.00 ns
+     - 1.91 ns
+     - 1.89 ns
+     - 2.27 ns
+     - 1.91 ns
    * - slew rate, differential
-     - 202 V/us
-     - 187 V/us
-     - 156 V/us
-     - 218 V/us
+     - 216 V/us
+     - 199 V/us
+     - 161 V/us
+     - 233 V/us
    * - hold-start share of the previous kept value
      - 0.56
      - 0.50
-     - 0.37
-     - 0.56
+     - 0.36
+     - 0.57
+   * - kept value's memory of the previous one beyond the model's own settling, mid-swing and largest at the ends
+     - -3, -2 ppm
+     - 0, 68 ppm
+     - 80, 435 ppm
+     - -3, -3 ppm
    * - S1 on-resistance at 1.5 V, span over 1.0 V to 2.0 V
-     - 59.9, 23.4 ohm
-     - 76.8, 65.6 ohm
-     - 108.4, 49.6 ohm
-     - 53.8, 6.2 ohm
+     - 60.5, 23.8 ohm
+     - 77.5, 66.2 ohm
+     - 109.4, 50.2 ohm
+     - 54.4, 6.5 ohm
    * - kept transfer left after Cs/Cf and the op-amp, span
-     - 62 uV
-     - 73 uV
-     - 179 uV
-     - 84 uV
+     - 70 uV
+     - 72 uV
+     - 210 uV
+     - 94 uV
    * - full noise, estimate from .noise
-     - 249.7 uVrms
-     - 222.7 uVrms
-     - 281.8 uVrms
-     - 277.7 uVrms
+     - 168.5 uVrms
+     - 143.8 uVrms
+     - 176.1 uVrms
+     - 193.2 uVrms
 
 4. Typical curves
 =================
 
 Figure 1 is the spectrum of the 128 values kept by the next stage at tt
-(sine, tt, extracted sha_core, reltol 1e-3). Its THD is -96.53 dBc.
+(sine, tt, extracted sha_core, reltol 1e-3, the CI run named in the
+README's results section). Its THD is -98.69 dBc.
 The deck's tolerance spreads this figure by about 2 dB (design notes,
 section 5.4).
 
@@ -678,8 +717,10 @@ slews and settles.
 
 Figure 4 is the model's ENOB against input frequency up to Nyquist, with
 1024-point records on the tt parameters (model, ``make model-sweep``,
-table in doc/model_enob.csv). It stays between 11.03 and 11.10 bit from
-0.25 MHz to 9.98 MHz, where the noise draw dominates. Records this long
+table in doc/model_enob.csv). It stays between 11.62 and 11.76 bit from
+0.25 MHz to 9.98 MHz, where the noise draw dominates; the model's THD
+rises from -90.1 dBc at 0.25 MHz to -79.0 dBc at 9.98 MHz as S1's
+tracking error grows with the input's slope. Records this long
 are not run in CI.
 
 .. figure:: model_enob_tt.png
@@ -689,7 +730,7 @@ are not run in CI.
 5. Layout
 =========
 
-sha_core measures 245.8 um by 348.4 um (85,637 um2) and is drawn by one
+sha_core measures 245.8 um by 348.44 um (85,647 um2, core.toml) and is drawn by one
 klayout.db script, layout/sha_core.py, from the kit's PCells.
 
 - The input pair is three rows of two-finger units of both halves about

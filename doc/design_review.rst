@@ -382,10 +382,18 @@ says so plainly where nothing covers it yet.
        it yet.
    * - DR28
      - model_agreement. Much of its margin is the transistor run's
-       numerical spread (1 to 2 dB between tolerances).
+       numerical spread (1 to 2 dB between tolerances). With the 4.0 pF
+       capacitors it missed at ss_3v0_85 (3.50 dB), because the model
+       read the op-amp's slow settling tail as an even-order transfer
+       term and did not carry it into the next sample.
      - medium
-     - Left to release 1.0.
-     - nothing covers it yet.
+     - The step deck reads each level on a rising and a falling ramp,
+       and the model carries the kept value's memory of the previous
+       one (design notes, section 5.6). The transistor run's numerical
+       spread is left to release 1.0.
+     - model at four corners (row ``model_agreement``);
+       tests/test_characterise.py and tests/test_model.py for the
+       memory's fit and its effect.
    * - DR29
      - fault texts and small bench gaps: patch texts that left out what
        the changes do, no operating-point check after settle's reset, no

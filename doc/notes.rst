@@ -1248,7 +1248,10 @@ supply crossings; the rise edge +5.4 to +9.2 ps; the mismatch row at tt
 reads 7.8 ps at 3 sigma of 30 samples (was 16.3 ps). The re-run of
 ``make crossings`` met 88 of 88 figures (doc/crossings.rst). Note that S1's turn-off after S2 has
 opened moves only vx, which is common mode, so this skew moves no
-conversion figure (design review, DR7).
+conversion figure (design review, DR7). On the design with 4.0 pF
+capacitors, the op-amp at 7/6 of its current and the start-up rows of
+section 2.13, ``make crossings`` met 100 of 100 figures
+(doc/crossings.rst).
 
 5. Model
 ========
@@ -1980,3 +1983,39 @@ level (section 5.4) and the model bench's trims and sine decks now run
 on larger clkgen drivers. An earlier clean-clone run of the same
 benches, made while four other simulations shared the machine, printed
 9,005. No cut was made for this run, so the budget stands missed.
+
+7.11 Cost after the noise, start-up and transfer work
+-----------------------------------------------------
+
+Four cuts came with the noise, start-up and kept-charge work, each held
+to its bench's figures:
+
+- The offset bench reads four held values a sample, from the third to
+  the sixth p1n edge, over 290 ns in place of 490 ns. Each of the 30
+  samples moved by 5.1 uV or less and the four corners' nominal runs
+  were unchanged, in 584 against 942 CPU-seconds (offset, tt, 30
+  samples, extracted sha_core).
+- The start-up deck runs at reltol 1e-3 (section 7.6), 710 against
+  1,137 CPU-seconds over the four corners.
+- The model's C++ is compiled at -O1 in place of Verilator's default,
+  about 17 against 24 CPU-seconds a build, with the records run as fast.
+- The trim's fine sweep steps the tie in 50 uV in place of 10 uV and
+  interpolates the crossing between two steps, 2.66 against 3.82
+  seconds a trim. Every trimmed .op row of the two clean-clone runs
+  below stays within 0.32 mV of vcm against its 20 mV bound (loop,
+  noise, settle and offset rows of the README).
+
+The transfer phase of section 1.14 added about 18 % to each deck that
+reads the kept charge (section 1.18). The clean-clone run of the commit
+"README: 4.0 pF capacitors, the transfer reading, the core's size"
+printed 6,766 CPU-seconds (1,359 s on 8 cores), with clkgen fault
+2,050, model 1,580, sine_se 802, sine 801, startup 554, offset 418,
+clock 405, settle 253, loop 102 and noise 99 run-folder seconds. The
+next clean-clone run, of the commit that added the falling ramp of
+section 5.6 (two more periods in the step deck), printed 8,335
+CPU-seconds (1,667 s), over the 8,000 budget, with clkgen fault 2,483,
+model 1,957, sine 1,005, sine_se 991, startup 659, offset 497, clock
+479, settle 322, loop 131 and noise 106. Every bench that did not
+change took 7 % to 28 % longer there, so most of the difference is the
+machine's speed of the day, as in section 7.9, and the budget is met
+or missed by it. No further cut was made.
