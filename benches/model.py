@@ -2,6 +2,8 @@
 # model.py  characterised model, ENOB and transistor agreement
 # ---------------------------------------------------------------
 
+import fcntl
+import hashlib
 import re
 import shlex
 import subprocess
@@ -40,24 +42,43 @@ SHARED = re.compile(r"(?im)^\.(include\s+(?!benches/transfer\.spice)|param\s+(vc
 
 
 def build(folder):
-    """Verilate the model and its testbench into folder/obj/rousha_tb."""
+    """The model binary for the present sources, verilated once into build/model-obj.
+
+    The binary depends only on the model's sources, Verilator and the
+    flags, so every corner, the fault runs and the tests share one build
+    of them, keyed by a hash of all three. A lock makes runs that start
+    together wait for the first build. The C++ is compiled at -O1 in place
+    of Verilator's default: about 17 CPU-seconds against 24, and the
+    records run as fast.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    # The C++ is compiled at -O1 in place of Verilator's default. That
-    # builds in about 17 CPU-seconds against 24 and the records run as fast.
-    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-BLKSEQ",
-               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
-               "--top-module", "rousha_tb", "-Mdir", "obj", "-o", "rousha_tb", *map(str, SOURCES)]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / "verilator.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"model: verilator failed ({done.returncode}), see verilator.log")
-    return folder / "obj" / "rousha_tb"
+    flags = ["--binary", "--timing", "--build-jobs", "1", "-Wno-BLKSEQ",
+             "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
+             "--top-module", "rousha_tb", "-Mdir", "obj", "-o", "rousha_tb"]
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout
+    key = hashlib.sha256()
+    for part in [version, *flags, *(source.read_bytes().decode() for source in SOURCES)]:
+        key.update(part.encode())
+    cache = ROOT / "build" / "model-obj" / key.hexdigest()[:16]
+    cache.mkdir(parents=True, exist_ok=True)
+    binary = cache / "obj" / "rousha_tb"
+    with open(cache / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not binary.exists():
+            done = subprocess.run(["verilator", *flags, *map(str, SOURCES)], cwd=cache, capture_output=True,
+                                  text=True)
+            (cache / "verilator.log").write_text(done.stdout + done.stderr)
+            if done.returncode != 0:
+                (folder / "verilator.log").write_text(done.stdout + done.stderr)
+                sys.exit(f"model: verilator failed ({done.returncode}), see verilator.log")
+    (folder / "verilator.log").write_text(f"model binary {binary}\n" + (cache / "verilator.log").read_text())
+    return binary
 
 
 def record(binary, params, points, cycles, name):
     """Held differential outputs of one coherent record."""
     frequency = cycles * RATE / points
-    held = binary.parent.parent / f"{name}.txt"
+    held = Path(params).parent / f"{name}.txt"
     command = [str(binary), f"+params={params}", f"+frequency={frequency:.9g}", f"+points={points}",
                f"+skip={SKIP}", f"+out={held}"]
     done = subprocess.run(command, capture_output=True, text=True)

@@ -73,7 +73,7 @@ option reltol=1e-3
 
 * op-amp tail, every finger
 save p1n outp outn inp inn {tail_vectors}
-tran 0.1n 6u 0 0.5n
+tran 0.1n {stop} 0 0.5n
 let itail = {tail}
 wrdata startup.txt p1n outp outn inp inn itail
 let steps = length(time)
@@ -143,26 +143,50 @@ echo "tail_op_ua = $&tail_op_ua"
 """
 
 
-def fill(template):
+# The transient first runs to SHORT. A start-up time is read from it only
+# if at least 20 p1n edges (1 us) follow it there; otherwise, or if the
+# run cannot be read, the transient runs again to LONG, so that any
+# start-up time up to the 5 us limit is read with 20 edges after it.
+# Start-up takes about 1.3 us at every corner, and the short run halves
+# the bench (design notes, section 7.11).
+SHORT = 3e-6
+LONG  = 6e-6
+AFTER = 1e-6
+
+
+def fill(template, stop=LONG):
     vectors = acbench.tail_vectors()
     return template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                            schematics=acbench.outside_blocks(), root=acbench.ROOT, vcm=VCM, input=INPUT,
-                           tail=" + ".join(f"abs({vector})" for vector in vectors), tail_vectors=" ".join(vectors))
+                           tail=" + ".join(f"abs({vector})" for vector in vectors), tail_vectors=" ".join(vectors),
+                           stop=f"{stop:.3g}")
+
+
+def transient(stop, reference):
+    """Start-up figures of one transient to stop."""
+    acbench.run("startup", fill(DECK, stop))
+    wave = acbench.folder() / "startup.txt"
+    return measure_startup(read_waveform(wave), "p1n", "outp", "outn", "itail", VCM, source=wave.name,
+                           input_plus="inp", input_minus="inn", reference_tail=1e-6 * reference)
 
 
 def main():
     reference = acbench.run("startup_op", fill(REFERENCE))["tail_op_ua"]
-    acbench.run("startup", fill(DECK))
-    wave = acbench.folder() / "startup.txt"
     try:
-        figures = measure_startup(read_waveform(wave), "p1n", "outp", "outn", "itail", VCM, source=wave.name,
-                                  input_plus="inp", input_minus="inn", reference_tail=1e-6 * reference)
+        figures = transient(SHORT, reference)
+        if 1e-6 * figures["time_us"] <= SHORT - AFTER:
+            acbench.emit({**figures, "stop_us": 1e6 * SHORT})
+            return
+    except MeasurementError:
+        pass
+    try:
+        figures = transient(LONG, reference)
     except SettleError as error:
         acbench.emit(error.figures)
         sys.exit(f"startup: {error}")
     except MeasurementError as error:
         sys.exit(f"startup: {error}")
-    acbench.emit(figures)
+    acbench.emit({**figures, "stop_us": 1e6 * LONG})
 
 
 if __name__ == "__main__":

@@ -1811,7 +1811,8 @@ settle. The plain .op for the tail adds about a second a corner. A 2 ns
 step cap saved nothing on the earlier bench, because most of the steps
 sit around the clock edges. The run still reaches 6 us, so that any
 start-up time up to the 5 us limit can be read with 20 p1n edges after
-it.
+it, unless an early start-up has already been read from a 3 us run
+(section 7.11).
 
 7.7 Clock rows measured before the summing nodes settle
 -------------------------------------------------------
@@ -2017,5 +2018,31 @@ CPU-seconds (1,667 s), over the 8,000 budget, with clkgen fault 2,483,
 model 1,957, sine 1,005, sine_se 991, startup 659, offset 497, clock
 479, settle 322, loop 131 and noise 106. Every bench that did not
 change took 7 % to 28 % longer there, so most of the difference is the
-machine's speed of the day, as in section 7.9, and the budget is met
-or missed by it. No further cut was made.
+machine's speed of the day, as in section 7.9. A model run at tt alone
+on the idle machine then took 502 CPU-seconds against about 373 in the
+faster run, so the slower speed held through the day.
+
+Three cuts followed, each reading the same figures:
+
+- The start-up transient first runs to 3 us and is read from it when
+  the start-up time leaves at least 20 p1n edges (1 us) after it;
+  otherwise, or if that run cannot be read, it runs again to 6 us as
+  before, so any start-up time up to the 5 us limit is still read. At tt
+  every figure read the same as the 6 us run to 0.0003 mV (start-up time
+  1.27646 us, tail error -0.00508 %, common mode -1.9368 mV, held ratio
+  0.997474) in 91 CPU-seconds of ``signoff sim``, against 165
+  run-folder seconds a corner for the 6 us run in the last clean-clone
+  run (startup, tt, extracted).
+- The trim's fine sweep first spans 1.5 mV of tie either side of the
+  coarse crossing (61 points in place of 201), on the same 50 uV grid,
+  and spans 5 mV only if the crossing is not found there. The coarse
+  crossing lay 0.59 mV from the fine one at tt (static deck). The static
+  deck read the same curve to the last digit in 4.56 against 6.30
+  CPU-seconds, and the 30 offset samples at tt read every offset and
+  trimmed .op figure the same to the last printed digit (offset, tt, 30
+  samples, extracted). CI runs about 150 trims.
+- The model binary is verilated once for its sources, Verilator and the
+  flags, into build/model-obj under a hash of the three, and every
+  model run and the tests share it (about 15 CPU-seconds a build, nine
+  builds a CI run before). The model bench at tt read every figure the
+  same (model, tt, extracted).
