@@ -2046,3 +2046,16 @@ Three cuts followed, each reading the same figures:
   model run and the tests share it (about 15 CPU-seconds a build, nine
   builds a CI run before). The model bench at tt read every figure the
   same (model, tt, extracted).
+
+The clean-clone run of the commit with these three cuts printed 6,633
+CPU-seconds (1,332 s on 8 cores), within the 8,000 budget, with clkgen
+fault 1,941, model 1,644, sine 793, sine_se 789, offset 473, clock 447,
+startup 305, settle 269, noise 114 and loop 106 run-folder seconds.
+Every row of both configurations read the same figure as the run of
+8,335 CPU-seconds, and both planted faults of rousha.toml were caught
+with the same figures. Start-up fell by 354 run-folder seconds and the
+clkgen fault's seven model runs by 542; the benches that did not
+change (sine, sine_se) took about 21 % less than in that run, so the
+machine's speed explains the rest. The budget's margin therefore rests
+on the machine: at the slower speed of the 8,335 run the same work
+would print about 7,700.

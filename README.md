@@ -109,9 +109,9 @@ from the last sign-off run.
 ## 2. Results
 
 The table below is from the last CI run on a clean clone (`signoff run
-signoff/rousha.toml`, commit "Model: the kept value's memory of the
-previous one, from a rising and a falling ramp; handover and duty sweeps
-on the 4.0 pF design; datasheet duty range"). THD, gain and settling
+signoff/rousha.toml`, commit "Cost: start-up read from a 3 us run when
+it allows 20 edges after the start-up time, the trim's fine sweep on a
+narrow span first, one model build shared by every run"). THD, gain and settling
 are those of the charge that the next stage keeps, read on the benches'
 transfer phase. Every
 transistor figure comes from the whole circuit with sha_core extracted
@@ -229,11 +229,11 @@ NMOS alone and every PMOS on p2b conducts through the hold phase
 one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
-The last CI run on a clean clone (commit "Model: the kept value's
-memory of the previous one, from a rising and a falling ramp; handover
-and duty sweeps on the 4.0 pF design; datasheet duty range") took
-1,667 s on 8 cores and 8,335 CPU-seconds, over the 8,000 budget
-(section 4.1). signoff/core.toml ended SIGNOFF PASS, with its layout
+The last CI run on a clean clone (commit "Cost: start-up read from a
+3 us run when it allows 20 edges after the start-up time, the trim's
+fine sweep on a narrow span first, one model build shared by every
+run") took 1,332 s on 8 cores and 6,633 CPU-seconds, within the 8,000
+budget (section 4.1). signoff/core.toml ended SIGNOFF PASS, with its layout
 fault caught by LVS, and signoff/rousha.toml SIGNOFF PASS, with 43 of 43
 spec items passed and both planted faults of the configuration caught:
 the S1 fault by s1_bump (218.8 to 41,874 ohm pF at the three corners)
@@ -255,35 +255,39 @@ stage and of the whole run, and for each sign-off configuration the
 run-folder seconds of each bench, which are single-core runs. The table
 below compares the run before the benches were cut (figures of that
 clean-clone run's folders) with the last three clean-clone runs. The
-last two ran the same circuit and benches except the model's step
-deck, which has 24 held levels in place of 22 (design notes,
-section 5.6). Every bench that did not change took 7 % to 28 % longer
-in the last run (sine 1,005 against 801, startup 659 against 554,
-offset 497 against 418), so the machine ran slower, and the same work
-printed 6,766 and 8,335 CPU-seconds. Design notes section 7 gives each
-bench's change and the figures it was held to, and section 7.11 the
-cost after the noise, start-up and transfer work.
+second and third ran the same circuit and benches except the model's
+step deck, which has 24 held levels in place of 22 in the second
+(design notes, section 5.6); every bench that did not change took 7 %
+to 28 % longer in the second, so the machine ran slower that day. The
+last run adds three cuts that read the same figures (design notes,
+section 7.11): start-up read from a 3 us transient where it allows,
+the trim's fine sweep on a narrow span first, and one model build
+shared by every run. Every figure of the last run's tables above is the
+same as the second run's. Design notes section 7 gives each bench's
+change and the figures it was held to.
 
 | part | before | last run | second | third |
 |---|---|---|---|---|
-| sine | 2,040 | 1,005 | 801 | 813 |
-| sine_se | 2,010 | 991 | 802 | 807 |
+| sine | 2,040 | 793 | 1,005 | 801 |
+| sine_se | 2,010 | 789 | 991 | 802 |
 | agreement (now within model) | 3,740 | | | |
-| model | 1,260 | 1,957 | 1,580 | 1,698 |
-| offset, 30 samples | 1,520 | 497 | 418 | 777 |
-| startup | 1,300 | 659 | 554 | 955 |
-| clock, 4 corners and 30 samples | 1,230 | 479 | 405 | 612 |
-| settle, loop, noise and ron | 1,020 | 561 | 455 | 542 |
-| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 2,487 | 2,053 | 2,033 |
-| signoff/core.toml (CPU, with its layout fault) | | 176 | 106 | 185 |
-| tests, layout and set-up (CPU) | | 62 | 42 | 63 |
-| CI CPU total, printed by .ci/run | about 15,600 | 8,335 | 6,766 | 8,049 |
-| CI wall time on 8 cores | 2,619 s | 1,667 s | 1,359 s | 1,503 s |
+| model | 1,260 | 1,644 | 1,957 | 1,580 |
+| offset, 30 samples | 1,520 | 473 | 497 | 418 |
+| startup | 1,300 | 305 | 659 | 554 |
+| clock, 4 corners and 30 samples | 1,230 | 447 | 479 | 405 |
+| settle, loop, noise and ron | 1,020 | 491 | 561 | 455 |
+| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 1,944 | 2,487 | 2,053 |
+| signoff/core.toml (CPU, with its layout fault) | | 110 | 176 | 106 |
+| tests, layout and set-up (CPU) | | 59 | 62 | 42 |
+| CI CPU total, printed by .ci/run | about 15,600 | 6,633 | 8,335 | 6,766 |
+| CI wall time on 8 cores | 2,619 s | 1,332 s | 1,667 s | 1,359 s |
 
-The second run is the commit "README: 4.0 pF capacitors, the transfer
-reading, the core's size", which missed model_agreement at ss_3v0_85, and the third the commit
-"Start-up deck at reltol 3e-4, which holds its final common mode within
-the bound set for it". The bench rows are run-folder seconds, which run
+The second run is the commit "Model: the kept value's memory of the
+previous one, from a rising and a falling ramp; handover and duty
+sweeps on the 4.0 pF design; datasheet duty range", and the third the
+commit "README: 4.0 pF capacitors, the transfer reading, the core's
+size", which missed model_agreement at ss_3v0_85 before the model's
+memory was added. The bench rows are run-folder seconds, which run
 about 6 % above the CPU time of the same runs because they include the
 post-processing and file writing around each simulation.
 
