@@ -2053,9 +2053,12 @@ fault 1,941, model 1,644, sine 793, sine_se 789, offset 473, clock 447,
 startup 305, settle 269, noise 114 and loop 106 run-folder seconds.
 Every row of both configurations read the same figure as the run of
 8,335 CPU-seconds, and both planted faults of rousha.toml were caught
-with the same figures. Start-up fell by 354 run-folder seconds and the
-clkgen fault's seven model runs by 542; the benches that did not
-change (sine, sine_se) took about 21 % less than in that run, so the
-machine's speed explains the rest. The budget's margin therefore rests
-on the machine: at the slower speed of the 8,335 run the same work
-would print about 7,700.
+with the same figures. Against the run of 6,766 CPU-seconds, whose
+unchanged benches ran at about the same speed (sine 801 against 793
+run-folder seconds), start-up fell by 249 run-folder seconds while the
+model bench and the clkgen fault's model runs carry the two periods
+that section 5.6 added to the step deck. At the speed of the 8,335 run,
+about a quarter slower (sine 1,005), the same work would print about
+7,800 CPU-seconds, so the margin to the budget rests on the machine's
+speed of the day; this is an estimate from the run-folder seconds, not
+a run.
