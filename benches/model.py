@@ -55,22 +55,26 @@ def build(folder):
     flags = ["--binary", "--timing", "--build-jobs", "1", "-Wno-BLKSEQ",
              "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
              "--top-module", "rousha_tb", "-Mdir", "obj", "-o", "rousha_tb"]
-    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout
-    key = hashlib.sha256()
-    for part in [version, *flags, *(source.read_bytes().decode() for source in SOURCES)]:
-        key.update(part.encode())
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True).stdout
+    key = hashlib.sha256("\0".join([version, *flags]).encode())
+    for source in SOURCES:
+        key.update(source.read_bytes())
     cache = ROOT / "build" / "model-obj" / key.hexdigest()[:16]
     cache.mkdir(parents=True, exist_ok=True)
     binary = cache / "obj" / "rousha_tb"
+    # "built" is written only after Verilator has succeeded, so a build
+    # that was cut off is made again and never used
+    built = cache / "built"
     with open(cache / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not binary.exists():
+        if not built.exists():
             done = subprocess.run(["verilator", *flags, *map(str, SOURCES)], cwd=cache, capture_output=True,
                                   text=True)
             (cache / "verilator.log").write_text(done.stdout + done.stderr)
-            if done.returncode != 0:
+            if done.returncode != 0 or not binary.exists():
                 (folder / "verilator.log").write_text(done.stdout + done.stderr)
                 sys.exit(f"model: verilator failed ({done.returncode}), see verilator.log")
+            built.write_text(f"{binary}\n")
     (folder / "verilator.log").write_text(f"model binary {binary}\n" + (cache / "verilator.log").read_text())
     return binary
 

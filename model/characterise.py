@@ -296,8 +296,10 @@ def steps():
     figures["reset_v"] = float(np.mean(output[window]))
 
     # each ramp level with the kept value before it, rising and falling
-    rising = range(first + 5, first + 5 + len(RAMP))
-    falling = range(first + 6 + 2 * len(RAMP) - 1, first + 5 + len(RAMP), -1)
+    # (each ramp begins after its lead level in LEVELS; the falling ramp
+    # is listed from its lowest level, the last one held)
+    rising = range(first + LEVELS.index(LEAD_IN) + 1, first + LEVELS.index(LEAD_IN) + 1 + len(RAMP))
+    falling = range(first + LEVELS.index(LEAD_OUT) + len(RAMP), first + LEVELS.index(LEAD_OUT), -1)
     figures["ramp"] = np.column_stack([RAMP, [kept[index] for index in rising],
                                        [kept[index - 1] for index in rising],
                                        [kept[index] for index in falling],
