@@ -4,6 +4,7 @@
 
 import fcntl
 import hashlib
+import os
 import re
 import shlex
 import subprocess
@@ -115,12 +116,48 @@ def sine_post():
     return sine_setup(build_parser().parse_args(words[3:]))
 
 
+def sine_bench_record(here, header, netlist):
+    """The sine bench's finished waveform at this corner in the same sign-off run, or None.
+
+    signoff runs every bench of a run in folders spec/BENCH/CORNER beside
+    each other, and empties them first. The sine bench runs the same deck
+    on the same header and cells as this bench's own transistor sine, and
+    the two waveforms were the same to the last byte at every corner. So
+    its waveform is read in place of a second run when it is complete
+    (its post-processing has printed thd_dbc) and it was simulated on the
+    same header and the same cells. Anywhere else (a single bench run, a
+    planted fault, which simulates one row alone, or a sine run not yet
+    finished) the deck is run here.
+    """
+    if here.parent.name != "model":
+        return None
+    there = here.parent.parent / "sine" / here.name
+    wave, post, deck, cells = (there / name for name in ("sine.txt", "post.log", "run.sp", "cells.spice"))
+    if not all(path.is_file() for path in (wave, post, deck, cells)):
+        return None
+    if not re.search(r"(?m)^thd_dbc = \S+$", post.read_text()):
+        return None
+    # both files start with a comment line that names their bench
+    body = lambda text: text.split("\n", 1)[1] if "\n" in text else ""
+    if body(header.read_text()) not in deck.read_text() or body(cells.read_text()) != body(netlist.read_text()):
+        return None
+    return wave
+
+
 def transistor_sine():
-    """Figures of one fresh transistor run of the sine deck at this corner."""
+    """Figures of the transistor sine deck at this corner, read from the
+    sine bench's run of it where that is there, else run here."""
     setup = sine_post()
-    acbench.run("sine", sine_deck())
+    here = acbench.folder()
+    wave = sine_bench_record(here, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    if wave is None:
+        acbench.run("sine", sine_deck())
+        wave = here / "sine.txt"
+        (here / "sine_source.txt").write_text(f"transistor sine run here: {wave}\n")
+    else:
+        (here / "sine_source.txt").write_text(f"transistor sine read from the sine bench's run: {wave}\n")
     try:
-        return setup, measure_sine(read_waveform(acbench.folder() / "sine.txt"), setup)
+        return setup, measure_sine(read_waveform(wave), setup)
     except MeasurementError as error:
         sys.exit(f"model: transistor sine: {error}")
 

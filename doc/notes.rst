@@ -1565,8 +1565,9 @@ The agreement bench characterised the corner a second time to compare
 the model with one transistor sine run. The model bench now does both
 from one characterisation. It writes the parameters twice, once with the
 noise draw for the ENOB records and once without it for the agreement
-record, and runs the sine deck itself with the record settings that it
-reads from the sine bench's own post-processing in signoff/rousha.toml.
+record, and measures the sine deck's waveform with the record settings
+that it reads from the sine bench's own post-processing in
+signoff/rousha.toml. Section 7.11 gives where that waveform comes from.
 
 At tt the characterisation spent about 70 s in the S1 sweep, 14 s in
 the static curve, 20 s in the loop and noise runs, 260 s in the step
@@ -2062,3 +2063,29 @@ about a quarter slower (sine 1,005), the same work would print about
 7,800 CPU-seconds, so the margin to the budget rests on the machine's
 speed of the day; this is an estimate from the run-folder seconds, not
 a run.
+
+A later clean-clone run of the same work, on the commit that only made
+the model's cached build wait for Verilator to finish, printed 8,613
+CPU-seconds (1,684 s on 8 cores), over the budget, with sine 1,200
+run-folder seconds against 793: the machine ran about half as slow
+again within the same day. One more cut followed, which removes work
+done twice:
+
+- The model bench ran the sine deck at each corner for its agreement
+  row, the same deck on the same header and cells as the sine bench's
+  own run, and the two waveforms were the same to the last byte at all
+  four corners in both clean-clone runs above (about 270 run-folder
+  seconds a corner in the slower run). The model bench now reads the
+  sine bench's waveform of the same sign-off run and corner when that
+  run has finished (its post-processing has printed thd_dbc) and its
+  header and cells are those of the model bench; otherwise it runs the
+  deck as before. It writes sine_source.txt to say which. The planted
+  clkgen fault simulates the model row alone, so its runs still
+  simulate their own sine deck on the faulted circuit. Read from the
+  last run's folders, the reused path gave the same THD and common-mode
+  figures to the last digit at ss_3v0_85 (model, ss_3v0_85,
+  extracted). tests/test_model.py checks which record is taken: the same
+  run's finished record, and none from a run whose post-processing has
+  not printed, from other cells, another header or another corner, or
+  outside a model folder.
+

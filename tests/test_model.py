@@ -167,3 +167,59 @@ def test_transfer_with_a_kick_column_fails(binary, tmp_path):
     done, _ = record(binary, tmp_path, text)
     assert done.returncode != 0
     assert "rousha:" in done.stdout + done.stderr
+
+
+# ---------------------------------------------------------------- the sine bench's record
+HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1 reltol=1e-4\n.temp 27\n"
+CELLS  = ".subckt sha_core a b\n.ends\n"
+
+
+def sign_off_run(root, corner="tt", post="thd_dbc = -98.7\n", sine_header=HEADER, sine_cells=CELLS):
+    """The folders that a sign-off run leaves: spec/sine/CORNER finished
+    with its files, spec/model/CORNER with this bench's header and cells."""
+    sine = root / "spec" / "sine" / corner
+    here = root / "spec" / "model" / corner
+    sine.mkdir(parents=True)
+    here.mkdir(parents=True)
+    (sine / "sine.txt").write_text("time p1n\n0 0\n")
+    (sine / "post.log").write_text(post)
+    (sine / "run.sp").write_text("* run at tt\n" + sine_header.split("\n", 1)[1] + ".include cells.spice\n")
+    (sine / "cells.spice").write_text("* The cells of bench sine\n" + sine_cells)
+    (here / "header.spice").write_text(HEADER)
+    (here / "cells.spice").write_text("* The cells of bench model\n" + CELLS)
+    return here
+
+
+def record_of(here):
+    return model.sine_bench_record(here, here / "header.spice", here / "cells.spice")
+
+
+def test_sine_record_is_read_from_the_same_run(tmp_path):
+    here = sign_off_run(tmp_path)
+    assert record_of(here) == tmp_path / "spec" / "sine" / "tt" / "sine.txt"
+
+
+def test_sine_record_is_not_read_before_its_post_has_printed(tmp_path):
+    assert record_of(sign_off_run(tmp_path, post="")) is None
+
+
+def test_sine_record_is_not_read_from_other_cells(tmp_path):
+    assert record_of(sign_off_run(tmp_path, sine_cells=CELLS + "cwire a 0 1f\n")) is None
+
+
+def test_sine_record_is_not_read_from_another_header(tmp_path):
+    assert record_of(sign_off_run(tmp_path, sine_header=HEADER.replace("mos_tt", "mos_ss"))) is None
+
+
+def test_sine_record_is_not_read_from_another_corner(tmp_path):
+    here = sign_off_run(tmp_path)
+    other = tmp_path / "spec" / "model" / "ff_3v6_85"
+    shutil.copytree(here, other)
+    assert record_of(other) is None
+
+
+def test_sine_record_is_not_read_outside_a_model_folder(tmp_path):
+    here = sign_off_run(tmp_path)
+    single = tmp_path / "alone" / "tt"
+    shutil.copytree(here, single)
+    assert record_of(single) is None
