@@ -2089,3 +2089,13 @@ done twice:
   not printed, from other cells, another header or another corner, or
   outside a model folder.
 
+The clean-clone run with this cut printed 7,703 CPU-seconds (1,452 s on
+8 cores), within the budget, with clkgen fault 2,721, sine 1,067,
+sine_se 1,062, model 882, offset 699, clock 572, startup 405, settle
+374, noise 149 and loop 144 run-folder seconds, at about the speed of
+the 8,613 run (sine 1,067 against 1,200). The model bench read the sine
+bench's waveform at all four corners, fell from 1,992 to 882
+run-folder seconds, and every row and both planted faults read the same
+figures as the runs before. The clkgen fault's seven runs, which still
+simulate their own transistor sine, are now the largest part.
+
