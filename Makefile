@@ -31,7 +31,7 @@ signoff: setup
 crossings: setup
 	$(PYTHON) sweeps/crossings.py
 
-# Outside CI: sine, settle and clock benches at 45 % and 55 % clock high time
+# Outside CI: sine, settle and clock benches at 46 % and 56 % clock high time
 duty: setup
 	$(PYTHON) sweeps/duty.py --jobs 6
 

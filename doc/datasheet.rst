@@ -71,8 +71,11 @@ and 30.0 mW. The port to SG13G2 changed the following.
      - Q1, Q2 with early edges
      - clkgen derives p1, p2, the early p2e (S2) and p1n (next stage) and
        the late p1d from one 20 MHz clock, with complementary pairs whose
-       skew is 20 ps or less (the skew-free drive of the paper's
-       Section IV)
+       skew is 20 ps or less with the inputs at vcm (the skew-free drive
+       of the paper's Section IV). With a static input at either end of
+       its range (+1 V or -1 V differential) the p1d/p1db skew exceeds
+       20 ps at ss_3v0_85. That pair opens after p1n, once the next
+       stage has taken its sample
 
 2. Description
 ==============
@@ -138,7 +141,8 @@ listed in the following table.
      - 1.50 V common-mode reference, through 100 ohm
    * - iref
      - input
-     - 20 uA, sourced into the pin
+     - 20 uA, sourced into the pin. Every row is shown with iref at
+       20 uA. With 16 uA (20 % low) the settle row fails at ss_3v0_85
    * - clk
      - input
      - 20 MHz, high in hold
@@ -179,8 +183,9 @@ phases overlap by less than 0.93 ns (clock, all four corners, extracted
 sha_core).
 
 The clock input's requirements are listed in the following table. Levels
-and edges are those of every bench. The duty-cycle range is from
-doc/duty.rst (``make duty``).
+and edges are those of every bench. The high time is measured between
+the clock's 50 % points, and its range is from doc/duty.rst
+(``make duty``).
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +204,12 @@ doc/duty.rst (``make duty``).
      - 20 MHz
      - every bench
    * - high time (hold)
-     - 45 % to 55 % of the period for the specification's rows; 49 %
-       (24.5 ns) for the own settling margin of half the limit, which
-       misses at ss_3v0_85 at 45 % (0.0324 % FS) and 55 % (0.0478 % FS)
-     - sine, settle and clock at 45 % and 55 % (doc/duty.rst); every
-       other bench at 49 %
+     - 46 % to 56 % of the period (23.0 ns to 28.0 ns) for the
+       specification's rows. With a 45 % high time (22.5 ns) the settle
+       row fails at ss_3v0_85
+     - sine, settle and clock at 46 % and 56 % (doc/duty.rst), where
+       settle's tenfold-hold reference keeps the nominal 25.0 ns low
+       time; every other bench at 50 % (25.0 ns)
 
 2.4 Next stage
 --------------
@@ -368,7 +374,7 @@ transient is noiseless.
      - model
 
 The project's own rows from the same run are listed in the following
-table.
+table. The clock bench measures its skew rows with both inputs at vcm.
 
 .. list-table::
    :header-rows: 1

@@ -456,3 +456,10 @@ says so plainly where nothing covers it yet.
        6.2).
      - own clock rows at four corners and the mismatch rows over 30
        samples.
+   * - SR11
+     - datasheet conditions. Its 45 % to 55 % was 46 % to 56 %. A 45 %
+       clock or 16 uA iref fails settle at ss_3v0_85, and full-scale
+       static inputs put the p1d/p1db skew past 20 ps there.
+     - medium
+     - Datasheet corrected.
+     - notes, section 6.3.

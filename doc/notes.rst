@@ -1541,6 +1541,51 @@ corner, and the corner spread of the p1 fall edge (-9.1 ps to +8.8 ps)
 leaves no room to centre both ends at once. This is recorded as a limit
 of the present clkgen.
 
+6.3 Datasheet conditions beyond the runs
+----------------------------------------
+
+Three statements of the datasheet and README claimed more conditions
+than the benches ran. Each case below fails a row in runs made outside
+the project's sweeps, whose figures are not kept here.
+
+``make duty`` set the pulse's flat top (clock_high) to 22.5 ns and
+27.5 ns. With the 0.5 ns edges that is 23.0 ns and 28.0 ns between the
+clock's 50 % points, 46 % and 56 % of the period, and not the 45 % and
+55 % that doc/duty.rst and the datasheet gave. The benches' 24.5 ns flat
+top is 50 %, not 49 %, and the high times of sections 1.22 and 6.1 are
+flat tops too. With a 45 % high time between the 50 % points (22.0 ns
+flat) the settle row fails at ss_3v0_85, also with the benches' solver
+settings (method=gear, reltol=1e-4) and with the time step halved.
+Away from 50 % the settle bench's tenfold-hold reference keeps the
+nominal low time (clock_high 249.5 ns in a 275 ns period), so the
+sample measured at 46 % or 56 % and its reference are not sampled for
+the same time. The own margin figures at those ends (0.0324 and
+0.0478 % FS at ss_3v0_85, section 6.1) are not the settling of one
+sample.
+
+With iref at 16 uA (20 % low) and all else nominal, the settle row
+fails at ss_3v0_85 at 50 % high time. Every bench runs at 20 uA, and
+the one recorded run at another current is the start-up scratch run of
+section 2.13.
+
+The clock bench holds both inputs at vcm. With a static differential
+input of +1 V or -1 V the switch gates load the phases differently, and
+at ss_3v0_85 the turn-off skew of p1d and p1db exceeds 20 ps, also with
+a 2 ps time step and with the benches' solver settings. No
+specification row moves, because p1n opens first.
+
+Fix: none in the circuit. The datasheet and README give the high time
+between the 50 % points, 46 % to 56 % for the specification's rows, and
+state that 45 % fails the settle row at ss_3v0_85. The iref rows say
+that every row is shown at 20 uA and that 16 uA fails the settle row at
+ss_3v0_85, and the skew claim names the inputs at vcm with the p1d/p1db
+case at the range ends. ``sweeps/duty.py`` labels its runs 46 % and
+56 % and withdraws the settle_margin figures, and doc/duty.rst was
+written again by its writer from the recorded results. Left open: a
+settle reference that keeps the measured run's low time, an iref range
+over which every row holds, and a p1d/p1db skew within 20 ps over the
+input range.
+
 7. CI cost
 ==========
 

@@ -53,7 +53,7 @@ The ports of the top level are listed below.
 | p1n, p1nb | output | next-stage sampling-node phase and its complement; p1n falling is the sampling instant |
 | p1d, p1db | output | next-stage input-switch phase and its complement, falling with p1 after p1n |
 | vcm | input | 1.50 V common-mode reference |
-| iref | input | 20 uA, sourced into the pin |
+| iref | input | 20 uA, sourced into the pin. Every row is shown with iref at 20 uA. With 16 uA (20 % low) the settle row fails at ss_3v0_85 |
 | clk | input | 20 MHz, high in hold |
 | avdd, avss | supply | 3.0 V to 3.6 V, 0 V |
 
@@ -139,7 +139,8 @@ over the four corners, with its bench. Noise figures are estimates from
 | model THD against transistor THD of the kept value | 3 dB | 1.693 dB (tt 0.4213) | ss_3v0_85 | model | model and extracted sha_core | met |
 | model ENOB, 4.921875 MHz (stretch) | 11 bit | 11.33 bit | ss_3v0_85 | model | model | met |
 
-The project's own rows from the same run follow.
+The project's own rows from the same run follow. The clock bench
+measures its skew rows with both inputs at vcm.
 
 | figure | limit | worst | corner | bench | netlist | status |
 |---|---|---|---|---|---|---|
@@ -196,10 +197,13 @@ KLayout's Python module in `$PYTHON_EXE`, Verilator 5 for the model, and
 the Python packages of `requirements.txt`. `make signoff` runs the whole
 sign-off of the circuit. `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges and writes
-doc/crossings.rst, and `make duty` runs the sine, settle and clock benches
-at 45 % and 55 % clock high time and writes doc/duty.rst, and
-`make handover` runs the sine deck with p1d's opening edges slowed and
-writes doc/handover.rst. All three were last run on the circuit and
+doc/crossings.rst. `make duty` runs the sine, settle and clock benches
+with the clock high for 46 % and 56 % of its period between its 50 %
+points (23.0 ns and 28.0 ns), the datasheet's range for the
+specification's rows, and writes doc/duty.rst. With a 45 % high time
+(22.5 ns) the settle row fails at ss_3v0_85. Every other bench runs at
+50 % (25.0 ns). `make handover` runs the sine deck with p1d's opening
+edges slowed and writes doc/handover.rst. All three were last run on the circuit and
 transistor benches of the results below. After a
 sign-off run, `make model-sweep` runs the model up to Nyquist on the tt
 parameters (doc/model_enob.csv), and `make datasheet` runs the sweep and
