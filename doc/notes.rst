@@ -1545,8 +1545,8 @@ of the present clkgen.
 ----------------------------------------
 
 Three statements of the datasheet and README claimed more conditions
-than the benches ran. Each case below fails a row in runs made outside
-the project's sweeps, whose figures are not kept here.
+than the benches ran. Each case below fails in runs made outside the
+project's sweeps, whose figures are not kept here.
 
 ``make duty`` set the pulse's flat top (clock_high) to 22.5 ns and
 27.5 ns. With the 0.5 ns edges that is 23.0 ns and 28.0 ns between the
@@ -2144,3 +2144,26 @@ run-folder seconds, and every row and both planted faults read the same
 figures as the runs before. The clkgen fault's seven runs, which still
 simulate their own transistor sine, are now the largest part.
 
+7.12 Clean-clone run at 17,550 CPU-seconds
+------------------------------------------
+
+The clean-clone run of the commit that corrected the datasheet's
+conditions (section 6.3), which changed documents alone, printed 17,550
+CPU-seconds (3,283 s on 8 cores), over the 8,000 budget. Every row and
+both planted faults read the figures of the 7,703 run, and every bench
+ran about 2.4 times slower: clkgen fault 5,773, sine_se 2,595, sine
+2,582, model 2,479, offset 1,503, clock 1,339, startup 1,007, settle
+950, loop 371 and noise 365 run-folder seconds. The loop bench's tt
+run took 96 run-folder seconds among the eight parallel runs, and 51
+CPU-seconds when run alone on the idle machine after CI (``signoff sim
+signoff/rousha.toml loop --corner tt``), against 144 run-folder seconds
+for all four corners in the 7,703 run. The eight runs at once slowed
+each other by about 1.9 times that day, and the machine alone was
+slower than before too. It reported 8 cores and 2 % steal time since
+boot.
+
+Fix: none in this change. At this total a two-core machine would need
+about 146 minutes, over CI's 120, although two runs at a time may slow
+each other less than eight do, which was not measured. The clkgen
+fault's seven model runs, a third of the total, are the largest part
+left to cut.
