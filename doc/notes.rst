@@ -2151,16 +2151,16 @@ The clean-clone run of the commit that corrected the datasheet's
 conditions (section 6.3), which changed documents alone, printed 17,550
 CPU-seconds (3,283 s on 8 cores), over the 8,000 budget. Every row and
 both planted faults read the figures of the 7,703 run, and every bench
-ran about 2.4 times slower: clkgen fault 5,773, sine_se 2,595, sine
+ran 2.1 to 2.8 times slower: clkgen fault 5,773, sine_se 2,595, sine
 2,582, model 2,479, offset 1,503, clock 1,339, startup 1,007, settle
 950, loop 371 and noise 365 run-folder seconds. The loop bench's tt
-run took 96 run-folder seconds among the eight parallel runs, and 51
-CPU-seconds when run alone on the idle machine after CI (``signoff sim
-signoff/rousha.toml loop --corner tt``), against 144 run-folder seconds
-for all four corners in the 7,703 run. The eight runs at once slowed
-each other by about 1.9 times that day, and the machine alone was
-slower than before too. It reported 8 cores and 2 % steal time since
-boot.
+run took 96 run-folder seconds among the eight parallel runs. Run alone
+on the idle machine after CI (``signoff sim signoff/rousha.toml loop
+--corner tt``) it took 51 CPU-seconds, and 77 CPU-seconds ten minutes
+later, against 144 run-folder seconds for all four corners in the
+7,703 run. The machine's own speed moved by half within minutes, and
+the eight runs at once slowed each other as well. It reported 8 cores
+and 2 % steal time since boot.
 
 Fix: none in this change. At this total a two-core machine would need
 about 146 minutes, over CI's 120, although two runs at a time may slow

@@ -55,18 +55,16 @@ def main():
         print(f"{bench} at {name}: signoff exited with {returncode}")
     entries = [dict(e, value="withdrawn", unit="", status="withdrawn") if e["row"] in WITHDRAWN else e
                for e in entries]
-    write_doc(entries)
     judged = [e for e in entries if e["status"] != "withdrawn"]
     missed = [e for e in judged if e["status"] != "met"]
+    write_doc(entries, len(judged) - len(missed), len(judged))
     for e in missed:
         print(f"{e['row']} at {e['crossing']}: {e['status']}")
     print(f"{len(judged) - len(missed)} of {len(judged)} met; table in {DOC}")
 
 
-def write_doc(entries):
-    judged = [e for e in entries if e["status"] != "withdrawn"]
-    missed = [e for e in judged if e["status"] != "met"]
-    withdrawn = len(entries) - len(judged)
+def write_doc(entries, met, judged):
+    withdrawn = len(entries) - judged
     lines = [
         "=======================",
         "rousha clock duty cycle",
@@ -87,7 +85,7 @@ def write_doc(entries):
         "not sampled for the same time, and the settle figures below are not",
         "the settling of one sample. The figures of the own settling margin of",
         "half the limit (settle_margin) are withdrawn for that reason.",
-        f"{len(judged) - len(missed)} of {len(judged)} figures met their rows, and {withdrawn} "
+        f"{met} of {judged} figures met their rows, and {withdrawn} "
         f"{'was' if withdrawn == 1 else 'were'} withdrawn.",
         "",
         "The results are listed in the following table.",

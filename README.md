@@ -267,8 +267,8 @@ transistor sine from the sine bench's run of the same deck, corner and
 cells in place of simulating it again (design notes, section 7.11); it
 printed 7,703 at about the third run's speed (sine 1,067). The last run
 did the second run's work, because its commit changed documents alone,
-and printed 17,550 CPU-seconds, over the budget, with every bench about
-2.4 times slower (sine 2,582 against 1,067). At that total a two-core
+and printed 17,550 CPU-seconds, over the budget, with every bench 2.1
+to 2.8 times slower (sine 2,582 against 1,067). At that total a two-core
 machine would need about 146 minutes, over CI's 120 (design notes,
 section 7.12). The fifth run has the model's falling ramp but not the
 cuts of design notes section 7.11. Every figure of the tables above is
