@@ -2162,8 +2162,16 @@ later, against 144 run-folder seconds for all four corners in the
 the eight runs at once slowed each other as well. It reported 8 cores
 and 2 % steal time since boot.
 
-Fix: none in this change. At this total a two-core machine would need
-about 146 minutes, over CI's 120, although two runs at a time may slow
-each other less than eight do, which was not measured. The clkgen
-fault's seven model runs, a third of the total, are the largest part
-left to cut.
+The next clean-clone run, of a commit that changed only the writer of
+doc/duty.rst and these notes, printed 12,522 CPU-seconds (2,249 s on 8
+cores), again with every figure and both planted faults the same: clkgen
+fault 3,553, sine_se 2,168, sine 2,167, model 1,445, offset 1,026,
+clock 817, settle 689, startup 649, loop 268 and noise 224 run-folder
+seconds.
+
+Fix: none in these changes, which were to documents. At 12,522 and
+17,550 CPU-seconds a two-core machine would need about 104 and 146
+minutes against CI's 120, although two runs at a time may slow each
+other less than eight do, which was not measured. The budget is missed
+at the machine's present speed. The clkgen fault's seven model runs,
+more than a quarter of the total, are the largest part left to cut.

@@ -109,8 +109,8 @@ from the last sign-off run.
 ## 2. Results
 
 The table below is from the last CI run on a clean clone (`signoff run
-signoff/rousha.toml`, commit "Datasheet: the clock high time between its 50 % points, the iref
-condition and the skew condition"). THD, gain and settling
+signoff/rousha.toml`, commit "Duty sweep: the met and judged counts taken once and handed to the
+writer; cost note figures as measured"). THD, gain and settling
 are those of the charge that the next stage keeps, read on the benches'
 transfer phase. Every
 transistor figure comes from the whole circuit with sha_core extracted
@@ -232,11 +232,12 @@ NMOS alone and every PMOS on p2b conducts through the hold phase
 one capacitor unit of the array drawn on the wrong plate net
 (tests/faults/sha_core_swapped_unit.patch, caught by LVS).
 
-The last CI run on a clean clone (commit "Datasheet: the clock high time between its 50 % points, the iref
-condition and the skew condition") took 3,283 s on 8
-cores and printed 17,550 CPU-seconds, more than twice the 8,000 budget,
-for the same work as the run before it, which printed 7,703 (section
-4.1). signoff/core.toml ended SIGNOFF PASS, with its layout
+The last CI run on a clean clone (commit "Duty sweep: the met and judged counts taken once and handed to the
+writer; cost note figures as measured") took 2,249 s on 8
+cores and printed 12,522 CPU-seconds, over the 8,000 budget, for the
+same work as the run of 7,703 CPU-seconds (section 4.1). CI is green,
+but its cost is not within the budget on this machine's present speed.
+signoff/core.toml ended SIGNOFF PASS, with its layout
 fault caught by LVS, and signoff/rousha.toml SIGNOFF PASS, with 43 of 43
 spec items passed and both planted faults of the configuration caught:
 the S1 fault by s1_bump (218.8 to 41,874 ohm pF at the three corners)
@@ -260,50 +261,49 @@ below compares the run before the benches were cut (figures of that
 clean-clone run's folders) with the last five clean-clone runs. The
 machine's speed changes from day to day and within a day: the sine
 bench, which is the same in all five, took 793 to 2,582 run-folder
-seconds. The fourth and third runs did the same work (the third only
+seconds. The fifth and fourth runs did the same work (the fourth only
 made the model's cached build wait for Verilator to finish) and printed
-6,633 and 8,613 CPU-seconds. The second run reads the model bench's
+6,633 and 8,613 CPU-seconds. The third run reads the model bench's
 transistor sine from the sine bench's run of the same deck, corner and
 cells in place of simulating it again (design notes, section 7.11); it
-printed 7,703 at about the third run's speed (sine 1,067). The last run
-did the second run's work, because its commit changed documents alone,
-and printed 17,550 CPU-seconds, over the budget, with every bench 2.1
-to 2.8 times slower (sine 2,582 against 1,067). At that total a two-core
-machine would need about 146 minutes, over CI's 120 (design notes,
-section 7.12). The fifth run has the model's falling ramp but not the
-cuts of design notes section 7.11. Every figure of the tables above is
-the same in all five runs. Design notes section 7 gives each bench's
-change and the figures it was held to.
+printed 7,703 at about the fourth run's speed (sine 1,067). The last two
+runs did the third run's work, because their commits changed documents
+and the writer of doc/duty.rst alone, and printed 17,550 and 12,522
+CPU-seconds, over the budget, with the sine bench at 2,582 and 2,167
+run-folder seconds. At 12,522 a two-core machine would need about 104
+minutes, and at 17,550 about 146, over CI's 120 (design notes, section
+7.12). Every figure of the tables above is the same in all five runs.
+Design notes section 7 gives each bench's change and the figures it
+was held to.
 
 | part | before | last run | second | third | fourth | fifth |
 |---|---|---|---|---|---|---|
-| sine | 2,040 | 2,582 | 1,067 | 1,200 | 793 | 1,005 |
-| sine_se | 2,010 | 2,595 | 1,062 | 1,179 | 789 | 991 |
+| sine | 2,040 | 2,167 | 2,582 | 1,067 | 1,200 | 793 |
+| sine_se | 2,010 | 2,168 | 2,595 | 1,062 | 1,179 | 789 |
 | agreement (now within model) | 3,740 | | | | | |
-| model | 1,260 | 2,479 | 882 | 1,992 | 1,644 | 1,957 |
-| offset, 30 samples | 1,520 | 1,503 | 699 | 622 | 473 | 497 |
-| startup | 1,300 | 1,007 | 405 | 409 | 305 | 659 |
-| clock, 4 corners and 30 samples | 1,230 | 1,339 | 572 | 486 | 447 | 479 |
-| settle, loop, noise and ron | 1,020 | 1,692 | 668 | 659 | 491 | 561 |
-| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 5,780 | 2,725 | 2,288 | 1,944 | 2,487 |
-| signoff/core.toml (CPU, with its layout fault) | | 213 | 161 | 202 | 110 | 176 |
-| tests, layout and set-up (CPU) | | 100 | 62 | 70 | 59 | 62 |
-| CI CPU total, printed by .ci/run | about 15,600 | 17,550 | 7,703 | 8,613 | 6,633 | 8,335 |
-| CI wall time on 8 cores | 2,619 s | 3,283 s | 1,452 s | 1,684 s | 1,332 s | 1,667 s |
+| model | 1,260 | 1,445 | 2,479 | 882 | 1,992 | 1,644 |
+| offset, 30 samples | 1,520 | 1,026 | 1,503 | 699 | 622 | 473 |
+| startup | 1,300 | 649 | 1,007 | 405 | 409 | 305 |
+| clock, 4 corners and 30 samples | 1,230 | 817 | 1,339 | 572 | 486 | 447 |
+| settle, loop, noise and ron | 1,020 | 1,183 | 1,692 | 668 | 659 | 491 |
+| planted faults of rousha.toml (model fault, S1 fault) | 1,500 with the rest below | 3,557 | 5,780 | 2,725 | 2,288 | 1,944 |
+| signoff/core.toml (CPU, with its layout fault) | | 218 | 213 | 161 | 202 | 110 |
+| tests, layout and set-up (CPU) | | 92 | 100 | 62 | 70 | 59 |
+| CI CPU total, printed by .ci/run | about 15,600 | 12,522 | 17,550 | 7,703 | 8,613 | 6,633 |
+| CI wall time on 8 cores | 2,619 s | 2,249 s | 3,283 s | 1,452 s | 1,684 s | 1,332 s |
 
-The second run is the commit "Model bench: the agreement's transistor
-sine read from the sine bench's finished run of the same deck, corner
-and cells, run here only where that is not there", the third the commit
-"Model bench: a cached build is used only once Verilator has finished
-it; the step deck's ramp positions taken from its level list", the
-fourth the commit "Cost: start-up read from a 3 us run when it allows
-20 edges after the start-up time, the trim's fine sweep on a narrow
-span first, one model build shared by every run", and the fifth the
-commit "Model: the kept value's memory of the previous one, from a
-rising and a falling ramp; handover and duty sweeps on the 4.0 pF
-design; datasheet duty range". The planted clkgen fault simulates the
+The second run is the commit "Datasheet: the clock high time between its 50 % points, the iref
+condition and the skew condition", the third the commit "Model
+bench: the agreement's transistor sine read from the sine bench's
+finished run of the same deck, corner and cells, run here only where
+that is not there", the fourth the commit "Model bench: a cached build
+is used only once Verilator has finished it; the step deck's ramp
+positions taken from its level list", and the fifth the commit "Cost:
+start-up read from a 3 us run when it allows 20 edges after the
+start-up time, the trim's fine sweep on a narrow span first, one model
+build shared by every run". The planted clkgen fault simulates the
 model row alone, so its model runs still simulate their own transistor
-sine on the faulted circuit, and at 5,773 run-folder seconds it is the
+sine on the faulted circuit, and at 3,553 run-folder seconds it is the
 largest part of the last run. The bench
 rows are run-folder seconds, which run about 6 % above the CPU time of
 the same runs because they include the post-processing and file
